@@ -1,0 +1,67 @@
+pga_foa open-loop gain at the 0 dB load (3.2k + 1p per output), all sections on, cc 1110
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../cells/pga_foa.spice
+.param vsup=1.2
+.temp 27
+.option method=gear rshunt=1e12
+
+vdd vdd 0 {vsup}
+vss vss 0 0
+vcm vcm 0 {vsup/2}
+* pga_bias current into ib
+iib vdd ib 10u
+ven en 0 {vsup}
+vsec3 sec3 0 0
+vsec2 sec2 0 0
+vsec1 sec1 0 0
+vsec0 sec0 0 0
+vcc3 cc3 0 0
+vcc2 cc2 0 0
+vcc1 cc1 0 0
+vcc0 cc0 0 0
+vcpn3 cpn3 0 0
+vcpn2 cpn2 0 0
+vcpn1 cpn1 0 0
+vcpn0 cpn0 0 0
+
+* loop broken: dc-only differential feedback (1e6 s low pass), input cm at vcm
+ef f1 0 outp outn 1
+rlp f1 f 1e6
+clp f 0 1
+ep ip vcm f 0 0.5
+en in vcm f 0 -0.5
+vip xsp ip dc 0 ac 0.5
+vin xsn in dc 0 ac 0.5 180
+
+* feedback string at 0 dB (3.2k) and next-stage load
+xrp outp vcm vss rppd w=1e-6 l=12.11e-6 b=0 m=1
+xrn outn vcm vss rppd w=1e-6 l=12.11e-6 b=0 m=1
+cop outp 0 1p
+con outn 0 1p
+
+xdut xsp xsn outp outn vcm vcm sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vcm ib en vdd vss pga_foa
+
+.control
+set num_threads=1
+alter vsec3 dc=1.2
+alter vsec2 dc=1.2
+alter vsec1 dc=1.2
+alter vsec0 dc=1.2
+alter vcc3 dc=1.2
+alter vcc2 dc=1.2
+alter vcc1 dc=1.2
+ac dec 40 100 3e9
+let h = (v(outn) - v(outp)) / (v(xsp) - v(xsn))
+let hdb = db(h)
+let hph = 180 / pi * cph(h)
+meas ac a0 find hdb at=1e3
+meas ac gbw when hdb=0
+meas ac phu find hph when hdb=0
+let pm = 180 + phu
+echo "a0_db_3k2 = $&a0"
+echo "gbw_hz_3k2 = $&gbw"
+echo "pm_deg_3k2 = $&pm"
+.endc
+.end

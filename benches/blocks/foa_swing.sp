@@ -1,0 +1,68 @@
+pga_foa swing: thd of the inverting amplifier (ra 11.7k, rb 20k) at 0.5 Vpp per output side, 1 MHz
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../cells/pga_foa.spice
+.param vsup=1.2
+.temp 27
+.option method=trap reltol=1e-4 rshunt=1e12
+
+vdd vdd 0 {vsup}
+vss vss 0 0
+vcm vcm 0 {vsup/2}
+* pga_bias current into ib
+iib vdd ib 10u
+ven en 0 {vsup}
+vsec3 sec3 0 0
+vsec2 sec2 0 0
+vsec1 sec1 0 0
+vsec0 sec0 0 0
+vcc3 cc3 0 0
+vcc2 cc2 0 0
+vcc1 cc1 0 0
+vcc0 cc0 0 0
+vcpn3 cpn3 0 0
+vcpn2 cpn2 0 0
+vcpn1 cpn1 0 0
+vcpn0 cpn0 0 0
+
+* driving source at vcm, opposite ac per side
+* 0.1465 V peak in x 1.707 = 0.25 V peak per output side
+vsp sp vcm sin(0 0.1465 1e6)
+vsn sn vcm sin(0 -0.1465 1e6)
+* ra = 11.7k, rb = 20k (rppd, w=1u)
+xrap sp xsp vss rppd w=1e-6 l=45.0e-6 b=0 m=1
+xran sn xsn vss rppd w=1e-6 l=45.0e-6 b=0 m=1
+xrbp xsp outp vss rppd w=1e-6 l=77.11e-6 b=0 m=1
+xrbn xsn outn vss rppd w=1e-6 l=77.11e-6 b=0 m=1
+* next-stage load
+cop outp 0 1p
+con outn 0 1p
+
+xdut xsp xsn outp outn vcm vcm sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vcm ib en vdd vss pga_foa
+
+.control
+set num_threads=1
+alter vsec3 dc=1.2
+alter vsec2 dc=1.2
+alter vsec1 dc=1.2
+alter vsec0 dc=1.2
+alter vcc3 dc=1.2
+alter vcc2 dc=1.2
+alter vcc1 dc=1.2
+tran 1n 12u 2u
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+let vpk = (vecmax(v(outp)) - vecmin(v(outp))) / 2
+echo "vout_peak_per_side = $&vpk"
+set specwindow = blackman
+fft vd
+let m = mag(vd)
+meas sp h1 find m at=1e6
+meas sp h2 find m at=2e6
+meas sp h3 find m at=3e6
+meas sp h5 find m at=5e6
+let thd = 100 * sqrt(h2^2 + h3^2 + h5^2) / h1
+echo "thd_pct = $&thd"
+.endc
+.end

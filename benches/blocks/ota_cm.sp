@@ -1,0 +1,33 @@
+pga_ota output common mode against vcm with the bench load
+.include ../../cells/pga_ota.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vsup=1.2 vcm={vsup/2}
+vdd vdd 0 {vsup}
+vss vss 0 0
+* pga_bias stand-ins: 10 uA into ib, vcm
+iib 0 ib 10u
+vvcm vcm 0 {vcm}
+ven en 0 {vsup}
+* inputs at vcm through 100 ohm each
+vip ip0 0 {vcm}
+vin in0 0 {vcm}
+rip ip0 inp 100
+rin in0 inn 100
+* stand-in for the stage at 20 dB: 31.7k rppd string to vcm and 1.1 pF per side
+xl1 pp l1 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
+xl2 l1 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
+xl3 pn l3 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
+xl4 l3 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
+cl1 pp vss 1.1p
+cl2 pn vss 1.1p
+x1 inp inn pp pn vcm ib en vdd vss pga_ota
+.control
+set num_threads=1
+op
+let cm_err = (v(pp) + v(pn))/2 - v(vcm)
+print cm_err
+.endc
+.end

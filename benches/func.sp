@@ -1,0 +1,31 @@
+func: the whole stage with its sequencer, a 1 MHz tone after receive-enable and a 20 to 14 dB step
+.include ../stage/pga_stage.spice
+.include ../stage/pga_ctrl_io.spice
+.include pga_fixture.spice
+* bw 15, wide_cnt 160; the input tone is 40 mVpp differential
+.param bw3=1 bw2=1 bw1=1 bw0=1
+.param wc7=1 wc6=0 wc5=1 wc4=0 wc3=0 wc2=0 wc1=0 wc0=0
+.param amp=0.01
+.include ctrl_sources.spice
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+
+vrx rx_en_s 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+* code 10 (1010), then code 7 (0111) from 11 us
+vgain3 gain3_s 0 pwl(0 {vdd} 11u {vdd} 11.0002u 0)
+vgain2 gain2_s 0 pwl(0 0 11u 0 11.0002u {vdd})
+vgain1 gain1_s 0 {vdd}
+vgain0 gain0_s 0 pwl(0 0 11u 0 11.0002u {vdd})
+
+vsp sp cm dc 0 sin(0 {amp} 1meg)
+vsn sn cm dc 0 sin(0 {-amp} 1meg)
+xdut sp sn outp outn en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
++ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
+
+.control
+set num_threads=1
+save outp outn sp sn dc_wide
+tran 2n 21u 0 2n
+wrdata func.txt v(outp)-v(outn) v(sp)-v(sn) v(dc_wide)
+.endc
+.end

@@ -1,0 +1,111 @@
+`timescale 1ns / 1ps
+
+module pga_ctrl #(
+  parameter int POWERUP_CYCLES = 32
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        rx_en,
+  input  logic [3:0]  gain,
+  input  logic [3:0]  bw,
+  input  logic [7:0]  wide_cnt,
+  output logic        en,
+  output logic        dc_rst,
+  output logic        dc_wide,
+  output logic [10:0] g,
+  output logic [3:0]  sec,
+  output logic [3:0]  cc,
+  output logic [3:0]  cpn
+);
+
+  typedef enum logic [1:0] {OFF, POWERUP, WIDE, NARROW} phase_t;
+
+  // gain, bw and wide_cnt come from a register bank on clk and are taken as static
+  logic [1:0] rx_sync;
+  phase_t     phase;
+  logic [7:0] count;
+  logic [3:0] code;
+  logic [3:0] code_q;
+  logic [3:0] sections;
+
+  // rx_en synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rx_sync <= 2'b00;
+    else        rx_sync <= {rx_sync[0], rx_en};
+  end
+
+  // gain clamp and section count
+  always_comb begin
+    code     = (gain > 4'd10) ? 4'd10 : gain;
+    sections = pga_ctrl_pkg::sections_for(code, bw);
+  end
+
+  // power-up, wide and narrow phases of the offset loop
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase  <= OFF;
+      count  <= 8'd0;
+      code_q <= 4'd0;
+    end else begin
+      code_q <= code;
+      if (!rx_sync[1]) begin
+        phase <= OFF;
+        count <= 8'd0;
+      end else begin
+        case (phase)
+          OFF: begin
+            phase <= POWERUP;
+            count <= 8'(POWERUP_CYCLES - 1);
+          end
+          POWERUP: begin
+            if (count != 8'd0) begin
+              count <= count - 8'd1;
+            end else if (wide_cnt != 8'd0) begin
+              phase <= WIDE;
+              count <= wide_cnt - 8'd1;
+            end else begin
+              phase <= NARROW;
+            end
+          end
+          WIDE, NARROW: begin
+            if (code != code_q) begin
+              // a gain step restarts the wide phase
+              if (wide_cnt != 8'd0) begin
+                phase <= WIDE;
+                count <= wide_cnt - 8'd1;
+              end else begin
+                phase <= NARROW;
+              end
+            end else if (phase == WIDE) begin
+              if (count != 8'd0) count <= count - 8'd1;
+              else               phase <= NARROW;
+            end
+          end
+          default: phase <= OFF;
+        endcase
+      end
+    end
+  end
+
+  // registered outputs
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en      <= 1'b0;
+      dc_rst  <= 1'b0;
+      dc_wide <= 1'b0;
+      g       <= 11'd0;
+      sec     <= 4'd0;
+      cc      <= 4'd0;
+      cpn     <= 4'd0;
+    end else begin
+      en      <= rx_sync[1];
+      dc_rst  <= rx_sync[1] && (phase == OFF || phase == POWERUP);
+      dc_wide <= rx_sync[1] && phase == WIDE;
+      g       <= 11'd1 << code;
+      sec     <= sections;
+      cc      <= pga_ctrl_pkg::cc_for(sections);
+      cpn     <= pga_ctrl_pkg::cpn_for(code, sections);
+    end
+  end
+
+endmodule
