@@ -31,7 +31,7 @@ xdutn spn snn outpn outnn en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
 .control
 set num_threads=1
 save outpp outnp outpn outnn dc_wide rx_en
-tran 5n 38.5u 0 5n
+tran 5n 39u 0 5n
 wrdata settle.txt v(outpp)-v(outnp) v(outpn)-v(outnn) v(dc_wide) v(rx_en)
 .endc
 .end

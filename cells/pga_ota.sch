@@ -37,210 +37,303 @@ C {lab_pin.sym} 920 -530 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 -500 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 920 -470 0 1 {name=l15 lab=vpb}
 C {lab_pin.sym} 920 -500 0 1 {name=l16 lab=vdd}
-T {off: loads to vdd} 945 -460 0 0 0.2 0.2 {}
+T {off: sources to vdd} 945 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1220 -470 0 1 {name=l19 lab=vgc}
 C {lab_pin.sym} 1220 -500 0 1 {name=l20 lab=vdd}
-T {off: trim to vdd} 1245 -460 0 0 0.2 0.2 {}
+T {off: cmfb to vdd} 1245 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -530 0 1 {name=l21 lab=gca}
+C {lab_pin.sym} 1520 -530 0 1 {name=l21 lab=vns}
 C {lab_pin.sym} 1480 -500 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 1520 -470 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1520 -500 0 1 {name=l24 lab=vss}
-T {off: ncasc to vss} 1545 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -500 0 0 {name=MS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -530 0 1 {name=l25 lab=gcb}
-C {lab_pin.sym} 1780 -500 0 0 {name=l26 lab=enb}
-C {lab_pin.sym} 1820 -470 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1820 -500 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=MS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -530 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 2080 -500 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 2120 -470 0 1 {name=l31 lab=gpa}
-C {lab_pin.sym} 2120 -500 0 1 {name=l32 lab=vdd}
-T {off: pcasc to vdd} 2145 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -530 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 2380 -500 0 0 {name=l34 lab=en}
-C {lab_pin.sym} 2420 -470 0 1 {name=l35 lab=gpb}
-C {lab_pin.sym} 2420 -500 0 1 {name=l36 lab=vdd}
+T {off: cmfb sinks to vss} 1545 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -530 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1780 -500 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 1820 -470 0 1 {name=l27 lab=vpc}
+C {lab_pin.sym} 1820 -500 0 1 {name=l28 lab=vdd}
+T {off: pcasc to vdd} 1845 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -500 0 0 {name=MS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -530 0 1 {name=l29 lab=gna}
+C {lab_pin.sym} 2080 -500 0 0 {name=l30 lab=enb}
+C {lab_pin.sym} 2120 -470 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2120 -500 0 1 {name=l32 lab=vss}
+T {off: ncasc to vss} 2145 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -500 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=l33 lab=gnb}
+C {lab_pin.sym} 2380 -500 0 0 {name=l34 lab=enb}
+C {lab_pin.sym} 2420 -470 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 2420 -500 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -500 0 0 {name=MS8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -530 0 1 {name=l37 lab=ryx}
+C {lab_pin.sym} 2720 -530 0 1 {name=l37 lab=vpb}
 C {lab_pin.sym} 2680 -500 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 2720 -470 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 2720 -470 0 1 {name=l39 lab=vpx}
 C {lab_pin.sym} 2720 -500 0 1 {name=l40 lab=vss}
-T {off: no ry current} 2745 -460 0 0 0.2 0.2 {}
+T {off: stack, leakage < 1 ua} 2745 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -500 0 0 {name=MS9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -530 0 1 {name=l41 lab=vpc}
+C {lab_pin.sym} 2980 -500 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 3020 -470 0 1 {name=l43 lab=vcx}
+C {lab_pin.sym} 3020 -500 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -500 0 0 {name=MS10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 3280 -500 0 0 {name=l46 lab=enb}
+C {lab_pin.sym} 3320 -470 0 1 {name=l47 lab=rkt}
+C {lab_pin.sym} 3320 -500 0 1 {name=l48 lab=vdd}
+T {off: no rk current} 3345 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -500 0 0 {name=MS11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -530 0 1 {name=l49 lab=gk}
+C {lab_pin.sym} 3580 -500 0 0 {name=l50 lab=enb}
+C {lab_pin.sym} 3620 -470 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 3620 -500 0 1 {name=l52 lab=vss}
+T {off: pair cascode to vss} 3645 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 1 {name=l41 lab=ib}
-C {lab_pin.sym} -20 -250 0 0 {name=l42 lab=ib}
-C {lab_pin.sym} 20 -220 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 20 -250 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 20 -280 0 1 {name=l53 lab=ib}
+C {lab_pin.sym} -20 -250 0 0 {name=l54 lab=ib}
+C {lab_pin.sym} 20 -220 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 20 -250 0 1 {name=l56 lab=vss}
 T {ib diode, 10 ua, same l as tails} 45 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MB1 l=1.8u w=21.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -280 0 1 {name=l45 lab=vpb}
-C {lab_pin.sym} 280 -250 0 0 {name=l46 lab=ib}
-C {lab_pin.sym} 320 -220 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 320 -250 0 1 {name=l48 lab=vss}
-T {11.7 ua to the load master} 345 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=MPD l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -280 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 580 -250 0 0 {name=l50 lab=vpb}
-C {lab_pin.sym} 620 -220 0 1 {name=l51 lab=vpb}
-C {lab_pin.sym} 620 -250 0 1 {name=l52 lab=vdd}
-T {load master, 1:13} 645 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=MPX1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -280 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 880 -250 0 0 {name=l54 lab=vpb}
-C {lab_pin.sym} 920 -220 0 1 {name=l55 lab=gca}
-C {lab_pin.sym} 920 -250 0 1 {name=l56 lab=vdd}
-T {1.2 ua boost load} 945 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPX2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -280 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1180 -250 0 0 {name=l58 lab=vpb}
-C {lab_pin.sym} 1220 -220 0 1 {name=l59 lab=gcb}
-C {lab_pin.sym} 1220 -250 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=ML1 l=2u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l62 lab=vpb}
-C {lab_pin.sym} 20 30 0 1 {name=l63 lab=ua}
-C {lab_pin.sym} 20 0 0 1 {name=l64 lab=vdd}
-T {l=2u, wl=520u2: gm 1.6 ms, sigma 0.1%} 45 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=ML2 l=2u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l66 lab=vpb}
-C {lab_pin.sym} 320 30 0 1 {name=l67 lab=ub}
-C {lab_pin.sym} 320 0 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MK1 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l70 lab=vgc}
-C {lab_pin.sym} 620 30 0 1 {name=l71 lab=ua}
-C {lab_pin.sym} 620 0 0 1 {name=l72 lab=vdd}
-T {cmfb trim, 30 ua of 180} 645 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MK2 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l74 lab=vgc}
-C {lab_pin.sym} 920 30 0 1 {name=l75 lab=ub}
-C {lab_pin.sym} 920 0 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MY1 l=0.5u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=ua}
-C {lab_pin.sym} 1220 30 0 1 {name=l79 lab=gpa}
-C {lab_pin.sym} 1220 0 0 1 {name=l80 lab=vdd}
-T {pcasc boost: vsd(load) = vsg(my)} 1245 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MY2 l=0.5u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l82 lab=ub}
-C {lab_pin.sym} 1520 30 0 1 {name=l83 lab=gpb}
-C {lab_pin.sym} 1520 0 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RY1 w=0.5e-6 l=211e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -30 0 1 {name=l85 lab=gpa}
-C {lab_pin.sym} 1800 30 0 1 {name=l86 lab=ryx}
-T {110k: iy rises with gpa} 1845 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RY2 w=0.5e-6 l=211e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -30 0 1 {name=l87 lab=gpb}
-C {lab_pin.sym} 2100 30 0 1 {name=l88 lab=ryx}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPC1 l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l89 lab=ua}
-C {lab_pin.sym} -20 250 0 0 {name=l90 lab=gpa}
-C {lab_pin.sym} 20 280 0 1 {name=l91 lab=pp}
-C {lab_pin.sym} 20 250 0 1 {name=l92 lab=vdd}
-T {l=0.3u: low c at p} 45 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPC2 l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=l93 lab=ub}
-C {lab_pin.sym} 280 250 0 0 {name=l94 lab=gpb}
-C {lab_pin.sym} 320 280 0 1 {name=l95 lab=pn}
-C {lab_pin.sym} 320 250 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MC1 l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l97 lab=pp}
-C {lab_pin.sym} 580 250 0 0 {name=l98 lab=gca}
-C {lab_pin.sym} 620 280 0 1 {name=l99 lab=da}
-C {lab_pin.sym} 620 250 0 1 {name=l100 lab=vss}
-T {boosted ncasc} 645 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MC2 l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l101 lab=pn}
-C {lab_pin.sym} 880 250 0 0 {name=l102 lab=gcb}
-C {lab_pin.sym} 920 280 0 1 {name=l103 lab=db}
-C {lab_pin.sym} 920 250 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MX1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l105 lab=gca}
-C {lab_pin.sym} 1180 250 0 0 {name=l106 lab=da}
-C {lab_pin.sym} 1220 280 0 1 {name=l107 lab=sa}
-C {lab_pin.sym} 1220 250 0 1 {name=l108 lab=vss}
-T {boost amp: vds(m1) = vgs(mx)} 1245 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MX2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l109 lab=gcb}
-C {lab_pin.sym} 1480 250 0 0 {name=l110 lab=db}
-C {lab_pin.sym} 1520 280 0 1 {name=l111 lab=sb}
-C {lab_pin.sym} 1520 250 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l113 lab=da}
-C {lab_pin.sym} -20 500 0 0 {name=l114 lab=inp}
-C {lab_pin.sym} 20 530 0 1 {name=l115 lab=sa}
-C {lab_pin.sym} 20 500 0 1 {name=l116 lab=vss}
-T {weak inv, gm 3 ms at 180 ua} 45 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l117 lab=db}
-C {lab_pin.sym} 280 500 0 0 {name=l118 lab=inn}
-C {lab_pin.sym} 320 530 0 1 {name=l119 lab=sb}
-C {lab_pin.sym} 320 500 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RS w=1e-6 l=14.33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 470 0 1 {name=l121 lab=sa}
-C {lab_pin.sym} 600 530 0 1 {name=l122 lab=sb}
-T {3.8k: gm*rs/2 ~ 5 for gm 0.5 ms} 645 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MT1 l=1.8u w=405u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l123 lab=sa}
-C {lab_pin.sym} -20 750 0 0 {name=l124 lab=ib}
-C {lab_pin.sym} 20 780 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l126 lab=vss}
-T {1:18, wl=729u2: sigma(di/i) 0.3%, vds 0.14 v at ss_cold} 45 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=MT2 l=1.8u w=405u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=l127 lab=sb}
-C {lab_pin.sym} 280 750 0 0 {name=l128 lab=ib}
-C {lab_pin.sym} 320 780 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 320 750 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MQ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l131 lab=d1}
-C {lab_pin.sym} -20 1000 0 0 {name=l132 lab=pp}
-C {lab_pin.sym} 20 1030 0 1 {name=l133 lab=sca}
-C {lab_pin.sym} 20 1000 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MB1 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 1 {name=l57 lab=vpx}
+C {lab_pin.sym} 280 -250 0 0 {name=l58 lab=ib}
+C {lab_pin.sym} 320 -220 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 320 -250 0 1 {name=l60 lab=vss}
+T {12.2 ua at high vds} 345 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=MPD l=3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -280 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 580 -250 0 0 {name=l62 lab=vpb}
+C {lab_pin.sym} 620 -220 0 1 {name=l63 lab=vpb}
+C {lab_pin.sym} 620 -250 0 1 {name=l64 lab=vdd}
+T {source master, 1:12.75, 153 ua} 645 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MB2 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -280 0 1 {name=l65 lab=vcx}
+C {lab_pin.sym} 880 -250 0 0 {name=l66 lab=ib}
+C {lab_pin.sym} 920 -220 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 920 -250 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPB l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -280 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1180 -250 0 0 {name=l70 lab=vpc}
+C {lab_pin.sym} 1220 -220 0 1 {name=l71 lab=vpc}
+C {lab_pin.sym} 1220 -250 0 1 {name=l72 lab=vdd}
+T {vsd ps 0.21, pc 0.20 at ss_cold} 1245 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=MPR l=3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -280 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1480 -250 0 0 {name=l74 lab=vpb}
+C {lab_pin.sym} 1520 -220 0 1 {name=l75 lab=vrn}
+C {lab_pin.sym} 1520 -250 0 1 {name=l76 lab=vdd}
+T {vrn = 12.2 ua * rn} 1545 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -250 0 0 {name=RN w=1e-6 l=67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -280 0 1 {name=l77 lab=vrn}
+C {lab_pin.sym} 1800 -220 0 1 {name=l78 lab=vss}
+T {17.5k: vds(ns) 0.2 v} 1845 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -250 0 0 {name=MB3 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -280 0 1 {name=l79 lab=gk}
+C {lab_pin.sym} 2080 -250 0 0 {name=l80 lab=ib}
+C {lab_pin.sym} 2120 -220 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 2120 -250 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -280 0 1 {name=l83 lab=rkt}
+C {lab_pin.sym} 2400 -220 0 1 {name=l84 lab=gk}
+T {18.8k: gk = vdd - 0.27 v} 2445 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
+C {lab_pin.sym} 20 30 0 1 {name=l87 lab=fa}
+C {lab_pin.sym} 20 0 0 1 {name=l88 lab=vdd}
+T {l=3u: ro at 150 ua, vdss 0.16 v} 45 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
+C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fb}
+C {lab_pin.sym} 320 0 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l93 lab=fa}
+C {lab_pin.sym} 580 0 0 0 {name=l94 lab=vpc}
+C {lab_pin.sym} 620 30 0 1 {name=l95 lab=pp}
+C {lab_pin.sym} 620 0 0 1 {name=l96 lab=vdd}
+T {w/l=40: vdss 0.18 v, low c at p} 645 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=fb}
+C {lab_pin.sym} 880 0 0 0 {name=l98 lab=vpc}
+C {lab_pin.sym} 920 30 0 1 {name=l99 lab=pn}
+C {lab_pin.sym} 920 0 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MCI1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l101 lab=fa}
+C {lab_pin.sym} 1180 0 0 0 {name=l102 lab=gk}
+C {lab_pin.sym} 1220 30 0 1 {name=l103 lab=ka}
+C {lab_pin.sym} 1220 0 0 1 {name=l104 lab=vss}
+T {pair cascode: rout at fold, no miller} 1245 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCI2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l105 lab=fb}
+C {lab_pin.sym} 1480 0 0 0 {name=l106 lab=gk}
+C {lab_pin.sym} 1520 30 0 1 {name=l107 lab=kb}
+C {lab_pin.sym} 1520 0 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNC1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l109 lab=pp}
+C {lab_pin.sym} -20 250 0 0 {name=l110 lab=gna}
+C {lab_pin.sym} 20 280 0 1 {name=l111 lab=na}
+C {lab_pin.sym} 20 250 0 1 {name=l112 lab=vss}
+T {boosted ncasc, vdss 0.15 v} 45 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNC2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
+C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
+C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
+C {lab_pin.sym} 320 250 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=56.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l117 lab=na}
+C {lab_pin.sym} 580 250 0 0 {name=l118 lab=ib}
+C {lab_pin.sym} 620 280 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 620 250 0 1 {name=l120 lab=vss}
+T {22 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=56.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=l121 lab=nb}
+C {lab_pin.sym} 880 250 0 0 {name=l122 lab=ib}
+C {lab_pin.sym} 920 280 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 920 250 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNF1 l=1u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l125 lab=na}
+C {lab_pin.sym} 1180 250 0 0 {name=l126 lab=vns}
+C {lab_pin.sym} 1220 280 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1220 250 0 1 {name=l128 lab=vss}
+T {26 ua from cmfb, l=1u: small gate c} 1245 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l129 lab=nb}
+C {lab_pin.sym} 1480 250 0 0 {name=l130 lab=vns}
+C {lab_pin.sym} 1520 280 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1520 250 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MXT1 l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l134 lab=vpb}
+C {lab_pin.sym} 20 530 0 1 {name=l135 lab=tba}
+C {lab_pin.sym} 20 500 0 1 {name=l136 lab=vdd}
+T {boost amp: na held at vrn} 45 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MXA1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l137 lab=tba}
+C {lab_pin.sym} 280 500 0 0 {name=l138 lab=na}
+C {lab_pin.sym} 320 530 0 1 {name=l139 lab=gna}
+C {lab_pin.sym} 320 500 0 1 {name=l140 lab=vdd}
+T {pmos pair: input near vss} 345 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MXB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l141 lab=tba}
+C {lab_pin.sym} 580 500 0 0 {name=l142 lab=vrn}
+C {lab_pin.sym} 620 530 0 1 {name=l143 lab=bda}
+C {lab_pin.sym} 620 500 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MXL1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l145 lab=gna}
+C {lab_pin.sym} 880 500 0 0 {name=l146 lab=bda}
+C {lab_pin.sym} 920 530 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 920 500 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MXD1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l149 lab=bda}
+C {lab_pin.sym} 1180 500 0 0 {name=l150 lab=bda}
+C {lab_pin.sym} 1220 530 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1220 500 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MXT2 l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1480 500 0 0 {name=l154 lab=vpb}
+C {lab_pin.sym} 1520 530 0 1 {name=l155 lab=tbb}
+C {lab_pin.sym} 1520 500 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MXA2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l157 lab=tbb}
+C {lab_pin.sym} 1780 500 0 0 {name=l158 lab=nb}
+C {lab_pin.sym} 1820 530 0 1 {name=l159 lab=gnb}
+C {lab_pin.sym} 1820 500 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MXB2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l161 lab=tbb}
+C {lab_pin.sym} 2080 500 0 0 {name=l162 lab=vrn}
+C {lab_pin.sym} 2120 530 0 1 {name=l163 lab=bdb}
+C {lab_pin.sym} 2120 500 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MXL2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 1 {name=l165 lab=gnb}
+C {lab_pin.sym} 2380 500 0 0 {name=l166 lab=bdb}
+C {lab_pin.sym} 2420 530 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2420 500 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 500 0 0 {name=MXD2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 470 0 1 {name=l169 lab=bdb}
+C {lab_pin.sym} 2680 500 0 0 {name=l170 lab=bdb}
+C {lab_pin.sym} 2720 530 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 2720 500 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l173 lab=ka}
+C {lab_pin.sym} -20 750 0 0 {name=l174 lab=inp}
+C {lab_pin.sym} 20 780 0 1 {name=l175 lab=sa}
+C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vss}
+T {weak inv, gm 2.1 ms at 105 ua} 45 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
+C {lab_pin.sym} 280 750 0 0 {name=l178 lab=inn}
+C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
+C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=10.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
+C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
+T {2.7k: gm 0.5 ms half-circuit} 645 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
+C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
+C {lab_pin.sym} 920 780 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 920 750 0 1 {name=l186 lab=vss}
+T {1:10, vds 0.19 v at ss_cold} 945 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MT2 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l187 lab=sb}
+C {lab_pin.sym} 1180 750 0 0 {name=l188 lab=ib}
+C {lab_pin.sym} 1220 780 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1220 750 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MQ1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l191 lab=vgc}
+C {lab_pin.sym} -20 1000 0 0 {name=l192 lab=pp}
+C {lab_pin.sym} 20 1030 0 1 {name=l193 lab=sca}
+C {lab_pin.sym} 20 1000 0 1 {name=l194 lab=vss}
 T {cmfb sense: gates only on p} 45 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MQ2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l135 lab=vgc}
-C {lab_pin.sym} 280 1000 0 0 {name=l136 lab=vcm}
-C {lab_pin.sym} 320 1030 0 1 {name=l137 lab=sca}
-C {lab_pin.sym} 320 1000 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MQ3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l139 lab=d1}
-C {lab_pin.sym} 580 1000 0 0 {name=l140 lab=pn}
-C {lab_pin.sym} 620 1030 0 1 {name=l141 lab=scb}
-C {lab_pin.sym} 620 1000 0 1 {name=l142 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MQ4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l143 lab=vgc}
-C {lab_pin.sym} 880 1000 0 0 {name=l144 lab=vcm}
-C {lab_pin.sym} 920 1030 0 1 {name=l145 lab=scb}
-C {lab_pin.sym} 920 1000 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MCD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 1180 1000 0 0 {name=l148 lab=vgc}
-C {lab_pin.sym} 1220 1030 0 1 {name=l149 lab=vgc}
-C {lab_pin.sym} 1220 1000 0 1 {name=l150 lab=vdd}
-T {trim master, 1:3} 1245 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MCE l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 1480 1000 0 0 {name=l152 lab=d1}
-C {lab_pin.sym} 1520 1030 0 1 {name=l153 lab=d1}
-C {lab_pin.sym} 1520 1000 0 1 {name=l154 lab=vdd}
-T {dummy load} 1545 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MTA l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l155 lab=sca}
-C {lab_pin.sym} 1780 1000 0 0 {name=l156 lab=ib}
-C {lab_pin.sym} 1820 1030 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 1820 1000 0 1 {name=l158 lab=vss}
-T {10 ua} 1845 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MTB l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l159 lab=scb}
-C {lab_pin.sym} 2080 1000 0 0 {name=l160 lab=ib}
-C {lab_pin.sym} 2120 1030 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 2120 1000 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MQ2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l195 lab=d1}
+C {lab_pin.sym} 280 1000 0 0 {name=l196 lab=vcm}
+C {lab_pin.sym} 320 1030 0 1 {name=l197 lab=sca}
+C {lab_pin.sym} 320 1000 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MQ3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l199 lab=vgc}
+C {lab_pin.sym} 580 1000 0 0 {name=l200 lab=pn}
+C {lab_pin.sym} 620 1030 0 1 {name=l201 lab=scb}
+C {lab_pin.sym} 620 1000 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MQ4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l203 lab=d1}
+C {lab_pin.sym} 880 1000 0 0 {name=l204 lab=vcm}
+C {lab_pin.sym} 920 1030 0 1 {name=l205 lab=scb}
+C {lab_pin.sym} 920 1000 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MTA l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l207 lab=sca}
+C {lab_pin.sym} 1180 1000 0 0 {name=l208 lab=ib}
+C {lab_pin.sym} 1220 1030 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 1220 1000 0 1 {name=l210 lab=vss}
+T {10 ua} 1245 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MTB l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l211 lab=scb}
+C {lab_pin.sym} 1480 1000 0 0 {name=l212 lab=ib}
+C {lab_pin.sym} 1520 1030 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 1520 1000 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MCD l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1780 1000 0 0 {name=l216 lab=vgc}
+C {lab_pin.sym} 1820 1030 0 1 {name=l217 lab=vgc}
+C {lab_pin.sym} 1820 1000 0 1 {name=l218 lab=vdd}
+T {p high: more sink current} 1845 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MCE l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 2080 1000 0 0 {name=l220 lab=d1}
+C {lab_pin.sym} 2120 1030 0 1 {name=l221 lab=d1}
+C {lab_pin.sym} 2120 1000 0 1 {name=l222 lab=vdd}
+T {dummy load} 2145 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 2380 1000 0 0 {name=l224 lab=vgc}
+C {lab_pin.sym} 2420 1030 0 1 {name=l225 lab=vns}
+C {lab_pin.sym} 2420 1000 0 1 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1000 0 0 {name=MND l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 1 {name=l227 lab=vns}
+C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
+C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
+T {cm loop gain ~8 into 31.7k} 2745 1040 0 0 0.2 0.2 {}

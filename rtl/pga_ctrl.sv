@@ -27,6 +27,7 @@ module pga_ctrl #(
   logic [3:0] code;
   logic [3:0] code_q;
   logic [3:0] sections;
+  logic [7:0] tuning;
 
   // rx_en synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -38,6 +39,7 @@ module pga_ctrl #(
   always_comb begin
     code     = (gain > 4'd10) ? 4'd10 : gain;
     sections = pga_ctrl_pkg::sections_for(code, bw);
+    tuning   = pga_ctrl_pkg::tuning_for(code, sections);
   end
 
   // power-up, wide and narrow phases of the offset loop
@@ -103,8 +105,8 @@ module pga_ctrl #(
       dc_wide <= rx_sync[1] && phase == WIDE;
       g       <= 11'd1 << code;
       sec     <= sections;
-      cc      <= pga_ctrl_pkg::cc_for(sections);
-      cpn     <= pga_ctrl_pkg::cpn_for(code, sections);
+      cc      <= tuning[7:4];
+      cpn     <= tuning[3:0];
     end
   end
 

@@ -29,12 +29,12 @@ noise v(pp,pn) vip lin 1 1meg 1meg 1
 setplot noise1
 let g = onoise_spectrum / inoise_spectrum
 let vn_in = inoise_spectrum
-let vn_loads = sqrt(2) * onoise_n.x1.xml1.nsg13_lv_pmos / g
+let vn_tops = sqrt(2) * onoise_n.x1.xmps1.nsg13_lv_pmos / g
+let vn_sinks = sqrt(2) * onoise_n.x1.xmns1.nsg13_lv_nmos / g
 let vn_tails = sqrt(2) * onoise_n.x1.xmt1.nsg13_lv_nmos / g
-let vn_trims = sqrt(2) * onoise_n.x1.xmk1.nsg13_lv_pmos / g
 let vn_rs = onoise_n.x1.xrs.nr1 / g
 let vn_pair = sqrt(2) * onoise_n.x1.xm1.nsg13_lv_nmos / g
-let vn_casc = sqrt(2 * (onoise_n.x1.xmc1.nsg13_lv_nmos^2 + onoise_n.x1.xmpc1.nsg13_lv_pmos^2)) / g
-print vn_in vn_loads vn_tails vn_trims vn_rs vn_pair vn_casc
+let vn_casc = sqrt(2 * (onoise_n.x1.xmnc1.nsg13_lv_nmos^2 + onoise_n.x1.xmpc1.nsg13_lv_pmos^2)) / g
+print vn_in vn_tops vn_sinks vn_tails vn_rs vn_pair vn_casc
 .endc
 .end

@@ -1,4 +1,4 @@
-pga_ota mismatch: input offset and tail, load current mismatch over 40 monte carlo runs, outputs held at vcm
+pga_ota mismatch: input offset and tail, top source current mismatch over 40 monte carlo runs, outputs held at vcm
 .include ../../cells/pga_ota.spice
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ
@@ -30,7 +30,7 @@ while k < nrun
   op
   let vos[k] = (i(vpp) - i(vpn)) / 0.5m
   let dt[k] = (@n.x1.xmt1.nsg13_lv_nmos[ids] - @n.x1.xmt2.nsg13_lv_nmos[ids]) / @n.x1.xmt1.nsg13_lv_nmos[ids]
-  let dl[k] = (@n.x1.xml1.nsg13_lv_pmos[ids] - @n.x1.xml2.nsg13_lv_pmos[ids]) / @n.x1.xml1.nsg13_lv_pmos[ids]
+  let dl[k] = (@n.x1.xmps1.nsg13_lv_pmos[ids] - @n.x1.xmps2.nsg13_lv_pmos[ids]) / @n.x1.xmps1.nsg13_lv_pmos[ids]
   let k = k + 1
 end
 let sigma_vos = sqrt(mean(vos^2) - mean(vos)^2)

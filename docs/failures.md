@@ -1,0 +1,68 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and the fix. Runs are named by their bench
+(benches/blocks/ for block benches, benches/ for stage benches).
+
+## pga_ota
+
+| Failure | Cause | Fix |
+|---|---|---|
+| inp drove pn in the first netlist | the cascode drains were crossed | drains swapped, so that inp pulls pp down (ota_gm) |
+| R_P of 0.26 to 0.95 MOhm with plain cascodes | the intrinsic gain of sg13_lv NMOS is only 20 to 30 at these drain voltages | gain-boosted NMOS and PMOS cascodes (ota_rout) |
+| R_P negative (-3 MOhm) | a resistor load on the NMOS boost amplifier returned its current into the tail node | PMOS current-source load on that amplifier |
+| load or cascode in triode at ss_cold and ff_hot | the PMOS boost with a current-source load left its gate spread at 0.24 to 0.36 V | resistor load whose current tracks the gate, wider loads (ota_sat) |
+| 22 uA drawn with en = 0 | the boost resistors kept a path to vss | series switch MS8 (ota_en) |
+| tail mirror ratio 14.9 instead of 18 | diode and tail fingers had different widths | equal finger width |
+| common-mode loop rang, 100% overshoot at ss_cold | CMFB trim devices at L = 2 um | L = 1 um (ota_cmstep) |
+| R_P read half its value | the bench's 1 kH open was only 6 MOhm at 1 kHz | 1/Re(Y) with 1 MH (ota_rout) |
+| stage HD3 -34 dBc at 20 dB (limit -40) | the telescopic output current compressed while P swung +-0.12 V per side: the current through Ra carried -33 dB of third harmonic, -54 dB with P held at vcm | folded cascode: PMOS sources and cascodes above P, a gain-boosted NMOS cascode and sinks below it (ota_hd3_p: -69 dBc) |
+| folded cascode with R_P of 0.5 to 0.7 MOhm | NMOS gm*ro is 20 to 45 even at L = 8 um | gain boost on the NMOS cascode only (ota_rout) |
+| sink in triode at ff_hot | a one-transistor booster set the sink's drain to its own 0.07 V gate-source voltage | a PMOS-pair booster referred to 12 uA in 17.5 kOhm (ota_sat) |
+| common-mode loop oscillated | the CMFB drove the whole sink through about 3 pF of gate, a 20 MHz pole inside the loop | the sink split into a fixed part from ib and a short CMFB-driven part (ota_cmstep) |
+| 2.6 uA with en = 0 at ff_hot | the ib mirrors leaked into nodes that the off switches pull to vdd | series switches MS8 to MS11 (ota_en) |
+| common mode -79 mV off at ss_hot | the ratio of the top sources to the tails drifted over corners beyond the CMFB's range | the fixed sink tracks the tails, sources and CMFB sink re-centred (ota_cm) |
+| R_P 1.9 MOhm at ss_hot | the PMOS source and cascode needed 0.45 V above P where 0.42 V was left | source L 3 um, cascode 40/1 um, cascode-bias diode resized |
+| input capacitance 208 fF | a 160/1 um pair | back to 80/0.5 um (64 fF) |
+| HD3 -15 dBc at 0 dB, 0.8 Vpp | each folded branch carries 48 uA, under the 100 uA peak that 0 dB needs; at ss_cold the tail also falls to 44 mV | open: the first cut traded the 0 dB range for 20 dB linearity (pending row hd3_code0) |
+
+## pga_bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| ib outputs settled in 0.55 us and read 9.5% high at ff | drain-induced barrier lowering in short PMOS mirrors | L = 2 um PMOS, 5 uA reference branch, rppd source degeneration (bias_settle, bias_ib) |
+
+## pga_foa
+
+| Failure | Cause | Fix |
+|---|---|---|
+| first-stage gain 26 dB, A0 48 dB | NMOS gm/gds is about 20 even at L = 1 um | cascode in each section with replica bias (foa_ol) |
+| an all-off state at ss_cold | the cascode bias took its current from the CMFB node | its own PMOS bias from the ib mirror |
+| open-loop bench converged to a false state | DC feedback through an inductor tied the input common mode to the output's, and the failed operating point fell back silently to a transient one | DC-only differential feedback with the input common mode at vcm |
+| GBW 215 MHz and no phase margin at ss_cold | the Cc and second-stage switches did not conduct with the first-stage node at 0.54 V | switch PMOS well tied to the first-stage side, 3 um PMOS per unit, second stage widened to 12 um |
+| 37 mV common-mode error at ff_hot | the second-stage gate switch's well sat on the first-stage node and was forward biased in off sections | well moved to the gate side (foa_cm) |
+| common-mode margin 27 deg and ringing | load gates switched through 0.3 um PMOS from the CMFB node made a slow pole | PMOS switch in the load source, matching dummy at the CMFB diode |
+| outputs latched at 0 V | a fixed current into the CMFB diode, meant to lower the loop gain | removed |
+| sec = 0001 at a rail at ff_hot | wide tails (W/L 8) leaked with their gate at 0 V | W/L 1 tails on the sink mirror |
+| 486 uA at full setting | sink mirror at L = 1 um gave 14.8 uA a unit | L = 2 um, 8 fingers (foa_idd) |
+| gear integration stopped with 'timestep too small' at ff | the kit's MOS models at fast edges | foa_swing integrates with trap |
+
+## pga_rnet and pga_dcoc
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 23 uA into pp, shorted nets | two devices placed on the same point merged their pin labels | a label-clash check in the schematic placer, rows moved |
+| integrator DC gain 15 to 27 | plain NMOS pair with a low Early voltage, and a resistive common-mode sense loading the output | self-cascoded input pair; the common-mode loop holds the Gm_dc source midpoint at vdd/4 with no resistive load (gain about 60) |
+| Gm_dc output resistance 2 MOhm, then cascodes off or in triode | no cascodes; then a 0.3 V PMOS cascode bias and an NMOS cascode in triode at ff_hot | bias diode density fixed, source common mode at vdd/4, L = 4 um cascodes (dcoc_rout; still 11.8 MOhm against 20) |
+| wide cut-off at code 0 half its aim | the OTA's 1/gm (7.7 kOhm) adds to the 13 kOhm wide resistor | taps calibrated at tt (dcoc_ol) |
+| sense switch 11.8 kOhm at ss_cold near vcm + 0.06 V | crossover of the NMOS and PMOS halves | NMOS L = 0.5 um, wider PMOS (switch_ron) |
+| Ra/Rb of 0.96 at code 0 | entry switch resistance against a 1.17 kOhm Ra | entry switches twice as wide on codes 0 to 3 (rnet_ra) |
+| MOS resistors in moderate inversion | units too wide for the current | 1/2 um units, weak inversion |
+
+## Stage, logic and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| netlists started with `**.subckt` | xschem applied only the last of two `--tcl` options | one `--tcl` option holding both settings (make netlists) |
+| the control-logic wiring test saw no gain step | the test's gain word went from 12 to 15, and both clamp to 10 | the test steps from 12 to 7 (tests/ctrl_wiring.sp) |
+| the sequenced benches took 6 minutes for 21 us | the 26 MHz pulse clock put four breakpoints a period into the whole analog run | the reference is a sine squared at the logic's input threshold, 2.5 times faster (benches/ctrl_sources.spice) |
+| a post script's window ran past the end of the run | the 14 dB window ended exactly at the last time point | windows end 0.5 us before the run (benches/post/figures.py) |
