@@ -35,7 +35,7 @@ let vout_nv = onoise_spectrum*1e9
 print vn_nv vout_nv
 print all > noise_parts.txt
 noise v(rl) ilone lin 1 1meg 1meg
-setplot noise3
+setplot noise2
 let rppd_nv = onoise_spectrum*1e9
 let rlone_ohm = op1.rlone_ohm
 print rppd_nv rlone_ohm > noise_lone.txt
