@@ -21,8 +21,8 @@ def figures(tmp_path_factory):
     with open(os.path.join(ROOT, "stage", "pga_ctrl_io.spice")) as handle:
         io = handle.read().replace("$ROOT", ROOT)
     (folder / "pga_ctrl_io.spice").write_text(io)
-    with open(os.path.join(ROOT, "tests", "ctrl_wiring.sp")) as handle:
-        deck = handle.read().replace("../stage/pga_ctrl_io.spice", "pga_ctrl_io.spice")
+    with open(os.path.join(ROOT, "tests", "cases", "ctrl_wiring.sp")) as handle:
+        deck = handle.read().replace("../../stage/pga_ctrl_io.spice", "pga_ctrl_io.spice")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,

@@ -6,6 +6,11 @@ PINS = {
     'cmim': ('sg13g2_pr/cap_cmim.sym', {'c0': (0, -30), 'c1': (0, 30)}),
 }
 
+def row(y, items, x0=0, dx=300):
+    """Devices of one row, 300 apart from x0."""
+    return [(k, n, x0 + i * dx, y, a, nets, note) for i, (k, n, a, nets, note) in enumerate(items)]
+
+
 def write(path, ports, devs, texts=()):
     out = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
     for t, x, y in texts:

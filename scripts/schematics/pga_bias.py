@@ -1,10 +1,8 @@
 import sys
 import os
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ota_sch import write
+from ota_sch import row, write
 N, P, R, C = 'nmos', 'pmos', 'rppd', 'cmim'
-def row(y, items, x0=0, dx=300):
-    return [(k, n, x0 + i * dx, y, a, nets, note) for i, (k, n, a, nets, note) in enumerate(items)]
 sw = dict(w='1u', l='0.13u')
 devs = []
 devs += row(-500, [

@@ -1,7 +1,7 @@
 pga_ctrl wiring through d_cosim, bridges and kit buffers
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
-.include ../stage/pga_ctrl_io.spice
+.include ../../stage/pga_ctrl_io.spice
 .param vdd=1.2
 vdd vdd 0 {vdd}
 

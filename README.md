@@ -71,8 +71,7 @@ and section group, the widest -3 dB bandwidth with at most 0.5 dB of peaking.
 
 Worst figure over the corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) of each row, from
 `signoff run signoff/pga.toml` on this tree (build/signoff/pga/report.json). Every figure is from the
-schematic with estimated wire loads: no block is drawn yet, so none is extracted. The noise row is from
-`signoff sim signoff/pga.toml noise --corner tt`.
+schematic with estimated wire loads: no block is drawn yet, so none is extracted.
 
 | Row | Limit | Figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -86,7 +85,7 @@ schematic with estimated wire loads: no block is drawn yet, so none is extracted
 | offset | +-15 mV, 3 sigma of 30 | -4.97 mV | tt | schematic | met |
 | settle | <= 10 us | 4.51 us at ss_hot; no figure at ss_cold | ss_cold | schematic | pending |
 | hd3 | <= -40 dBc | -29.1 dBc (tt -36.9) | ss_hot | schematic | pending |
-| noise (stretch) | <= 15 nV/rtHz | 27.0 nV/rtHz | tt | schematic | printed |
+| noise (stretch) | <= 15 nV/rtHz | 30.6 nV/rtHz (tt 27.0) | ss_hot | schematic | printed, not met |
 | hpf_narrow (stretch) | 4 to 20 kHz | 5.39 to 16.6 kHz | all | schematic | met |
 | stability, startup, model_bw | | not built yet | | | pending |
 | ctrl_bench, ctrl_checks, ctrl_reset, flow_* | | not built yet | | | pending |
@@ -146,5 +145,5 @@ threshold, because a pulse clock puts four breakpoints a period into the whole a
 
 `.ci/run` installs its packages, builds every view from source, checks that the committed generated files
 equal the fresh ones, runs `make test` and `signoff run signoff/pga.toml`, prints signoff/pending and exits
-with the sign-off's status. The sign-off run took 20 minutes on 8 cores; the whole of CI is timed at the
-end of its output.
+with the sign-off's status. On a clean clone with 8 cores the whole of CI took 1005 s, of which the sign-off
+run's spec check took 988 s; CI prints its time on its last lines.

@@ -55,6 +55,8 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | Gm_dc output resistance 2 MOhm, then cascodes off or in triode | no cascodes; then a 0.3 V PMOS cascode bias and an NMOS cascode in triode at ff_hot | bias diode density fixed, source common mode at vdd/4, L = 4 um cascodes (dcoc_rout; still 11.8 MOhm against 20) |
 | wide cut-off at code 0 half its aim | the OTA's 1/gm (7.7 kOhm) adds to the 13 kOhm wide resistor | taps calibrated at tt (dcoc_ol) |
 | sense switch 11.8 kOhm at ss_cold near vcm + 0.06 V | crossover of the NMOS and PMOS halves | NMOS L = 0.5 um, wider PMOS (switch_ron) |
+| stage HD3 -36.9 dBc at tt after the OTA was folded | the Gm_dc output of the offset loop sits on P and its output devices lose headroom while P swings +-0.12 V per side; the stage with pga_dcoc removed reads -66.8 dBc (scratch run of the hd3 deck) | open: move the injection to a quiet node (the OTA's folding nodes) or give Gm_dc a folded output |
+| settle gives no figure at ss_cold | at gain code 2 the offset loop does not pull the output in during the wide phase and 26.5 mV is left (codes 10 settles in 4.1 us) | open: the wide path of pga_dcoc at low codes and ss_cold |
 | Ra/Rb of 0.96 at code 0 | entry switch resistance against a 1.17 kOhm Ra | entry switches twice as wide on codes 0 to 3 (rnet_ra) |
 | MOS resistors in moderate inversion | units too wide for the current | 1/2 um units, weak inversion |
 

@@ -14,6 +14,6 @@ named; "every corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot.
 | DR5: the offset loop cannot reach its correction range | offset_range (input offset from -50 to +50 mV) at every corner; offset_in (+-20 mV added to 30 mismatch samples at tt) | residual 3.7 to 9.1 mV at four corners, 19.6 mV at ff_hot (pending); integrator swing 0.40 V differential at tt; offset_in 3 sigma 6.2 and -4.5 mV (limit 15) |
 | DR6: off sections pin the output | cm_sections (each single section, code 10) at every corner; ac_min | common-mode error at most 5.8 mV (ff_hot); bw_min 5.2 to 11.7 MHz |
 | DR7: no settling margin at the slow corners | settle at every corner, codes 10, 2 and 0, +-20 mV, with pga_ctrl in d_cosim | 3.52 us at tt, 4.51 us at ss_hot, hand-over residual at most 2.2 mV; at ss_cold the loop does not correct at code 2 (pending) |
-| DR8: the noise budget referred the OTA's noise through gm | noise, with each block's contribution and a lone 5.6 kOhm rppd | 27.0 nV/rtHz at tt (OTA 25.6, offset loop 7.8, gain network 2.8, FOA 1.5); the stretch limit of 15 is not met; the lone rppd reads 9.61 nV/rtHz against 9.61 from 4kTR (`signoff sim signoff/pga.toml noise --corner tt`) |
+| DR8: the noise budget referred the OTA's noise through gm | noise, with each block's contribution and a lone 5.6 kOhm rppd | 23.9 to 30.6 nV/rtHz over the corners, 27.0 at tt (OTA 25.6, offset loop 7.8, gain network 2.8, FOA 1.5); the stretch limit of 15 is not met; the lone rppd reads 9.61 nV/rtHz against 9.61 from 4kTR (`signoff sim signoff/pga.toml noise --corner tt`) |
 | DR9: a second-order model misses the bandwidth | model_bw | not run yet: the model is not built |
-| DR10: CI time | offset from the operating point; the CI time in the README | the whole sign-off run took 20 minutes on 8 cores |
+| DR10: CI time | offset from the operating point; the CI time in the README | CI on a clean clone took 1005 s on 8 cores, the spec check 988 s of it |
