@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan of the stage was reviewed before design work by reviewers who had the requirements and the
-plan only, and who worked concrete failing cases through it by hand. The first round found DR1 to DR10;
+Before design work, reviewers who had only the requirements and the plan worked concrete failing
+cases through the plan by hand. The first round found DR1 to DR10;
 a second reading of the plan found three more cases (R1 to R3). Every fix below is in the design, and
-each case is covered by a bench of ``signoff/pga.toml`` or, where the part is not built yet, stands in
+each case has a bench in ``signoff/pga.toml`` or, where the part is not built yet, stands in
 ``signoff/pending``. The results of those runs are in ``docs/review.md``.
 
 .. list-table::
