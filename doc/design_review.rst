@@ -3,7 +3,8 @@ Design review of the plan
 
 Before design work, reviewers who had only the requirements and the plan worked concrete failing
 cases through the plan by hand. The first round found DR1 to DR10;
-a second reading of the plan found three more cases (R1 to R3). Every fix below is in the design, and
+a second reading of the plan found three more cases (R1 to R3). Every fix below is in the design
+(R1 has none yet), and
 each case has a bench in ``signoff/pga.toml`` or, where the part is not built yet, stands in
 ``signoff/pending``. The results of those runs are in ``docs/review.md``.
 
