@@ -32,99 +32,57 @@ package pga_ctrl_pkg;
   // Miller capacitance and Cpn codes for each gain code and section group
   // (1, 2-3, 4-7, 8-14, 15 units): the widest response with at most 0.5 dB of
   // peaking at tt, chosen by scripts/cpn_table.py; the cases below are printed
-  // by its --sv option
+  // by its --sv option, Miller code in the upper half
   function automatic logic [7:0] tuning_for(input logic [3:0] code, input logic [3:0] sections);
     logic [2:0] group;
-    logic [3:0] cc;
-    logic [3:0] cpn;
+    logic [7:0] tune;
     if (sections <= 4'd1)       group = 3'd0;
     else if (sections <= 4'd3)  group = 3'd1;
     else if (sections <= 4'd7)  group = 3'd2;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
-    // cc: from docs/cpn_table.md
+    // {cc, cpn}: from docs/cpn_table.md
     case ({code, group})
-      {4'd0, 3'd3}: cc = 4'd9;
-      {4'd0, 3'd4}: cc = 4'd14;
-      {4'd1, 3'd3}: cc = 4'd7;
-      {4'd1, 3'd4}: cc = 4'd14;
-      {4'd2, 3'd2}: cc = 4'd10;
-      {4'd2, 3'd3}: cc = 4'd7;
-      {4'd2, 3'd4}: cc = 4'd14;
-      {4'd3, 3'd2}: cc = 4'd8;
-      {4'd3, 3'd3}: cc = 4'd11;
-      {4'd3, 3'd4}: cc = 4'd14;
-      {4'd4, 3'd2}: cc = 4'd7;
-      {4'd4, 3'd3}: cc = 4'd7;
-      {4'd4, 3'd4}: cc = 4'd14;
-      {4'd5, 3'd2}: cc = 4'd10;
-      {4'd5, 3'd3}: cc = 4'd7;
-      {4'd5, 3'd4}: cc = 4'd14;
-      {4'd6, 3'd1}: cc = 4'd2;
-      {4'd6, 3'd2}: cc = 4'd3;
-      {4'd6, 3'd3}: cc = 4'd7;
-      {4'd6, 3'd4}: cc = 4'd14;
-      {4'd7, 3'd1}: cc = 4'd2;
-      {4'd7, 3'd2}: cc = 4'd3;
-      {4'd7, 3'd3}: cc = 4'd7;
-      {4'd7, 3'd4}: cc = 4'd14;
-      {4'd8, 3'd1}: cc = 4'd1;
-      {4'd8, 3'd2}: cc = 4'd3;
-      {4'd8, 3'd3}: cc = 4'd7;
-      {4'd8, 3'd4}: cc = 4'd14;
-      {4'd9, 3'd1}: cc = 4'd1;
-      {4'd9, 3'd2}: cc = 4'd3;
-      {4'd9, 3'd3}: cc = 4'd7;
-      {4'd9, 3'd4}: cc = 4'd14;
-      {4'd10, 3'd0}: cc = 4'd0;
-      {4'd10, 3'd1}: cc = 4'd1;
-      {4'd10, 3'd2}: cc = 4'd3;
-      {4'd10, 3'd3}: cc = 4'd7;
-      {4'd10, 3'd4}: cc = 4'd14;
-      default: cc = 4'd0;
+      {4'd0, 3'd3}: tune = {4'd9, 4'd0};
+      {4'd0, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd1, 3'd3}: tune = {4'd7, 4'd0};
+      {4'd1, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd2, 3'd2}: tune = {4'd10, 4'd0};
+      {4'd2, 3'd3}: tune = {4'd7, 4'd0};
+      {4'd2, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd3, 3'd2}: tune = {4'd8, 4'd0};
+      {4'd3, 3'd3}: tune = {4'd11, 4'd0};
+      {4'd3, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd4, 3'd2}: tune = {4'd7, 4'd0};
+      {4'd4, 3'd3}: tune = {4'd7, 4'd13};
+      {4'd4, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd5, 3'd2}: tune = {4'd10, 4'd0};
+      {4'd5, 3'd3}: tune = {4'd7, 4'd9};
+      {4'd5, 3'd4}: tune = {4'd14, 4'd4};
+      {4'd6, 3'd1}: tune = {4'd2, 4'd15};
+      {4'd6, 3'd2}: tune = {4'd3, 4'd12};
+      {4'd6, 3'd3}: tune = {4'd7, 4'd6};
+      {4'd6, 3'd4}: tune = {4'd14, 4'd3};
+      {4'd7, 3'd1}: tune = {4'd2, 4'd11};
+      {4'd7, 3'd2}: tune = {4'd3, 4'd8};
+      {4'd7, 3'd3}: tune = {4'd7, 4'd4};
+      {4'd7, 3'd4}: tune = {4'd14, 4'd2};
+      {4'd8, 3'd1}: tune = {4'd1, 4'd12};
+      {4'd8, 3'd2}: tune = {4'd3, 4'd6};
+      {4'd8, 3'd3}: tune = {4'd7, 4'd2};
+      {4'd8, 3'd4}: tune = {4'd14, 4'd1};
+      {4'd9, 3'd1}: tune = {4'd1, 4'd8};
+      {4'd9, 3'd2}: tune = {4'd3, 4'd3};
+      {4'd9, 3'd3}: tune = {4'd7, 4'd1};
+      {4'd9, 3'd4}: tune = {4'd14, 4'd0};
+      {4'd10, 3'd0}: tune = {4'd0, 4'd13};
+      {4'd10, 3'd1}: tune = {4'd1, 4'd5};
+      {4'd10, 3'd2}: tune = {4'd3, 4'd2};
+      {4'd10, 3'd3}: tune = {4'd7, 4'd0};
+      {4'd10, 3'd4}: tune = {4'd14, 4'd0};
+      default: tune = 8'd0;
     endcase
-    // cpn: from docs/cpn_table.md
-    case ({code, group})
-      {4'd0, 3'd3}: cpn = 4'd0;
-      {4'd0, 3'd4}: cpn = 4'd0;
-      {4'd1, 3'd3}: cpn = 4'd0;
-      {4'd1, 3'd4}: cpn = 4'd0;
-      {4'd2, 3'd2}: cpn = 4'd0;
-      {4'd2, 3'd3}: cpn = 4'd0;
-      {4'd2, 3'd4}: cpn = 4'd0;
-      {4'd3, 3'd2}: cpn = 4'd0;
-      {4'd3, 3'd3}: cpn = 4'd0;
-      {4'd3, 3'd4}: cpn = 4'd0;
-      {4'd4, 3'd2}: cpn = 4'd0;
-      {4'd4, 3'd3}: cpn = 4'd13;
-      {4'd4, 3'd4}: cpn = 4'd0;
-      {4'd5, 3'd2}: cpn = 4'd0;
-      {4'd5, 3'd3}: cpn = 4'd9;
-      {4'd5, 3'd4}: cpn = 4'd4;
-      {4'd6, 3'd1}: cpn = 4'd15;
-      {4'd6, 3'd2}: cpn = 4'd12;
-      {4'd6, 3'd3}: cpn = 4'd6;
-      {4'd6, 3'd4}: cpn = 4'd3;
-      {4'd7, 3'd1}: cpn = 4'd11;
-      {4'd7, 3'd2}: cpn = 4'd8;
-      {4'd7, 3'd3}: cpn = 4'd4;
-      {4'd7, 3'd4}: cpn = 4'd2;
-      {4'd8, 3'd1}: cpn = 4'd12;
-      {4'd8, 3'd2}: cpn = 4'd6;
-      {4'd8, 3'd3}: cpn = 4'd2;
-      {4'd8, 3'd4}: cpn = 4'd1;
-      {4'd9, 3'd1}: cpn = 4'd8;
-      {4'd9, 3'd2}: cpn = 4'd3;
-      {4'd9, 3'd3}: cpn = 4'd1;
-      {4'd9, 3'd4}: cpn = 4'd0;
-      {4'd10, 3'd0}: cpn = 4'd13;
-      {4'd10, 3'd1}: cpn = 4'd5;
-      {4'd10, 3'd2}: cpn = 4'd2;
-      {4'd10, 3'd3}: cpn = 4'd0;
-      {4'd10, 3'd4}: cpn = 4'd0;
-      default: cpn = 4'd0;
-    endcase
-    return {cc, cpn};
+    return tune;
   endfunction
 
 endpackage

@@ -1,6 +1,6 @@
 """Sweeps the Cc and Cpn codes at each gain code and section group, and picks the widest flat response.
 
-cpn_table.py [--corner tt] [--jobs 4]: writes docs/cpn_table.md and prints the case tables for
+cpn_table.py [--corner tt] [--jobs 4]: writes docs/cpn_table.md and prints the case table for
 rtl/pga_ctrl_pkg.sv. Each deck holds 16 stages, one for each Cpn code; a deck whose text and
 cells are unchanged since its last run is not run again.
 """
@@ -96,7 +96,7 @@ def group_of(sections):
 
 
 def systemverilog(table_path):
-    """The case tables of rtl/pga_ctrl_pkg.sv, from the table that a sweep wrote."""
+    """The case table of rtl/pga_ctrl_pkg.sv, from the table that a sweep wrote."""
     rows = []
     with open(table_path) as handle:
         for line in handle:
@@ -105,14 +105,10 @@ def systemverilog(table_path):
                 rows.append(tuple(int(field) for field in fields[:4]))
     if not rows:
         raise SystemExit(f"{table_path}: no table rows")
-    text = []
-    for name, column in (("cc", 2), ("cpn", 3)):
-        text.append(f"    // {name}: from {os.path.relpath(table_path, ROOT)}")
-        text.append("    case ({code, group})")
-        for row in rows:
-            text.append(f"      {{4'd{row[0]}, 3'd{group_of(row[1])}}}: {name} = 4'd{row[column]};")
-        text.append(f"      default: {name} = 4'd0;")
-        text.append("    endcase")
+    text = [f"    // {{cc, cpn}}: from {os.path.relpath(table_path, ROOT)}", "    case ({code, group})"]
+    for code, units, cc, cpn in rows:
+        text.append(f"      {{4'd{code}, 3'd{group_of(units)}}}: tune = {{4'd{cc}, 4'd{cpn}}};")
+    text += ["      default: tune = 8'd0;", "    endcase"]
     return "\n".join(text)
 
 
@@ -120,7 +116,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--sv", action="store_true", help="print the case tables from docs/cpn_table.md")
+    parser.add_argument("--sv", action="store_true", help="print the case table from docs/cpn_table.md")
     args = parser.parse_args()
     if args.sv:
         print(systemverilog(os.path.join(ROOT, "docs", "cpn_table.md")))

@@ -81,6 +81,8 @@ def settle(folder):
         t_off = crossing(t, rx_en, level, rising=False, after=t_on)
         window = (t >= t_on) & (t <= t_off)
         t_handover = crossing(t, wide, level, rising=False, after=t_on)
+        if t_handover > t_off:
+            raise MeasureError(f"the wide phase of code {code} outlasts its receive period")
         for sign, v in offsets.items():
             settled = settle_time(t[window], v[window], t_on, 0.010)
             emit(f"t_us_code{code}_{sign}", settled * 1e6)
