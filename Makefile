@@ -6,21 +6,12 @@ CELLS := pga_bias pga_ota pga_foa pga_rnet pga_dcoc
 RTL := rtl/pga_ctrl_pkg.sv rtl/pga_ctrl.sv
 CONFIG := signoff/pga.toml
 
-.PHONY: all schematics netlists words ctrl sim wires test signoff clean
+.PHONY: all netlists words ctrl sim wires test signoff clean
 
-all: schematics netlists words ctrl
-
-# the schematics are placed from device lists, each pin on a label
-schematics:
-	mkdir -p build/schematics
-	for cell in $(CELLS); do \
-	  $(PYTHON) scripts/schematics/$$cell.py build/schematics/$$cell.sch > /dev/null || exit 1; \
-	  awk -v cell=$$cell 'NR == 7 { print "T {placed by scripts/schematics/" cell ".py (make schematics): edit there} -600 -1200 0 0 0.4 0.4 {}" } { print }' \
-	    build/schematics/$$cell.sch > cells/$$cell.sch; \
-	done
+all: netlists words ctrl
 
 # xschem writes the absolute schematic path on its first line: replaced so that the netlist is the same in every clone
-netlists: schematics
+netlists:
 	mkdir -p $(HOME)/.xschem build/xschem
 	for cell in $(CELLS); do \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \

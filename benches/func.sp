@@ -19,7 +19,7 @@ vgain0 gain0_s 0 pwl(0 0 11u 0 11.0002u {vdd})
 
 vsp sp cm dc 0 sin(0 {amp} 1meg)
 vsn sn cm dc 0 sin(0 {-amp} 1meg)
-xdut sp sn outp outn en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
+xdut sp sn outp outn en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
 
 .control

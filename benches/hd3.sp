@@ -16,36 +16,36 @@ rwide wide_s dc_wide 1k
 vspa spa cm dc 0 ac 0.5 sin(0 {amp_a} 1meg)
 vsna sna cm dc 0 ac -0.5 sin(0 {-amp_a} 1meg)
 rrsta rst_s dc_rst_a 1k
-xwa g10_a g9_a g8_a g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a sec3_a sec2_a sec1_a sec0_a
+xwa att_a tap5_a tap4_a tap3_a tap2_a tap1_a tap0_a sec3_a sec2_a sec1_a sec0_a
 + cc3_a cc2_a cc1_a cc0_a cpn3_a cpn2_a cpn1_a cpn0_a vdd 0 pga_words_g10_bw15
-xduta spa sna outpa outna en dc_rst_a dc_wide g10_a g9_a g8_a g7_a g6_a g5_a g4_a g3_a g2_a g1_a g0_a
+xduta spa sna outpa outna en dc_rst_a dc_wide att_a tap5_a tap4_a tap3_a tap2_a tap1_a tap0_a
 + sec3_a sec2_a sec1_a sec0_a cc3_a cc2_a cc1_a cc0_a cpn3_a cpn2_a cpn1_a cpn0_a vdd 0 pga_tb
 
 * 20 dB, full setting, integrator held in reset
 vspb spb cm dc 0 ac 0.5 sin(0 {amp_b} 1meg)
 vsnb snb cm dc 0 ac -0.5 sin(0 {-amp_b} 1meg)
 rrstb hold_s dc_rst_b 1k
-xwb g10_b g9_b g8_b g7_b g6_b g5_b g4_b g3_b g2_b g1_b g0_b sec3_b sec2_b sec1_b sec0_b
+xwb att_b tap5_b tap4_b tap3_b tap2_b tap1_b tap0_b sec3_b sec2_b sec1_b sec0_b
 + cc3_b cc2_b cc1_b cc0_b cpn3_b cpn2_b cpn1_b cpn0_b vdd 0 pga_words_g10_bw15
-xdutb spb snb outpb outnb en dc_rst_b dc_wide g10_b g9_b g8_b g7_b g6_b g5_b g4_b g3_b g2_b g1_b g0_b
+xdutb spb snb outpb outnb en dc_rst_b dc_wide att_b tap5_b tap4_b tap3_b tap2_b tap1_b tap0_b
 + sec3_b sec2_b sec1_b sec0_b cc3_b cc2_b cc1_b cc0_b cpn3_b cpn2_b cpn1_b cpn0_b vdd 0 pga_tb
 
 * 0 dB, full setting
 vspc spc cm dc 0 ac 0.5 sin(0 {amp_c} 1meg)
 vsnc snc cm dc 0 ac -0.5 sin(0 {-amp_c} 1meg)
 rrstc rst_s dc_rst_c 1k
-xwc g10_c g9_c g8_c g7_c g6_c g5_c g4_c g3_c g2_c g1_c g0_c sec3_c sec2_c sec1_c sec0_c
+xwc att_c tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c sec3_c sec2_c sec1_c sec0_c
 + cc3_c cc2_c cc1_c cc0_c cpn3_c cpn2_c cpn1_c cpn0_c vdd 0 pga_words_g0_bw15
-xdutc spc snc outpc outnc en dc_rst_c dc_wide g10_c g9_c g8_c g7_c g6_c g5_c g4_c g3_c g2_c g1_c g0_c
+xdutc spc snc outpc outnc en dc_rst_c dc_wide att_c tap5_c tap4_c tap3_c tap2_c tap1_c tap0_c
 + sec3_c sec2_c sec1_c sec0_c cc3_c cc2_c cc1_c cc0_c cpn3_c cpn2_c cpn1_c cpn0_c vdd 0 pga_tb
 
 * 0 dB, smallest requested setting
 vspd spd cm dc 0 ac 0.5 sin(0 {amp_d} 1meg)
 vsnd snd cm dc 0 ac -0.5 sin(0 {-amp_d} 1meg)
 rrstd rst_s dc_rst_d 1k
-xwd g10_d g9_d g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d sec3_d sec2_d sec1_d sec0_d
+xwd att_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d sec3_d sec2_d sec1_d sec0_d
 + cc3_d cc2_d cc1_d cc0_d cpn3_d cpn2_d cpn1_d cpn0_d vdd 0 pga_words_g0_bw1
-xdutd spd snd outpd outnd en dc_rst_d dc_wide g10_d g9_d g8_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d g0_d
+xdutd spd snd outpd outnd en dc_rst_d dc_wide att_d tap5_d tap4_d tap3_d tap2_d tap1_d tap0_d
 + sec3_d sec2_d sec1_d sec0_d cc3_d cc2_d cc1_d cc0_d cpn3_d cpn2_d cpn1_d cpn0_d vdd 0 pga_tb
 
 .control

@@ -11,9 +11,9 @@ ven en_s 0 {vdd}
 ren en_s en 1k
 rrst dc_rst 0 1k
 rwide dc_wide 0 1k
-xw g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0
+xw att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0
 + vdd 0 pga_words_g10_bw15
-xdut osp osn outp outn en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
+xdut osp osn outp outn en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
 .control
 set num_threads=1

@@ -23,9 +23,9 @@ vspp spp cm 10m
 vsnp snp cm -10m
 vspn spn cm -10m
 vsnn snn cm 10m
-xdutp spp snp outpp outnp en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
+xdutp spp snp outpp outnp en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
-xdutn spn snn outpn outnn en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
+xdutn spn snn outpn outnn en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
 
 .control

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by scripts/schematics/pga_bias.py (make schematics): edit there} -600 -1200 0 0 0.4 0.4 {}
 T {junction areas left to the kit (as/ad/ps/pd unset)} -400 -750 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=en}

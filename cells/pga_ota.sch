@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {placed by scripts/schematics/pga_ota.py (make schematics): edit there} -600 -1200 0 0 0.4 0.4 {}
 T {junction areas left to the kit (as/ad/ps/pd unset)} -400 -750 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=pp}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=pn}
+C {iopin.sym} -500 -600 0 0 {name=p10 lab=fp}
+C {iopin.sym} -500 -570 0 0 {name=p11 lab=fn}
+C {ipin.sym} -500 -540 0 0 {name=p12 lab=att}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=ib}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=en}
@@ -141,33 +143,33 @@ T {18.8k: gk = vdd - 0.27 v} 2445 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
-C {lab_pin.sym} 20 30 0 1 {name=l87 lab=fa}
+C {lab_pin.sym} 20 30 0 1 {name=l87 lab=fp}
 C {lab_pin.sym} 20 0 0 1 {name=l88 lab=vdd}
 T {l=3u: ro at 150 ua, vdss 0.16 v} 45 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
-C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fb}
+C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fn}
 C {lab_pin.sym} 320 0 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l93 lab=fa}
+C {lab_pin.sym} 620 -30 0 1 {name=l93 lab=fp}
 C {lab_pin.sym} 580 0 0 0 {name=l94 lab=vpc}
 C {lab_pin.sym} 620 30 0 1 {name=l95 lab=pp}
 C {lab_pin.sym} 620 0 0 1 {name=l96 lab=vdd}
 T {w/l=40: vdss 0.18 v, low c at p} 645 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=fb}
+C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=fn}
 C {lab_pin.sym} 880 0 0 0 {name=l98 lab=vpc}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=pn}
 C {lab_pin.sym} 920 0 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MCI1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l101 lab=fa}
+C {lab_pin.sym} 1220 -30 0 1 {name=l101 lab=fp}
 C {lab_pin.sym} 1180 0 0 0 {name=l102 lab=gk}
 C {lab_pin.sym} 1220 30 0 1 {name=l103 lab=ka}
 C {lab_pin.sym} 1220 0 0 1 {name=l104 lab=vss}
 T {pair cascode: rout at fold, no miller} 1245 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCI2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l105 lab=fb}
+C {lab_pin.sym} 1520 -30 0 1 {name=l105 lab=fn}
 C {lab_pin.sym} 1480 0 0 0 {name=l106 lab=gk}
 C {lab_pin.sym} 1520 30 0 1 {name=l107 lab=kb}
 C {lab_pin.sym} 1520 0 0 1 {name=l108 lab=vss}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {placed by scripts/schematics/pga_rnet.py (make schematics): edit there} -600 -1200 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=pp}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=pn}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=xsp}

@@ -12,7 +12,8 @@ module pga_ctrl #(
   output logic        en,
   output logic        dc_rst,
   output logic        dc_wide,
-  output logic [10:0] g,
+  output logic        att,
+  output logic [5:0]  tap,
   output logic [3:0]  sec,
   output logic [3:0]  cc,
   output logic [3:0]  cpn
@@ -26,6 +27,7 @@ module pga_ctrl #(
   logic [7:0] count;
   logic [3:0] code;
   logic [3:0] code_q;
+  logic [2:0] tap_index;
   logic [3:0] sections;
   logic [7:0] tuning;
 
@@ -37,9 +39,10 @@ module pga_ctrl #(
 
   // gain clamp and section count
   always_comb begin
-    code     = (gain > 4'd10) ? 4'd10 : gain;
-    sections = pga_ctrl_pkg::sections_for(code, bw);
-    tuning   = pga_ctrl_pkg::tuning_for(code, sections);
+    code      = (gain > 4'd10) ? 4'd10 : gain;
+    tap_index = pga_ctrl_pkg::tap_for(code);
+    sections  = pga_ctrl_pkg::sections_for(tap_index, bw);
+    tuning    = pga_ctrl_pkg::tuning_for(tap_index, sections);
   end
 
   // power-up, wide and narrow phases of the offset loop
@@ -95,7 +98,8 @@ module pga_ctrl #(
       en      <= 1'b0;
       dc_rst  <= 1'b0;
       dc_wide <= 1'b0;
-      g       <= 11'd0;
+      att     <= 1'b0;
+      tap     <= 6'd0;
       sec     <= 4'd0;
       cc      <= 4'd0;
       cpn     <= 4'd0;
@@ -103,7 +107,8 @@ module pga_ctrl #(
       en      <= rx_sync[1];
       dc_rst  <= rx_sync[1] && (phase == OFF || phase == POWERUP);
       dc_wide <= rx_sync[1] && phase == WIDE;
-      g       <= 11'd1 << code;
+      att     <= pga_ctrl_pkg::att_for(code);
+      tap     <= 6'd1 << tap_index;
       sec     <= sections;
       cc      <= tuning[7:4];
       cpn     <= tuning[3:0];

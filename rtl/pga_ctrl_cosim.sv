@@ -4,13 +4,14 @@
 // input vector and one output vector
 module pga_ctrl_cosim (
   input  logic [18:0] din,
-  output logic [25:0] dout
+  output logic [21:0] dout
 );
 
   logic        en;
   logic        dc_rst;
   logic        dc_wide;
-  logic [10:0] g;
+  logic        att;
+  logic [5:0]  tap;
   logic [3:0]  sec;
   logic [3:0]  cc;
   logic [3:0]  cpn;
@@ -25,12 +26,13 @@ module pga_ctrl_cosim (
     .en       (en),
     .dc_rst   (dc_rst),
     .dc_wide  (dc_wide),
-    .g        (g),
+    .att      (att),
+    .tap      (tap),
     .sec      (sec),
     .cc       (cc),
     .cpn      (cpn)
   );
 
-  assign dout = {en, dc_rst, dc_wide, g, sec, cc, cpn};
+  assign dout = {en, dc_rst, dc_wide, att, tap, sec, cc, cpn};
 
 endmodule

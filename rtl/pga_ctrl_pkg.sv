@@ -1,39 +1,43 @@
 package pga_ctrl_pkg;
 
-  // least FOA units for each gain code: each unit sinks 13 uA per side (class A),
-  // and 0.8 Vpp differential out needs 0.2 V / Rb(code) into the feedback plus
-  // about 3 uA for the load and the common-mode sense, with 20% margin; code 10
+  // gain codes 5 to 10 use string taps 0 to 5 (Rb = 6.32 kOhm * 10^(tap/10));
+  // codes 0 to 4 put the -12 dB input attenuator in and reuse taps 1 to 5
+  function automatic logic [2:0] tap_for(input logic [3:0] code);
+    return (code >= 4'd5) ? 3'(code - 4'd5) : 3'(code + 4'd1);
+  endfunction
+
+  function automatic logic att_for(input logic [3:0] code);
+    return code < 4'd5;
+  endfunction
+
+  // least FOA units for each tap: each unit sinks 13 uA per side (class A),
+  // and 0.8 Vpp differential out needs 0.2 V / Rb(tap) into the feedback plus
+  // about 3 uA for the load and the common-mode sense, with 20% margin; tap 5
   // keeps a single unit, at the limit, so that the smallest setting exists
-  function automatic logic [3:0] min_sections(input logic [3:0] code);
-    case (code)
-      4'd0:    return 4'd10;
-      4'd1:    return 4'd8;
-      4'd2:    return 4'd7;
-      4'd3:    return 4'd5;
-      4'd4:    return 4'd4;
-      4'd5:    return 4'd4;
-      4'd6:    return 4'd3;
-      4'd7:    return 4'd3;
-      4'd8:    return 4'd2;
-      4'd9:    return 4'd2;
+  function automatic logic [3:0] min_sections(input logic [2:0] tap);
+    case (tap)
+      3'd0:    return 4'd4;
+      3'd1:    return 4'd3;
+      3'd2:    return 4'd3;
+      3'd3:    return 4'd2;
+      3'd4:    return 4'd2;
       default: return 4'd1;
     endcase
   endfunction
 
   // bw = 0 keeps the unit section on
-  function automatic logic [3:0] sections_for(input logic [3:0] code, input logic [3:0] bw);
+  function automatic logic [3:0] sections_for(input logic [2:0] tap, input logic [3:0] bw);
     logic [3:0] wanted;
     logic [3:0] least;
     wanted = (bw == 4'd0) ? 4'd1 : bw;
-    least  = min_sections(code);
+    least  = min_sections(tap);
     return (wanted > least) ? wanted : least;
   endfunction
 
-  // Miller capacitance and Cpn codes for each gain code and section group
-  // (1, 2-3, 4-7, 8-14, 15 units): the widest response with at most 0.5 dB of
-  // peaking at tt, chosen by scripts/cpn_table.py; the cases below are printed
-  // by its --sv option, Miller code in the upper half
-  function automatic logic [7:0] tuning_for(input logic [3:0] code, input logic [3:0] sections);
+  // Miller capacitance and Cpn codes for each tap and section group
+  // (1, 2-3, 4-7, 8-14, 15 units); the response's shape depends on the tap
+  // alone, since the attenuator only scales the input
+  function automatic logic [7:0] tuning_for(input logic [2:0] tap, input logic [3:0] sections);
     logic [2:0] group;
     logic [7:0] tune;
     if (sections <= 4'd1)       group = 3'd0;
@@ -41,45 +45,32 @@ package pga_ctrl_pkg;
     else if (sections <= 4'd7)  group = 3'd2;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
-    // {cc, cpn}: from docs/cpn_table.md
-    case ({code, group})
-      {4'd0, 3'd3}: tune = {4'd9, 4'd0};
-      {4'd0, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd1, 3'd3}: tune = {4'd7, 4'd0};
-      {4'd1, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd2, 3'd2}: tune = {4'd10, 4'd0};
-      {4'd2, 3'd3}: tune = {4'd7, 4'd0};
-      {4'd2, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd3, 3'd2}: tune = {4'd8, 4'd0};
-      {4'd3, 3'd3}: tune = {4'd11, 4'd0};
-      {4'd3, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd4, 3'd2}: tune = {4'd7, 4'd0};
-      {4'd4, 3'd3}: tune = {4'd7, 4'd13};
-      {4'd4, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd5, 3'd2}: tune = {4'd10, 4'd0};
-      {4'd5, 3'd3}: tune = {4'd7, 4'd9};
-      {4'd5, 3'd4}: tune = {4'd14, 4'd4};
-      {4'd6, 3'd1}: tune = {4'd2, 4'd15};
-      {4'd6, 3'd2}: tune = {4'd3, 4'd12};
-      {4'd6, 3'd3}: tune = {4'd7, 4'd6};
-      {4'd6, 3'd4}: tune = {4'd14, 4'd3};
-      {4'd7, 3'd1}: tune = {4'd2, 4'd11};
-      {4'd7, 3'd2}: tune = {4'd3, 4'd8};
-      {4'd7, 3'd3}: tune = {4'd7, 4'd4};
-      {4'd7, 3'd4}: tune = {4'd14, 4'd2};
-      {4'd8, 3'd1}: tune = {4'd1, 4'd12};
-      {4'd8, 3'd2}: tune = {4'd3, 4'd6};
-      {4'd8, 3'd3}: tune = {4'd7, 4'd2};
-      {4'd8, 3'd4}: tune = {4'd14, 4'd1};
-      {4'd9, 3'd1}: tune = {4'd1, 4'd8};
-      {4'd9, 3'd2}: tune = {4'd3, 4'd3};
-      {4'd9, 3'd3}: tune = {4'd7, 4'd1};
-      {4'd9, 3'd4}: tune = {4'd14, 4'd0};
-      {4'd10, 3'd0}: tune = {4'd0, 4'd13};
-      {4'd10, 3'd1}: tune = {4'd1, 4'd5};
-      {4'd10, 3'd2}: tune = {4'd3, 4'd2};
-      {4'd10, 3'd3}: tune = {4'd7, 4'd0};
-      {4'd10, 3'd4}: tune = {4'd14, 4'd0};
+    // {cc, cpn}
+    case ({tap, group})
+      {3'd0, 3'd2}: tune = {4'd10, 4'd0};
+      {3'd0, 3'd3}: tune = {4'd7, 4'd9};
+      {3'd0, 3'd4}: tune = {4'd14, 4'd4};
+      {3'd1, 3'd1}: tune = {4'd2, 4'd15};
+      {3'd1, 3'd2}: tune = {4'd3, 4'd12};
+      {3'd1, 3'd3}: tune = {4'd7, 4'd6};
+      {3'd1, 3'd4}: tune = {4'd14, 4'd3};
+      {3'd2, 3'd1}: tune = {4'd2, 4'd11};
+      {3'd2, 3'd2}: tune = {4'd3, 4'd8};
+      {3'd2, 3'd3}: tune = {4'd7, 4'd4};
+      {3'd2, 3'd4}: tune = {4'd14, 4'd2};
+      {3'd3, 3'd1}: tune = {4'd1, 4'd12};
+      {3'd3, 3'd2}: tune = {4'd3, 4'd6};
+      {3'd3, 3'd3}: tune = {4'd7, 4'd2};
+      {3'd3, 3'd4}: tune = {4'd14, 4'd1};
+      {3'd4, 3'd1}: tune = {4'd1, 4'd8};
+      {3'd4, 3'd2}: tune = {4'd3, 4'd3};
+      {3'd4, 3'd3}: tune = {4'd7, 4'd1};
+      {3'd4, 3'd4}: tune = {4'd14, 4'd0};
+      {3'd5, 3'd0}: tune = {4'd0, 4'd13};
+      {3'd5, 3'd1}: tune = {4'd1, 4'd5};
+      {3'd5, 3'd2}: tune = {4'd3, 4'd2};
+      {3'd5, 3'd3}: tune = {4'd7, 4'd0};
+      {3'd5, 3'd4}: tune = {4'd14, 4'd0};
       default: tune = 8'd0;
     endcase
     return tune;

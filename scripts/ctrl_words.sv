@@ -9,16 +9,17 @@ module ctrl_words;
   logic [3:0]  gain;
   logic [3:0]  bw;
   logic        en, dc_rst, dc_wide;
-  logic [10:0] g;
+  logic        att;
+  logic [5:0]  tap;
   logic [3:0]  sec, cc, cpn;
-  logic [22:0] word;
+  logic [18:0] word;
   int          fd;
   string       name;
   logic [3:0]  bw_list [2] = '{4'd1, 4'd15};
 
   pga_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .rx_en(1'b1), .gain(gain), .bw(bw), .wide_cnt(8'd0),
-    .en(en), .dc_rst(dc_rst), .dc_wide(dc_wide), .g(g), .sec(sec), .cc(cc), .cpn(cpn)
+    .en(en), .dc_rst(dc_rst), .dc_wide(dc_wide), .att(att), .tap(tap), .sec(sec), .cc(cc), .cpn(cpn)
   );
 
   always #5 clk = ~clk;
@@ -36,13 +37,13 @@ module ctrl_words;
         bw   = bw_list[i];
         repeat (3) @(posedge clk);
         #1;
-        word = {g, sec, cc, cpn};
+        word = {att, tap, sec, cc, cpn};
         name = $sformatf("pga_words_g%0d_bw%0d", code, bw_list[i]);
         $fdisplay(fd, "");
-        $fdisplay(fd, "* gain code %0d, bw %0d: sec %b, cc %b, cpn %b", code, bw_list[i], sec, cc, cpn);
-        $fdisplay(fd, ".subckt %s g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 sec3 sec2 sec1 sec0", name);
+        $fdisplay(fd, "* gain code %0d, bw %0d: att %b, tap %b, sec %b, cc %b, cpn %b", code, bw_list[i], att, tap, sec, cc, cpn);
+        $fdisplay(fd, ".subckt %s att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0", name);
         $fdisplay(fd, "+ cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vss");
-        for (int b = 22; b >= 0; b--)
+        for (int b = 18; b >= 0; b--)
           $fdisplay(fd, "r%0d %s %s 1k", b, bit_name(b), word[b] ? "vdd" : "vss");
         $fdisplay(fd, ".ends %s", name);
       end
@@ -52,7 +53,8 @@ module ctrl_words;
   end
 
   function automatic string bit_name(input int b);
-    if (b >= 12) return $sformatf("g%0d", b - 12);
+    if (b == 18) return "att";
+    if (b >= 12) return $sformatf("tap%0d", b - 12);
     if (b >= 8)  return $sformatf("sec%0d", b - 8);
     if (b >= 4)  return $sformatf("cc%0d", b - 4);
     return $sformatf("cpn%0d", b);

@@ -1,19 +1,19 @@
 * pga_stage: boost OTA, gain network, flexible op-amp, offset loop and bias
 * wire loads are estimates until pga_foa is drawn; wire scales all of them
 .subckt pga_stage inp inn outp outn ibias en dc_rst dc_wide
-+ g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 sec3 sec2 sec1 sec0
++ att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0
 + cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vss wire=1
 
 xbias ibias en vcm ib_ota ib_foa ib_dc vdd vss pga_bias
 
-xota inp inn pp pn vcm ib_ota en vdd vss pga_ota
+xota inp inn pp pn fp fn att vcm ib_ota en vdd vss pga_ota
 
-xrnet pp pn xsp xsn outp outn g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 vdd vss pga_rnet
+xrnet pp pn xsp xsn outp outn tap5 tap4 tap3 tap2 tap1 tap0 vss vss vss vss vss vdd vss pga_rnet
 
 xfoa xsp xsn outp outn pp pn sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0
 + vcm ib_foa en vdd vss pga_foa
 
-xdcoc outp outn pp pn dc_wide dc_rst g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
+xdcoc outp outn pp pn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vss vss vss vss vss
 + vcm ib_dc en vdd vss pga_dcoc
 
 * P: about 120 um of Metal2 from the OTA over the Cpn array to the entry switches, 0.15 fF/um

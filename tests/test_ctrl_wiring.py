@@ -50,9 +50,11 @@ def test_wide_phase_lasts_wide_cnt_clocks_and_restarts_on_a_gain_step(figures):
     assert figures["wide2_clocks"] == pytest.approx(10, abs=0.2)
 
 
-def test_gain_clamps_at_code_10_and_decodes_one_hot(figures):
-    assert figures["g10_at2"] > 1.1 and figures["g9_at2"] < 0.1
-    assert figures["g7_at4"] > 1.1 and figures["g10_at4"] < 0.1
+def test_gain_clamps_at_code_10_and_decodes_the_tap_one_hot(figures):
+    # code 10 is tap 5, code 7 is tap 2, neither attenuated
+    assert figures["tap5_at2"] > 1.1 and figures["tap4_at2"] < 0.1
+    assert figures["tap2_at4"] > 1.1 and figures["tap5_at4"] < 0.1
+    assert figures["att_at4"] < 0.1
 
 
 def test_code_7_needs_three_units(figures):

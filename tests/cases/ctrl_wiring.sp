@@ -26,7 +26,7 @@ vw2 wc2 0 0
 vw1 wc1 0 {vdd}
 vw0 wc0 0 0
 xctrl clk rst_n rx_en gain3 gain2 gain1 gain0 bw3 bw2 bw1 bw0 wc7 wc6 wc5 wc4 wc3 wc2 wc1 wc0
-+ en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
++ en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_ctrl_io
 
 .control
@@ -36,15 +36,16 @@ meas tran t_en when v(en)=0.6 rise=1
 meas tran rst_w trig v(dc_rst) val=0.6 rise=1 targ v(dc_rst) val=0.6 fall=1
 meas tran wide_w trig v(dc_wide) val=0.6 rise=1 targ v(dc_wide) val=0.6 fall=1
 meas tran wide2_w trig v(dc_wide) val=0.6 rise=2 targ v(dc_wide) val=0.6 fall=2
-meas tran g10_at2 find v(g10) at=2u
-meas tran g9_at2 find v(g9) at=2u
-meas tran g7_at4 find v(g7) at=4u
-meas tran g10_at4 find v(g10) at=4u
+meas tran tap5_at2 find v(tap5) at=2u
+meas tran tap4_at2 find v(tap4) at=2u
+meas tran tap2_at4 find v(tap2) at=4u
+meas tran tap5_at4 find v(tap5) at=4u
+meas tran att_at4 find v(att) at=4u
 meas tran sec0_at4 find v(sec0) at=4u
 meas tran sec1_at4 find v(sec1) at=4u
 let rst_clocks = rst_w/38.46n
 let wide_clocks = wide_w/38.46n
 let wide2_clocks = wide2_w/38.46n
-print t_en rst_clocks wide_clocks wide2_clocks g10_at2 g9_at2 g7_at4 g10_at4 sec0_at4 sec1_at4
+print t_en rst_clocks wide_clocks wide2_clocks tap5_at2 tap4_at2 tap2_at4 tap5_at4 att_at4 sec0_at4 sec1_at4
 .endc
 .end
