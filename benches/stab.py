@@ -1,0 +1,253 @@
+"""Phase margin of every feedback loop of the stage: a command bench around benches/stab.sp.
+
+It copies the cells ($SIGNOFF_NETLIST) and the stage, breaks each loop at one net with Tian's probe
+(a 0 V source in series and a 0 A source into the driving side), runs the deck once for each setting,
+and prints each loop's phase margin and the worst of them, pm_min_deg.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(HERE, "post"))
+from measure import MeasureError, emit, read_columns  # noqa: E402
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SETTINGS = [(0, 1), (0, 15), (10, 1), (10, 15)]
+SWEEP = "dec 20 10 2g"
+
+
+class Break:
+    """One cut: in subckt `cell`, `nets` (one, or a differential pair) leave the instance `which`,
+    or, with which = "gates", every MOS gate on the net but those of diode-connected devices."""
+
+    def __init__(self, name, cell, nets, which):
+        self.name, self.cell, self.nets, self.which = name, cell, nets, which
+
+
+# the loops: the main loop through the FOA, the offset loop (wide and narrow), and the common-mode
+# loops of the OTA, the FOA and the integrator
+BREAKS = {
+    "x": Break("x", "pga_stage", ("xsp", "xsn"), "xfoa"),
+    "dc": Break("dc", "pga_stage", ("pp", "pn"), "xdcoc"),
+    "ota": Break("ota", "pga_ota", ("vns",), "gates"),
+    "foa": Break("foa", "pga_foa", ("cma",), "gates"),
+    "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
+}
+# (loop, break, dc_wide, dc_rst). The offset loop passes through X too, and with X cut it would close
+# through the string alone, without the FOA's inversion: the main loop is read with the integrator held
+# in reset, the offset loop with the main loop closed
+LOOPS = [("main", "x", 0, 1), ("offset_wide", "dc", 1, 0), ("offset_narrow", "dc", 0, 0),
+         ("ota_cm", "ota", 0, 0), ("foa_cm", "foa", 0, 0), ("int_cm", "int", 0, 0)]
+
+
+def joined(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def split(lines, cut):
+    """The netlist with cut's nets parted and its probes placed before the subckt's .ends."""
+    out, inside, moved, placed = [], False, {net: 0 for net in cut.nets}, False
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            inside = tokens[1] == cut.cell
+        elif inside and tokens and tokens[0].lower() == ".ends":
+            for k, net in enumerate(cut.nets):
+                out.append(f"vstb_{cut.name}_{k} {net}_stb {net} dc 0 ac 0")
+                out.append(f"istb_{cut.name}_{k} 0 {net} dc 0 ac 0")
+            inside, placed = False, True
+        elif inside and tokens and tokens[0][0] in "xXmM":
+            if cut.which == "gates":
+                if len(tokens) > 5 and tokens[5] in MOS_MODELS:
+                    drain, gate = tokens[1], tokens[2]
+                    if gate in moved and drain != gate:
+                        tokens[2] = gate + "_stb"
+                        moved[gate] += 1
+                        line = " ".join(tokens)
+            elif tokens[0] == cut.which:
+                for i, token in enumerate(tokens[1:], 1):
+                    if token in moved:
+                        tokens[i] = token + "_stb"
+                        moved[token] += 1
+                line = " ".join(tokens)
+        out.append(line)
+    if not placed:
+        raise MeasureError(f"break {cut.name}: no subckt {cut.cell}")
+    for net, count in moved.items():
+        if count == 0 or (cut.which != "gates" and count != 1):
+            raise MeasureError(f"break {cut.name}: net {net} of {cut.cell} moved {count} terminals")
+    return out
+
+
+def instance_paths(stage_lines):
+    """Instance path of each cell inside the bench, from the stage's instance lines."""
+    paths = {"pga_stage": "xdut.xstage"}
+    for line in stage_lines:
+        tokens = [t for t in line.split() if "=" not in t]
+        if tokens and tokens[0].lower().startswith("x") and len(tokens) > 2:
+            paths[tokens[-1]] = "xdut.xstage." + tokens[0]
+    return paths
+
+
+def tian(v_run, i_run):
+    """Return ratio T from the probe's two runs, each (v at the driven side, current from the driving
+    side to the driven side through the 0 V source); 1 + T is the closed loop's characteristic."""
+    vv, iv = v_run
+    vi, ii = i_run
+    return 1.0 / (2.0 * (iv * vi - vv * ii) + vv + ii) - 1.0
+
+
+def phase_margin(freq, t):
+    """Least phase margin (deg) over the downward unity crossings of T, and the frequency of it."""
+    if len(freq) < 3 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(t)):
+        raise MeasureError("loop gain sweep not rising or not finite")
+    if t[0].real <= 0:
+        raise MeasureError(f"loop gain at {freq[0]:g} Hz is {t[0]:.3g}: not negative feedback")
+    mag = np.log10(np.abs(t))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    worst = None
+    for i in range(1, len(freq)):
+        if mag[i - 1] >= 0 > mag[i]:
+            share = mag[i - 1] / (mag[i - 1] - mag[i])
+            f = 10 ** (math.log10(freq[i - 1]) + share * (math.log10(freq[i]) - math.log10(freq[i - 1])))
+            pm = 180.0 + phase[i - 1] + share * (phase[i] - phase[i - 1])
+            if worst is None or pm < worst[0]:
+                worst = (pm, f)
+    if worst is None:
+        raise MeasureError("loop gain never falls through unity within the sweep")
+    return worst
+
+
+def probe_vectors(path, cut):
+    names = []
+    for k, net in enumerate(cut.nets):
+        node = f"v({path}.{net}_stb)" if path else f"v({net}_stb)"
+        current = f"i(v.{path}.vstb_{cut.name}_{k})"
+        names += [f"real({node})", f"imag({node})", f"real({current})", f"imag({current})"]
+    return names
+
+
+def injection(path, cut, kind, on):
+    lines = []
+    for k in range(len(cut.nets)):
+        source = f"@{kind}.{path}.{kind}stb_{cut.name}_{k}"
+        lines.append(f"alter {source}[acmag] = {1 if on else 0}")
+        # a pair is driven differentially
+        lines.append(f"alter {source}[acphase] = {180 if on and k == 1 else 0}")
+    return lines
+
+
+def runs(paths, vdd):
+    lines = []
+    for loop, cut_name, wide, reset in LOOPS:
+        cut = BREAKS[cut_name]
+        path = paths[cut.cell]
+        lines.append(f"alter @vwide[dc] = {vdd * wide:g}")
+        lines.append(f"alter @vrst[dc] = {vdd * reset:g}")
+        for kind in ("v", "i"):
+            lines += injection(path, cut, kind, True)
+            lines.append(f"ac {SWEEP}")
+            lines.append(f"wrdata {loop}_{kind}.txt " + " ".join(probe_vectors(path, cut)))
+            lines += injection(path, cut, kind, False)
+    return "\n".join(lines)
+
+
+def read_run(folder, loop, kind, pairs):
+    table = read_columns(os.path.join(folder, f"{loop}_{kind}.txt"), 8 * pairs)
+    freq = table[:, 0]
+    values = [table[:, 2 * i + 1] for i in range(4 * pairs)]
+    volts = [values[4 * k] + 1j * values[4 * k + 1] for k in range(pairs)]
+    # ngspice gives the source's current from its + (driven) side to its - side
+    amps = [-(values[4 * k + 2] + 1j * values[4 * k + 3]) for k in range(pairs)]
+    if pairs == 2:
+        return freq, ((volts[0] - volts[1]) / 2, (amps[0] - amps[1]) / 2)
+    return freq, (volts[0], amps[0])
+
+
+def spiceinit(folder):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {os.path.join(osdi, name)}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = joined(handle.read())
+    with open(os.path.join(ROOT, "stage", "pga_stage.spice")) as handle:
+        stage = joined(handle.read())
+    for cut in BREAKS.values():
+        if cut.cell == "pga_stage":
+            stage = split(stage, cut)
+        else:
+            cells = split(cells, cut)
+    paths = instance_paths(stage)
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    parts = [header, "\n".join(cells), "\n".join(stage)]
+    for name in ("pga_fixture.spice", "ctrl_words.spice"):
+        with open(os.path.join(HERE, name)) as handle:
+            parts.append(handle.read())
+    with open(os.path.join(folder, "stab_netlist.spice"), "w") as handle:
+        handle.write("\n".join(parts) + "\n")
+    spiceinit(folder)
+    with open(os.path.join(HERE, "stab.sp")) as handle:
+        template = handle.read()
+
+    worst = None
+    for code, bw in SETTINGS:
+        setting = f"g{code}_bw{bw}"
+        sub = os.path.join(folder, setting)
+        os.makedirs(sub, exist_ok=True)
+        for name in ("stab_netlist.spice", ".spiceinit"):
+            target = os.path.join(sub, name)
+            if not os.path.exists(target):
+                os.symlink(os.path.join(folder, name), target)
+        deck = template.replace("{words}", f"pga_words_{setting}").replace("{runs}", runs(paths, vdd))
+        with open(os.path.join(sub, "deck.sp"), "w") as handle:
+            handle.write(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=sub, capture_output=True, text=True)
+        with open(os.path.join(sub, "ngspice.log"), "w") as handle:
+            handle.write(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise MeasureError(f"{setting}: ngspice exited with {run.returncode}")
+        if re.search(r"transient op started|gmin stepping failed|source stepping failed", run.stdout, re.I):
+            raise MeasureError(f"{setting}: the operating point did not converge directly (see ngspice.log)")
+        for loop, cut_name, _, _ in LOOPS:
+            pairs = len(BREAKS[cut_name].nets)
+            freq, v_run = read_run(sub, loop, "v", pairs)
+            freq_i, i_run = read_run(sub, loop, "i", pairs)
+            if len(freq_i) != len(freq):
+                raise MeasureError(f"{setting} {loop}: the two runs differ in length")
+            pm, f = phase_margin(freq, tian(v_run, i_run))
+            emit(f"pm_{loop}_{setting}_deg", pm)
+            emit(f"fc_{loop}_{setting}_mhz", f / 1e6)
+            if worst is None or pm < worst[0]:
+                worst = (pm, loop, setting)
+    emit("pm_min_deg", worst[0])
+    print(f"worst loop: {worst[1]} at {worst[2]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"stab.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,137 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
+
+import stab  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def probe_runs(y11, y12, y21, y22):
+    """The probe's two runs on a two-port cut at the probe: i_l = y11 v_l + y12 v_r, i_r = y21 v_l + y22 v_r
+    (currents into the network); the 0 V source gives v_r - v_l, the current source feeds the l side."""
+    runs = []
+    for vt, it in ((1.0, 0.0), (0.0, 1.0)):
+        # unknowns v_l, v_r, i_s (from l to r through the source)
+        a = np.array([[-1, 1, 0], [y11, y12, 1], [y21, y22, -1]], dtype=complex)
+        b = np.array([vt, it, 0], dtype=complex)
+        v_l, v_r, i_s = np.linalg.solve(a, b)
+        runs.append((v_r, i_s))
+    return runs
+
+
+def test_tian_gives_the_return_ratio_of_a_unilateral_loop():
+    # amplifier input at r (1 uS), output at l (100 uS) driven by 50 mS from v_r: T = 50m / 101u
+    v_run, i_run = probe_runs(100e-6, 50e-3, 0.0, 1e-6)
+    assert stab.tian(v_run, i_run) == pytest.approx(50e-3 / 101e-6, rel=1e-9)
+
+
+def test_tian_counts_a_path_back_through_the_cut():
+    y11, y12, y21, y22 = 100e-6 + 20e-6j, 50e-3, 3e-6, 1e-6
+    v_run, i_run = probe_runs(y11, y12, y21, y22)
+    assert stab.tian(v_run, i_run) == pytest.approx((y12 + y21) / (y11 + y22), rel=1e-9)
+
+
+def test_tian_sees_positive_feedback_as_negative():
+    v_run, i_run = probe_runs(100e-6, -50e-3, 0.0, 1e-6)
+    assert stab.tian(v_run, i_run).real < 0
+
+
+def two_pole(freq, a0, p1, p2):
+    s = 1j * freq
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_phase_margin_of_two_poles():
+    freq = np.logspace(1, 9, 801)
+    a0, p1, p2 = 1000.0, 1e4, 20e6
+    pm, fc = stab.phase_margin(freq, two_pole(freq, a0, p1, p2))
+    # exact crossing by bisection
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(two_pole(np.array([mid]), a0, p1, p2)[0]) > 1 else (low, mid)
+    exact = 180 - math.degrees(math.atan(low / p1) + math.atan(low / p2))
+    assert fc == pytest.approx(low, rel=0.01)
+    assert pm == pytest.approx(exact, abs=0.3)
+    # a factor of 2 on the second pole moves it well beyond the tolerance
+    assert abs(stab.phase_margin(freq, two_pole(freq, a0, p1, p2 / 2))[0] - exact) > 5
+
+
+def test_phase_margin_takes_the_worst_crossing_in_either_order():
+    freq = np.logspace(3, 9, 601)
+    x = np.log10(freq)
+    # |T| falls through unity at 10^5.17 and again at 10^6.83, rising above it in between
+    mag = 10 ** np.interp(x, [3, 4.5, 5.5, 6.5, 7.5, 9], [1, 1, -0.5, 0.5, -1, -1])
+    for first, second in ((-100.0, -140.0), (-140.0, -100.0)):
+        phase = np.where(x < 4, 0.0, np.where(x < 6, first, second))
+        pm, fc = stab.phase_margin(freq, mag * np.exp(1j * np.radians(phase)))
+        assert pm == pytest.approx(40.0, abs=0.01)
+        assert fc == pytest.approx(10 ** (5 + 1 / 6) if first < second else 10 ** (6 + 5 / 6), rel=0.02)
+
+
+def test_phase_margin_fails_on_positive_feedback_no_crossing_or_bad_data():
+    freq = np.logspace(1, 9, 201)
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, -two_pole(freq, 1000.0, 1e4, 20e6))
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, two_pole(freq, 0.5, 1e4, 20e6))
+    t = two_pole(freq, 1000.0, 1e4, 20e6)
+    t[50] = np.nan
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, t)
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq[::-1], t[::-1])
+
+
+NETLIST = """.subckt cell a b vdd vss
+XM1 n1 a t vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM2 cm cm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+XM3 n1 cm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+XM4 b cm vdd vdd sg13_lv_pmos
++ w=1u l=1u ng=1 m=1
+.ends
+.subckt top in out vdd vss
+x1 in out vdd vss cell
+x2 out in vdd vss cell
+.ends
+"""
+
+
+def test_split_moves_the_gates_but_not_the_diode():
+    lines = stab.split(stab.joined(NETLIST), stab.Break("k", "cell", ("cm",), "gates"))
+    text = "\n".join(lines)
+    assert "XM2 cm cm vdd" in text
+    assert "XM3 n1 cm_stb vdd" in text
+    assert "XM4 b cm_stb vdd vdd sg13_lv_pmos w=1u" in text
+    assert "vstb_k_0 cm_stb cm dc 0 ac 0" in text
+    assert text.index("vstb_k_0") < text.index(".ends")
+
+
+def test_split_moves_one_instance_pin_per_net():
+    lines = stab.split(stab.joined(NETLIST), stab.Break("k", "top", ("in", "out"), "x2"))
+    text = "\n".join(lines)
+    assert "x1 in out vdd vss cell" in text
+    assert "x2 out_stb in_stb vdd vss cell" in text
+    assert "vstb_k_1 out_stb out dc 0 ac 0" in text
+
+
+def test_split_fails_when_it_finds_nothing():
+    with pytest.raises(MeasureError):
+        stab.split(stab.joined(NETLIST), stab.Break("k", "cell", ("nonet",), "gates"))
+    with pytest.raises(MeasureError):
+        stab.split(stab.joined(NETLIST), stab.Break("k", "nocell", ("cm",), "gates"))
+
+
+def test_read_run_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "main_v.txt").write_text("1 2 3\n4 5\n")
+    with pytest.raises(MeasureError):
+        stab.read_run(str(tmp_path), "main", "v", 1)
+    with pytest.raises(MeasureError):
+        stab.read_run(str(tmp_path), "other", "v", 1)
