@@ -6,7 +6,7 @@ CELLS := pga_bias pga_ota pga_foa pga_rnet pga_dcoc
 RTL := rtl/pga_ctrl_pkg.sv rtl/pga_ctrl.sv
 CONFIG := signoff/pga.toml
 
-.PHONY: all netlists words ctrl sim wires test signoff clean
+.PHONY: all netlists words ctrl sim wires cpn test signoff clean
 
 all: netlists words ctrl
 
@@ -35,6 +35,11 @@ sim: all
 
 wires: all
 	signoff sim $(CONFIG) ac_full --corner tt --at wire=0.5,1,2
+
+# the Cc and Cpn table: every Cpn code at each tap and section group, at every corner (about an hour on 5 cores)
+cpn: all
+	signoff sim $(CONFIG) cpn_search -j 5 --out build/cpn
+	$(PYTHON) scripts/cpn_pick.py build/cpn
 
 test: all
 	$(PYTHON) -m pytest -q tests

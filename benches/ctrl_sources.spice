@@ -1,5 +1,5 @@
 * inputs of pga_ctrl for the sequenced benches, each line through 1 kOhm onto 2 fF of pin capacitance;
-* the deck sets rx_en_s, the gain bit sources and the bw and wide_cnt parameters
+* the deck sets rx_en_s and the bw and wide_cnt parameters, and gives each sequencer its gain lines
 * the 26 MHz reference is a sine, as a TCXO gives it, squared at the logic's input threshold: a pulse
 * source would put four breakpoints a period into the whole analog run and cost four times the time
 vclk clk_s 0 sin({vdd/2} {vdd/2} 26meg)
@@ -10,10 +10,6 @@ rrstn rst_n_s rst_n 1k
 crstn rst_n 0 2f
 rrx rx_en_s rx_en 1k
 crx rx_en 0 2f
-rgain3 gain3_s gain3 1k
-rgain2 gain2_s gain2 1k
-rgain1 gain1_s gain1 1k
-rgain0 gain0_s gain0 1k
 vbw3 bw3_s 0 {vdd*bw3}
 vbw2 bw2_s 0 {vdd*bw2}
 vbw1 bw1_s 0 {vdd*bw1}
@@ -38,6 +34,20 @@ rwc3 wc3_s wc3 1k
 rwc2 wc2_s wc2 1k
 rwc1 wc1_s wc1 1k
 rwc0 wc0_s wc0 1k
+
+* one sequencer: its gain lines from their sources, then pga_ctrl with its bridges and drivers
+.subckt pga_sequencer clk rst_n rx_en bw3 bw2 bw1 bw0 wc7 wc6 wc5 wc4 wc3 wc2 wc1 wc0
++ gain3_s gain2_s gain1_s gain0_s en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
++ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vss
+rgain3 gain3_s gain3 1k
+rgain2 gain2_s gain2 1k
+rgain1 gain1_s gain1 1k
+rgain0 gain0_s gain0 1k
+cgain3 gain3 vss 2f
+cgain2 gain2 vss 2f
+cgain1 gain1 vss 2f
+cgain0 gain0 vss 2f
 xctrl clk rst_n rx_en gain3 gain2 gain1 gain0 bw3 bw2 bw1 bw0 wc7 wc6 wc5 wc4 wc3 wc2 wc1 wc0
-+ en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
-+ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_ctrl_io
++ en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
++ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vss pga_ctrl_io
+.ends pga_sequencer

@@ -19,6 +19,9 @@ vgain0 gain0_s 0 pwl(0 0 11u 0 11.0002u {vdd})
 
 vsp sp cm dc 0 sin(0 {amp} 1meg)
 vsn sn cm dc 0 sin(0 {-amp} 1meg)
+xs clk rst_n rx_en bw3 bw2 bw1 bw0 wc7 wc6 wc5 wc4 wc3 wc2 wc1 wc0 gain3_s gain2_s gain1_s gain0_s
++ en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
++ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_sequencer
 xdut sp sn outp outn en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_tb
 

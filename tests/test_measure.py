@@ -10,8 +10,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 POST = os.path.join(HERE, "..", "benches", "post")
 sys.path.insert(0, POST)
 
-from measure import (MeasureError, bandwidth, crossing, gain_error, hd3, highpass_corner,  # noqa: E402
-                     read_columns, settle_time, tone)
+from measure import (MeasureError, bandwidth, check_amplitude, converged_directly, crossing, gain_error, hd3,  # noqa: E402
+                     highpass_corner, read_columns, settle_time, tone)
 
 FREQ = np.logspace(4, 8.3, 400)
 
@@ -138,28 +138,116 @@ def test_func_figures_from_a_known_run(tmp_path):
     assert figures["gain_err_db"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_settle_figures_from_a_known_run(tmp_path):
-    t = np.linspace(0, 39e-6, 39001)
-    rx_en = np.zeros_like(t)
-    wide = np.zeros_like(t)
-    pos = np.zeros_like(t)
-    taus = {10: 1e-6, 2: 1.5e-6, 0: 0.5e-6}
-    for cycle, code in enumerate((10, 2, 0)):
-        t_on = 0.5e-6 + 13e-6 * cycle
-        on = (t >= t_on) & (t < t_on + 12e-6)
-        rx_en[on] = 1.2
-        wide[(t >= t_on + 1e-6) & (t < t_on + 8e-6)] = 1.2
-        pos[on] = 0.2 * np.exp(-(t[on] - t_on) / taus[code])
-    rows = np.column_stack([t, pos, t, -pos, t, wide, t, rx_en])
-    np.savetxt(tmp_path / "settle.txt", rows)
-    result = run_figures("settle", tmp_path)
+def settle_run(folder, taus, cm_taus=None, dead=None):
+    """settle.txt of four cases: offsets 0.2 V * exp(-t/tau) from rx_en at 0.5 us, wide phase to 8 us."""
+    t = np.linspace(0, 14e-6, 14001)
+    rx_en = np.where(t >= 0.5e-6, 1.2, 0.0)
+    wide = np.where((t >= 1.5e-6) & (t < 8e-6), 1.2, 0.0)
+    after = np.maximum(t - 0.5e-6, 0)
+    columns = []
+    for k, tau in enumerate(taus):
+        vod = 0.2 * np.exp(-after / tau) * (-1) ** k
+        cm = 0.6 + (0.3 * np.exp(-after / cm_taus[k]) if cm_taus else 0)
+        outp, outn = cm + vod / 2, cm - vod / 2
+        if dead == k:
+            outp = outn = np.zeros_like(t)
+        columns += [outp, outn]
+    rows = [t]
+    for v in columns + [wide, rx_en]:
+        rows += [t, v]
+    np.savetxt(folder / "settle.txt", np.column_stack(rows[1:]))
+
+
+def settle_figures(folder):
+    result = subprocess.run([sys.executable, os.path.join(POST, "figures.py"), "settle", str(folder)],
+                            capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDD="1.2"))
+    return result
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 1.5e-6, 0.5e-6, 0.8e-6), (0.8e-6, 0.5e-6, 1.5e-6, 1e-6)])
+def test_settle_figures_take_the_slowest_case_in_either_order(tmp_path, taus):
+    settle_run(tmp_path, taus)
+    result = settle_figures(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert figures["t_us_code2_pos"] == pytest.approx(1.5 * math.log(20), rel=0.01)
-    assert figures["t_us_code0_neg"] == pytest.approx(0.5 * math.log(20), rel=0.01)
+    assert figures["t_us_code5_neg"] == pytest.approx(taus[1] * 1e6 * math.log(20), rel=0.01)
     assert figures["t_us"] == pytest.approx(1.5 * math.log(20), rel=0.01)
+    # the residual when the wide phase ends at 8 us
+    assert figures["handover_mv"] == pytest.approx(200 * math.exp(-7.5e-6 / 1.5e-6), rel=0.02)
+
+
+def test_settle_waits_for_the_output_common_mode(tmp_path):
+    settle_run(tmp_path, (0.5e-6,) * 4, cm_taus=(0.5e-6, 0.5e-6, 2e-6, 0.5e-6))
+    figures = figures_of(settle_figures(tmp_path).stdout)
+    assert figures["t_us_code2_neg"] == pytest.approx(2 * math.log(6), rel=0.01)
+    assert figures["t_us"] == pytest.approx(2 * math.log(6), rel=0.01)
+
+
+def test_settle_fails_on_a_dead_stage(tmp_path):
+    settle_run(tmp_path, (0.5e-6,) * 4, dead=3)
+    assert settle_figures(tmp_path).returncode == 1
 
 
 def test_figures_fail_on_a_missing_file(tmp_path):
     assert run_figures("ac_full", tmp_path).returncode == 1
     assert run_figures("nobench", tmp_path).returncode == 2
+
+
+def test_amplitude_check_holds_two_percent_both_ways():
+    check_amplitude(0.79, 0.8, 0.02, "run")
+    check_amplitude(0.815, 0.8, 0.02, "run")
+    for value in (0.78, 0.82, 0.4, 1.6, float("nan")):
+        with pytest.raises(MeasureError):
+            check_amplitude(value, 0.8, 0.02, "run")
+
+
+def test_transient_fallback_in_the_log_fails(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    converged_directly(str(good))
+    bad = tmp_path / "bad.log"
+    bad.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        converged_directly(str(bad))
+    with pytest.raises(MeasureError):
+        converged_directly(str(tmp_path / "missing.log"))
+
+
+def lowpass_q(freq, f0, q):
+    s = 1j * freq / f0
+    return np.abs(10 / (1 + s / q + s * s))
+
+
+def test_cpn_search_figures_follow_the_logged_runs(tmp_path):
+    freq = np.logspace(5, math.log10(200e6), 67)
+    runs = [(5, 15), (0, 4)]
+    rows = []
+    for run, (tap, units) in enumerate(runs):
+        # cpn code c: f0 = 10 MHz / (1 + c/10) and Q 0.6 for tap 5; twice the frequency for tap 0
+        for f in freq:
+            row = []
+            for cpn in range(16):
+                f0 = (10e6 if tap == 5 else 20e6) / (1 + cpn / 10)
+                row += [f, lowpass_q(np.array([f]), f0, 0.6)[0]]
+            rows.append(row)
+    np.savetxt(tmp_path / "cpn_search.txt", np.array(rows))
+    (tmp_path / "run.log").write_text("noise\nrun 5 15\nmore\nrun 0 4\n")
+    result = run_figures("cpn_search", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    # Q = 0.6: -3 dB at 1.19 f0 (see the resonance test above), no peaking
+    a = 1 - 1 / (2 * 0.36)
+    factor = math.sqrt(a + math.sqrt(a * a + 1))
+    assert figures["bw_t5_n15_c0_mhz"] == pytest.approx(10 * factor, rel=0.02)
+    assert figures["bw_t0_n4_c10_mhz"] == pytest.approx(10 * factor, rel=0.02)
+    assert figures["peak_t5_n15_c3_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_cpn_search_fails_when_runs_and_sweeps_disagree(tmp_path):
+    freq = np.logspace(5, math.log10(200e6), 67)
+    rows = [[f, 1.0] * 16 for f in freq]
+    np.savetxt(tmp_path / "cpn_search.txt", np.array(rows))
+    (tmp_path / "run.log").write_text("run 5 15\nrun 0 4\n")
+    assert run_figures("cpn_search", tmp_path).returncode == 1
+    (tmp_path / "run.log").write_text("")
+    assert run_figures("cpn_search", tmp_path).returncode == 1

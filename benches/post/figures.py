@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, bandwidth, crossing, emit, gain_error, hd3, highpass_corner,
-                     read_columns, settle_time, tone)
+from measure import (MeasureError, bandwidth, check_amplitude, converged_directly, crossing, emit, gain_error, hd3,
+                     highpass_corner, read_columns, settle_time, tone)
 
 CODES = 11
 
@@ -51,46 +51,69 @@ def hpf(folder):
     emit("f_khz", highpass_corner(freq, mag) / 1e3)
 
 
-def hd3_figures(folder):
-    table = read_columns(os.path.join(folder, "hd3.txt"), 8)
+def hd3_runs(folder, name, tags):
+    """Third harmonic of each run, each at 0.8 Vpp differential out within 2%."""
+    converged_directly(os.path.join(folder, "run.log"))
+    table = read_columns(os.path.join(folder, f"{name}.txt"), 2 * len(tags))
     t = table[:, 0]
-    runs = {name: table[:, 2 * i + 1] for i, name in enumerate("abcd")}
-    results = {name: hd3(t, v, 1e6, 3e-6, 4) for name, v in runs.items()}
+    results = {}
+    for i, tag in enumerate(tags):
+        results[tag] = hd3(t, table[:, 2 * i + 1], 1e6, 2.5e-6, 3)
+        check_amplitude(results[tag][1], 0.8, 0.02, f"run {tag}")
+    return results
+
+
+def hd3_figures(folder):
+    results = hd3_runs(folder, "hd3", "abd")
     emit("hd3_dbc", results["a"][0])
     emit("vout_vpp", results["a"][1])
     emit("hd3_hold_dbc", results["b"][0])
     # the offset loop's own share: the part of the third harmonic that the loop adds
     share = abs(results["a"][2][3] - results["b"][2][3]) / abs(results["a"][2][1])
     emit("hd3_loop_dbc", 20 * math.log10(max(share, 1e-12)))
-    emit("hd3_code0_dbc", results["c"][0])
-    emit("vout_code0_vpp", results["c"][1])
     emit("hd3_code0_bw1_dbc", results["d"][0])
     emit("vout_code0_bw1_vpp", results["d"][1])
 
 
+def hd3_codes(folder):
+    results = hd3_runs(folder, "hd3_codes", [str(code) for code in range(CODES)])
+    for code in range(CODES):
+        emit(f"hd3_code{code}_dbc", results[str(code)][0])
+    worst = max(range(CODES), key=lambda code: results[str(code)][0])
+    emit("worst_code", worst)
+    emit("hd3_worst_dbc", results[str(worst)][0])
+
+
+SETTLE_CASES = ("code10_pos", "code5_neg", "code2_neg", "code0_pos")
+
+
+def supply():
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(vdd)
+
+
 def settle(folder):
-    table = read_columns(os.path.join(folder, "settle.txt"), 8)
+    cases = len(SETTLE_CASES)
+    table = read_columns(os.path.join(folder, "settle.txt"), 2 * (2 * cases + 2))
     t = table[:, 0]
-    offsets = {"pos": table[:, 1], "neg": table[:, 3]}
-    wide, rx_en = table[:, 5], table[:, 7]
-    level = 0.5 * rx_en.max()
+    column = lambda k: table[:, 2 * k + 1]
+    wide, rx_en = column(2 * cases), column(2 * cases + 1)
+    half = supply() / 2
+    t_on = crossing(t, rx_en, half, rising=True)
+    t_handover = crossing(t, wide, half, rising=False, after=t_on)
     worst_t, worst_handover = 0.0, 0.0
-    start = 0.0
-    for code in (10, 2, 0):
-        t_on = crossing(t, rx_en, level, rising=True, after=start)
-        t_off = crossing(t, rx_en, level, rising=False, after=t_on)
-        window = (t >= t_on) & (t <= t_off)
-        t_handover = crossing(t, wide, level, rising=False, after=t_on)
-        if t_handover > t_off:
-            raise MeasureError(f"the wide phase of code {code} outlasts its receive period")
-        for sign, v in offsets.items():
-            settled = settle_time(t[window], v[window], t_on, 0.010)
-            emit(f"t_us_code{code}_{sign}", settled * 1e6)
-            worst_t = max(worst_t, settled)
-            at_handover = abs(np.interp(t_handover, t, v))
-            emit(f"handover_mv_code{code}_{sign}", at_handover * 1e3)
-            worst_handover = max(worst_handover, at_handover)
-        start = t_off
+    for k, case in enumerate(SETTLE_CASES):
+        outp, outn = column(2 * k), column(2 * k + 1)
+        vod, vcm = outp - outn, (outp + outn) / 2 - half
+        # settled once the offset is within 10 mV and the output common mode within 50 mV, to the end
+        settled = max(settle_time(t, vod, t_on, 0.010), settle_time(t, vcm, t_on, 0.050))
+        at_handover = abs(np.interp(t_handover, t, vod))
+        emit(f"t_us_{case}", settled * 1e6)
+        emit(f"handover_mv_{case}", at_handover * 1e3)
+        worst_t = max(worst_t, settled)
+        worst_handover = max(worst_handover, at_handover)
     emit("handover_mv", worst_handover * 1e3)
     emit("t_us", worst_t * 1e6)
 
@@ -106,6 +129,30 @@ def func(folder):
     emit("gain_20_db", gains[20.0])
     emit("gain_14_db", gains[14.0])
     emit("gain_err_db", max(abs(gains[n] - n) for n in gains))
+
+
+def cpn_search(folder):
+    """Bandwidth and peaking of each Cpn code for each run of the search, in the order the deck ran them."""
+    runs = []
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 3 and fields[0] == "run":
+                runs.append((int(float(fields[1])), int(float(fields[2]))))
+    table = read_columns(os.path.join(folder, "cpn_search.txt"), 32)
+    starts = [0] + [i for i in range(1, len(table)) if table[i, 0] < table[i - 1, 0]]
+    if not runs or len(starts) != len(runs):
+        raise MeasureError(f"{len(runs)} runs logged against {len(starts)} sweeps written")
+    starts.append(len(table))
+    for (tap, units), begin, end in zip(runs, starts, starts[1:]):
+        chunk = table[begin:end]
+        for cpn in range(16):
+            try:
+                bw, peak = bandwidth(chunk[:, 0], chunk[:, 2 * cpn + 1])
+            except MeasureError:
+                continue
+            emit(f"bw_t{tap}_n{units}_c{cpn}_mhz", bw / 1e6)
+            emit(f"peak_t{tap}_n{units}_c{cpn}_db", peak)
 
 
 def read_named(path):
@@ -170,6 +217,8 @@ BENCHES = {
     "ac_min": lambda folder: ac(folder, "ac_min"),
     "hpf": hpf,
     "hd3": hd3_figures,
+    "hd3_codes": hd3_codes,
+    "cpn_search": cpn_search,
     "settle": settle,
     "func": func,
 }

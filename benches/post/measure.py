@@ -142,5 +142,21 @@ def crossing(t, v, level, rising=True, after=0.0):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
+def check_amplitude(value, target, tolerance, what):
+    """Fails unless value lies within tolerance (a share) of target."""
+    if not abs(value - target) <= tolerance * abs(target):
+        raise MeasureError(f"{what}: {value:.4g} is more than {tolerance:.0%} from {target:g}")
+
+
+def converged_directly(log):
+    """Fails where ngspice's log shows that an operating point fell back to a transient one."""
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log}: missing")
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            if "transient op started" in line.lower():
+                raise MeasureError(f"{log}: an operating point fell back to a transient one")
+
+
 def emit(name, value):
     print(f"{name} = {value:.6g}")
