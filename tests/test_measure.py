@@ -128,7 +128,8 @@ def test_func_figures_from_a_known_run(tmp_path):
     t = np.linspace(0, 21e-6, 42001)
     vin = 0.02 * np.sin(2 * np.pi * 1e6 * t)
     gain = np.where(t < 11e-6, 10 ** (19.0 / 20), 10 ** (14.2 / 20))
-    rows = np.column_stack([t, gain * vin, t, vin, t, np.zeros_like(t)])
+    reference = 10 ** (19.5 / 20) * vin
+    rows = np.column_stack([t, gain * vin, t, vin, t, np.zeros_like(t), t, reference])
     np.savetxt(tmp_path / "func.txt", rows)
     result = run_figures("func", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -136,6 +137,7 @@ def test_func_figures_from_a_known_run(tmp_path):
     assert figures["gain_20_db"] == pytest.approx(19.0, abs=0.01)
     assert figures["gain_14_db"] == pytest.approx(14.2, abs=0.01)
     assert figures["gain_err_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["sequence_loss_db"] == pytest.approx(0.5, abs=0.01)
 
 
 def settle_run(folder, taus, cm_taus=None, dead=None):

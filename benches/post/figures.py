@@ -119,15 +119,16 @@ def settle(folder):
 
 
 def func(folder):
-    table = read_columns(os.path.join(folder, "func.txt"), 6)
-    t, vout, vin = table[:, 0], table[:, 1], table[:, 3]
-    gains = {}
-    for nominal, t0 in ((20.0, 8.8e-6), (14.0, 18.5e-6)):
-        out = abs(tone(t, vout, 1e6, t0, 2)[1])
-        inp = abs(tone(t, vin, 1e6, t0, 2)[1])
-        gains[nominal] = 20 * math.log10(out / inp)
+    table = read_columns(os.path.join(folder, "func.txt"), 8)
+    t, vout, vin, vref = table[:, 0], table[:, 1], table[:, 3], table[:, 7]
+    gain_of = lambda v, t0: 20 * math.log10(abs(tone(t, v, 1e6, t0, 2)[1]) / abs(tone(t, vin, 1e6, t0, 2)[1]))
+    gains = {20.0: gain_of(vout, 8.8e-6), 14.0: gain_of(vout, 18.5e-6)}
     emit("gain_20_db", gains[20.0])
     emit("gain_14_db", gains[14.0])
+    # the sequenced stage against one that was never powered down, at the same corner and code
+    reference = gain_of(vref, 8.8e-6)
+    emit("gain_ref_20_db", reference)
+    emit("sequence_loss_db", reference - gains[20.0])
     emit("gain_err_db", max(abs(gains[n] - n) for n in gains))
 
 
