@@ -163,3 +163,75 @@ def test_settle_figures_from_a_known_run(tmp_path):
 def test_figures_fail_on_a_missing_file(tmp_path):
     assert run_figures("ac_full", tmp_path).returncode == 1
     assert run_figures("nobench", tmp_path).returncode == 2
+
+
+def startup_rows(taus_idd, taus_cm, t_stop=8e-6, cm_end=(0.0, 0.0, 0.0, 0.0)):
+    """wrdata layout of benches/startup.sp: en, then idd and output common mode of each case."""
+    t = np.linspace(0, t_stop, 8001)
+    t_en = 0.2e-6
+    on = np.clip(t - t_en, 0, None)
+    columns = [t, np.where(t < t_en, 0.0, 1.08)]
+    for tau_i, tau_c, end in zip(taus_idd, taus_cm, cm_end):
+        idd = 0.9e-3 * (1 - np.exp(-on / tau_i))
+        cm = end - 0.6 * np.exp(-on / tau_c)
+        columns += [t, idd, t, cm]
+    return np.column_stack(columns)
+
+
+def startup_expected(tau_i, tau_c):
+    # 2% of the final current, 20 mV of a 0.6 V step
+    return max(tau_i * math.log(50), tau_c * math.log(30))
+
+
+def test_startup_figures_of_a_known_run(tmp_path):
+    taus_idd, taus_cm = (0.2e-6, 0.3e-6, 0.25e-6, 0.1e-6), (0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6)
+    np.savetxt(tmp_path / "startup.txt", startup_rows(taus_idd, taus_cm))
+    result = run_figures("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["t_idd_us_g0_bw15"] == pytest.approx(0.3 * math.log(50), rel=0.01)
+    assert figures["t_cm_us_g10_bw15"] == pytest.approx(0.3 * math.log(30), rel=0.01)
+    assert figures["idd_ma_g10_bw1"] == pytest.approx(0.9, rel=1e-3)
+    worst = max(startup_expected(a, b) for a, b in zip(taus_idd, taus_cm))
+    assert figures["t_us"] == pytest.approx(worst * 1e6, rel=0.01)
+    assert figures["worst_case"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_picks_the_worst_case_in_either_order(tmp_path, order):
+    # the current settles last in one case, the common mode in another
+    taus_idd, taus_cm = (0.4e-6, 0.1e-6, 0.2e-6, 0.1e-6)[::order], (0.1e-6, 0.1e-6, 0.1e-6, 0.5e-6)[::order]
+    np.savetxt(tmp_path / "startup.txt", startup_rows(taus_idd, taus_cm))
+    result = run_figures("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["t_us"] == pytest.approx(0.5 * math.log(30), rel=0.01)
+    assert figures["worst_case"] == (3 if order == 1 else 0)
+
+
+def test_startup_fails_on_a_dead_stage(tmp_path):
+    # both outputs at ground: the common mode ends 0.6 V below vdd/2
+    np.savetxt(tmp_path / "startup.txt", startup_rows((0.2e-6,) * 4, (0.2e-6,) * 4,
+                                                       cm_end=(0.0, -0.6, 0.0, 0.0)))
+    result = run_figures("startup", tmp_path)
+    assert result.returncode == 1
+    assert "g0_bw15" in result.stderr
+
+
+def test_startup_fails_when_the_run_is_too_short(tmp_path):
+    np.savetxt(tmp_path / "startup.txt", startup_rows((0.2e-6,) * 4, (0.8e-6,) * 4, t_stop=3e-6))
+    assert run_figures("startup", tmp_path).returncode == 1
+
+
+def test_startup_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert run_figures("startup", tmp_path).returncode == 1
+    rows = startup_rows((0.2e-6,) * 4, (0.2e-6,) * 4)
+    np.savetxt(tmp_path / "startup.txt", rows[:, :-2])
+    assert run_figures("startup", tmp_path).returncode == 1
+    np.savetxt(tmp_path / "startup.txt", rows)
+    lines = (tmp_path / "startup.txt").read_text().splitlines()
+    fields = lines[100].split()
+    fields[3] = "x"
+    lines[100] = " ".join(fields)
+    (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
+    assert run_figures("startup", tmp_path).returncode == 1

@@ -107,6 +107,45 @@ def func(folder):
     emit("gain_14_db", gains[14.0])
     emit("gain_err_db", max(abs(gains[n] - n) for n in gains))
 
+STARTUP_CASES = ("g0_bw1", "g0_bw15", "g10_bw1", "g10_bw15")
+STARTUP_FINAL_S = 1e-6
+
+
+def startup_case(t, idd, cm, t_en):
+    """Times from t_en until idd stays within 2% and cm within 20 mV of their values at the end."""
+    final = t >= t[-1] - STARTUP_FINAL_S
+    idd_end, cm_end = idd[final].mean(), cm[final].mean()
+    if abs(cm_end) > 0.050:
+        raise MeasureError(f"output common mode {cm_end * 1e3:.0f} mV from vdd/2 at the end: not started")
+    t_idd = settle_time(t, idd - idd_end, t_en, 0.02 * abs(idd_end))
+    t_cm = settle_time(t, cm - cm_end, t_en, 0.020)
+    if t_en + max(t_idd, t_cm) > t[-1] - STARTUP_FINAL_S:
+        raise MeasureError("settles inside the final window: the run is too short")
+    return t_idd, t_cm, idd_end, cm_end
+
+
+def startup(folder, name="startup", t_stop=None):
+    table = read_columns(os.path.join(folder, f"{name}.txt"), 2 + 4 * len(STARTUP_CASES))
+    if t_stop is not None:
+        table = table[table[:, 0] <= t_stop]
+    t, en = table[:, 0], table[:, 1]
+    t_en = crossing(t, en, 0.5 * en.max(), rising=True)
+    worst, worst_case = -1.0, None
+    for i, case in enumerate(STARTUP_CASES):
+        idd, cm = table[:, 4 * i + 3], table[:, 4 * i + 5]
+        try:
+            t_idd, t_cm, idd_end, cm_end = startup_case(t, idd, cm, t_en)
+        except MeasureError as error:
+            raise MeasureError(f"{case}: {error}") from None
+        emit(f"t_idd_us_{case}", t_idd * 1e6)
+        emit(f"t_cm_us_{case}", t_cm * 1e6)
+        emit(f"idd_ma_{case}", idd_end * 1e3)
+        emit(f"cm_mv_{case}", cm_end * 1e3)
+        if max(t_idd, t_cm) > worst:
+            worst, worst_case = max(t_idd, t_cm), i
+    emit("worst_case", worst_case)
+    emit("t_us", worst * 1e6)
+
 
 def read_named(path):
     """'name = value' lines, as ngspice's print writes them."""
@@ -172,6 +211,9 @@ BENCHES = {
     "hd3": hd3_figures,
     "settle": settle,
     "func": func,
+    "startup": startup,
+    # the tone starts at 4 us
+    "foa_startup": lambda folder: startup(folder, "foa_startup", 4e-6),
 }
 
 
