@@ -139,6 +139,7 @@ def startup(folder, name="startup", t_stop=None):
             raise MeasureError(f"{case}: {error}") from None
         emit(f"t_idd_us_{case}", t_idd * 1e6)
         emit(f"t_cm_us_{case}", t_cm * 1e6)
+        emit(f"idd_off_ua_{case}", idd[0] * 1e6)
         emit(f"idd_ma_{case}", idd_end * 1e3)
         emit(f"cm_mv_{case}", cm_end * 1e3)
         if max(t_idd, t_cm) > worst:
