@@ -1,66 +1,42 @@
-pga_foa input capacitance cx per side at 20 MHz, all sections on, outputs ac-grounded
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../cells/pga_foa.spice
-.param vsup=1.2
-.temp 27
-.option method=gear rshunt=1e12
-
-vdd vdd 0 {vsup}
-vss vss 0 0
-vcm vcm 0 {vsup/2}
-* pga_bias current into ib
-iib vdd ib 10u
-ven en 0 {vsup}
-vsec3 sec3 0 0
-vsec2 sec2 0 0
-vsec1 sec1 0 0
-vsec0 sec0 0 0
-vcc3 cc3 0 0
-vcc2 cc2 0 0
-vcc1 cc1 0 0
-vcc0 cc0 0 0
-vcpn3 cpn3 0 0
-vcpn2 cpn2 0 0
-vcpn1 cpn1 0 0
-vcpn0 cpn0 0 0
-
-* loop broken: dc-only differential feedback (1e6 s low pass), input cm at vcm
-ef f1 0 outp outn 1
-rlp f1 f 1e6
-clp f 0 1
-ep ip vcm f 0 0.5
-en in vcm f 0 -0.5
-vip xsp ip dc 0 ac 0.5
-vin xsn in dc 0 ac 0.5 180
-
-* feedback string at 20 dB (rb + ra = 31.7k) and next-stage load
-xrp outp vcm vss rppd w=1e-6 l=122.4e-6 b=0 m=1
-xrn outn vcm vss rppd w=1e-6 l=122.4e-6 b=0 m=1
-* outputs held at ac ground, so cb counts as a plain capacitor
-cop outp 0 1
-con outn 0 1
-* copy of cb (same cap_cmim) to subtract it
+foa_cx: pga_foa input capacitance per side at 20 MHz in the stage, code 10, full setting, from the current in its x pins
+.include ../pga_fixture.spice
+.include ../ctrl_words.spice
+.include foa_nbr.spice
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+ren vdd en 1k
+rrst dc_rst 0 1k
+rwide dc_wide 0 1k
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+rsp sp inp 100 noisy=0
+rsn sn inn 100 noisy=0
+ibias vdd ibias 10u
+xw att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_words_g10_bw15
+xs inp inn outp outn ibias en en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
++ sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vdd 0 foa_nbr
+cloadp outp 0 1p
+cloadn outn 0 1p
+* a copy of the lead capacitor cb, to take its current out
 vcb cbt 0 dc 0 ac 1
 xcb cbt 0 cap_cmim w=5.39e-6 l=5.39e-6 m=1
-
-xdut xsp xsn outp outn vcm vcm sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vcm ib en vdd vss pga_foa
-
 .control
 set num_threads=1
-alter vsec3 dc=1.2
-alter vsec2 dc=1.2
-alter vsec1 dc=1.2
-alter vsec0 dc=1.2
-alter vcc3 dc=1.2
-alter vcc2 dc=1.2
-alter vcc1 dc=1.2
-ac lin 1 20e6 20e6
-let cin = -imag(i(vip)) / (2 * pi * 20e6 * 0.5) * 1e15
-let cb = -imag(i(vcb)) / (2 * pi * 20e6) * 1e15
-let cx = cin - cb
-echo "cx_ff = $&cx"
-echo "cb_ff = $&cb"
+op
+ac lin 1 20meg 20meg
+let w = 2*pi*20e6
+let cb = -imag(i(vcb))/w
+* pin current = jw (cx vx + cb (vx - vout))
+let yp = i(v.xs.vxp)/v(xs.xsp)
+let cxp = imag(yp)/w - cb*real(1 - v(outp)/v(xs.xsp))
+let yn = i(v.xs.vxn)/v(xs.xsn)
+let cxn = imag(yn)/w - cb*real(1 - v(outn)/v(xs.xsn))
+let cx_foa_ff = 1e15*max(real(cxp), real(cxn))
+let cb_ff = 1e15*real(cb)
+let cx_wire_ff = 13
+let cx_foa_wire_ff = cx_foa_ff + cx_wire_ff
+echo "cb_ff = $&cb_ff"
+echo "cx_foa_ff = $&cx_foa_ff"
+echo "cx_foa_wire_ff = $&cx_foa_wire_ff"
 .endc
 .end
