@@ -1,4 +1,4 @@
-foa_startup: pga_foa's own start-up among running neighbours, outputs from ground, codes 0 and 10, bw 1 and 15; then a full-swing tone
+foa_startup: pga_foa's own start-up among running neighbours, outputs from ground, codes 0 and 10, bw 1 and 15; then a 1 MHz tone, integrator held
 .include ../pga_fixture.spice
 .include ../ctrl_words.spice
 
@@ -61,7 +61,7 @@ cloadn3 outn3 0 1p
 .control
 set num_threads=1
 save en_s cm outp0 outn0 vf0#branch xs0.xfoa.sd @n.xs0.xfoa.xmu4p.nsg13_lv_nmos[ids] @n.xs0.xfoa.xmu4n.nsg13_lv_nmos[ids] @n.xs0.xfoa.xmu1.nsg13_lv_nmos[ids] outp1 outn1 vf1#branch xs1.xfoa.sd @n.xs1.xfoa.xmu4p.nsg13_lv_nmos[ids] @n.xs1.xfoa.xmu4n.nsg13_lv_nmos[ids] @n.xs1.xfoa.xmu1.nsg13_lv_nmos[ids] outp2 outn2 vf2#branch xs2.xfoa.sd @n.xs2.xfoa.xmu4p.nsg13_lv_nmos[ids] @n.xs2.xfoa.xmu4n.nsg13_lv_nmos[ids] @n.xs2.xfoa.xmu1.nsg13_lv_nmos[ids] outp3 outn3 vf3#branch xs3.xfoa.sd @n.xs3.xfoa.xmu4p.nsg13_lv_nmos[ids] @n.xs3.xfoa.xmu4n.nsg13_lv_nmos[ids] @n.xs3.xfoa.xmu1.nsg13_lv_nmos[ids]
-tran 2n 7u 0 10n
+tran 2n 9u 0 2n
 let idd0 = 0 - vf0#branch
 let cm0 = (v(outp0) + v(outn0))/2 - v(cm)
 let idd1 = 0 - vf1#branch
@@ -71,29 +71,30 @@ let cm2 = (v(outp2) + v(outn2))/2 - v(cm)
 let idd3 = 0 - vf3#branch
 let cm3 = (v(outp3) + v(outn3))/2 - v(cm)
 wrdata foa_startup.txt v(en_s) idd0 cm0 idd1 cm1 idd2 cm2 idd3 cm3
-meas tran sd_g0_bw1 max v(xs0.xfoa.sd) from=1.5u to=7u
-meas tran ipd_g0_bw1 max @n.xs0.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=7u
-meas tran ipdn_g0_bw1 max @n.xs0.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=7u
+wrdata foa_tone.txt v(outp0)-v(outn0) v(outp1)-v(outn1) v(outp2)-v(outn2) v(outp3)-v(outn3)
+meas tran sd_g0_bw1 max v(xs0.xfoa.sd) from=1.5u to=9u
+meas tran ipd_g0_bw1 max @n.xs0.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=9u
+meas tran ipdn_g0_bw1 max @n.xs0.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=9u
 meas tran isense_g0_bw1 avg @n.xs0.xfoa.xmu1.nsg13_lv_nmos[ids] from=3u to=4u
 let vod0 = v(outp0) - v(outn0)
-meas tran vod_g0_bw1 pp vod0 from=5u to=7u
-meas tran sd_g0_bw15 max v(xs1.xfoa.sd) from=1.5u to=7u
-meas tran ipd_g0_bw15 max @n.xs1.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=7u
-meas tran ipdn_g0_bw15 max @n.xs1.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=7u
+meas tran vod_g0_bw1 pp vod0 from=5u to=9u
+meas tran sd_g0_bw15 max v(xs1.xfoa.sd) from=1.5u to=9u
+meas tran ipd_g0_bw15 max @n.xs1.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=9u
+meas tran ipdn_g0_bw15 max @n.xs1.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=9u
 meas tran isense_g0_bw15 avg @n.xs1.xfoa.xmu1.nsg13_lv_nmos[ids] from=3u to=4u
 let vod1 = v(outp1) - v(outn1)
-meas tran vod_g0_bw15 pp vod1 from=5u to=7u
-meas tran sd_g10_bw1 max v(xs2.xfoa.sd) from=1.5u to=7u
-meas tran ipd_g10_bw1 max @n.xs2.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=7u
-meas tran ipdn_g10_bw1 max @n.xs2.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=7u
+meas tran vod_g0_bw15 pp vod1 from=5u to=9u
+meas tran sd_g10_bw1 max v(xs2.xfoa.sd) from=1.5u to=9u
+meas tran ipd_g10_bw1 max @n.xs2.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=9u
+meas tran ipdn_g10_bw1 max @n.xs2.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=9u
 meas tran isense_g10_bw1 avg @n.xs2.xfoa.xmu1.nsg13_lv_nmos[ids] from=3u to=4u
 let vod2 = v(outp2) - v(outn2)
-meas tran vod_g10_bw1 pp vod2 from=5u to=7u
-meas tran sd_g10_bw15 max v(xs3.xfoa.sd) from=1.5u to=7u
-meas tran ipd_g10_bw15 max @n.xs3.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=7u
-meas tran ipdn_g10_bw15 max @n.xs3.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=7u
+meas tran vod_g10_bw1 pp vod2 from=5u to=9u
+meas tran sd_g10_bw15 max v(xs3.xfoa.sd) from=1.5u to=9u
+meas tran ipd_g10_bw15 max @n.xs3.xfoa.xmu4p.nsg13_lv_nmos[ids] from=1.5u to=9u
+meas tran ipdn_g10_bw15 max @n.xs3.xfoa.xmu4n.nsg13_lv_nmos[ids] from=1.5u to=9u
 meas tran isense_g10_bw15 avg @n.xs3.xfoa.xmu1.nsg13_lv_nmos[ids] from=3u to=4u
 let vod3 = v(outp3) - v(outn3)
-meas tran vod_g10_bw15 pp vod3 from=5u to=7u
+meas tran vod_g10_bw15 pp vod3 from=5u to=9u
 .endc
 .end

@@ -1,68 +1,44 @@
-pga_foa swing: thd of the inverting amplifier (ra 11.7k, rb 20k) at 0.5 Vpp per output side, 1 MHz
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../cells/pga_foa.spice
-.param vsup=1.2
-.temp 27
-.option method=trap reltol=1e-4 rshunt=1e12
+foa_swing: pga_foa alone as an inverting amplifier per side (ra 11.7k, rb 20k rppd, 1 pF), 0.5 Vpp per output side at 1 MHz, full and least setting
+.include ../ctrl_words.spice
+.option method=trap
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ven en_s 0 {vdd}
+* source amplitude for 0.25 V peak per side: 0.25 * ra / rb
+vsp sp vcm sin(0 0.1465 1meg)
+vsn sn vcm sin(0 -0.1465 1meg)
 
-vdd vdd 0 {vsup}
-vss vss 0 0
-vcm vcm 0 {vsup/2}
-* pga_bias current into ib
-iib vdd ib 10u
-ven en 0 {vsup}
-vsec3 sec3 0 0
-vsec2 sec2 0 0
-vsec1 sec1 0 0
-vsec0 sec0 0 0
-vcc3 cc3 0 0
-vcc2 cc2 0 0
-vcc1 cc1 0 0
-vcc0 cc0 0 0
-vcpn3 cpn3 0 0
-vcpn2 cpn2 0 0
-vcpn1 cpn1 0 0
-vcpn0 cpn0 0 0
+* a: full setting (code 10, bw 15); b: one unit (code 10, bw 1)
+iiba vdd iba 10u
+rena en_s ena 1k
+xwa att_a tap5_a tap4_a tap3_a tap2_a tap1_a tap0_a sec3_a sec2_a sec1_a sec0_a cc3_a cc2_a cc1_a cc0_a
++ cpn3_a cpn2_a cpn1_a cpn0_a vdd 0 pga_words_g10_bw15
+xrapa sp xpa 0 rppd w=1e-6 l=45.0e-6 b=0 m=1
+xrana sn xna 0 rppd w=1e-6 l=45.0e-6 b=0 m=1
+xrbpa xpa outpa 0 rppd w=1e-6 l=77.11e-6 b=0 m=1
+xrbna xna outna 0 rppd w=1e-6 l=77.11e-6 b=0 m=1
+copa outpa 0 1p
+cona outna 0 1p
+xfa xpa xna outpa outna vcm vcm sec3_a sec2_a sec1_a sec0_a cc3_a cc2_a cc1_a cc0_a cpn3_a cpn2_a cpn1_a cpn0_a
++ vcm iba ena vdd 0 pga_foa
 
-* driving source at vcm, opposite ac per side
-* 0.1465 V peak in x 1.707 = 0.25 V peak per output side
-vsp sp vcm sin(0 0.1465 1e6)
-vsn sn vcm sin(0 -0.1465 1e6)
-* ra = 11.7k, rb = 20k (rppd, w=1u)
-xrap sp xsp vss rppd w=1e-6 l=45.0e-6 b=0 m=1
-xran sn xsn vss rppd w=1e-6 l=45.0e-6 b=0 m=1
-xrbp xsp outp vss rppd w=1e-6 l=77.11e-6 b=0 m=1
-xrbn xsn outn vss rppd w=1e-6 l=77.11e-6 b=0 m=1
-* next-stage load
-cop outp 0 1p
-con outn 0 1p
-
-xdut xsp xsn outp outn vcm vcm sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vcm ib en vdd vss pga_foa
+iibb vdd ibb 10u
+renb en_s enb 1k
+xwb att_b tap5_b tap4_b tap3_b tap2_b tap1_b tap0_b sec3_b sec2_b sec1_b sec0_b cc3_b cc2_b cc1_b cc0_b
++ cpn3_b cpn2_b cpn1_b cpn0_b vdd 0 pga_words_g10_bw1
+xrapb sp xpb 0 rppd w=1e-6 l=45.0e-6 b=0 m=1
+xranb sn xnb 0 rppd w=1e-6 l=45.0e-6 b=0 m=1
+xrbpb xpb outpb 0 rppd w=1e-6 l=77.11e-6 b=0 m=1
+xrbnb xnb outnb 0 rppd w=1e-6 l=77.11e-6 b=0 m=1
+copb outpb 0 1p
+conb outnb 0 1p
+xfb xpb xnb outpb outnb vcm vcm sec3_b sec2_b sec1_b sec0_b cc3_b cc2_b cc1_b cc0_b cpn3_b cpn2_b cpn1_b cpn0_b
++ vcm ibb enb vdd 0 pga_foa
 
 .control
 set num_threads=1
-alter vsec3 dc=1.2
-alter vsec2 dc=1.2
-alter vsec1 dc=1.2
-alter vsec0 dc=1.2
-alter vcc3 dc=1.2
-alter vcc2 dc=1.2
-alter vcc1 dc=1.2
-tran 1n 12u 2u
-linearize v(outp) v(outn)
-let vd = v(outp) - v(outn)
-let vpk = (vecmax(v(outp)) - vecmin(v(outp))) / 2
-echo "vout_peak_per_side = $&vpk"
-set specwindow = blackman
-fft vd
-let m = mag(vd)
-meas sp h1 find m at=1e6
-meas sp h2 find m at=2e6
-meas sp h3 find m at=3e6
-meas sp h5 find m at=5e6
-let thd = 100 * sqrt(h2^2 + h3^2 + h5^2) / h1
-echo "thd_pct = $&thd"
+save outpa outna outpb outnb
+tran 1n 8u 0 1n
+wrdata foa_swing.txt v(outpa)-v(outna) v(outpa) v(outpb)-v(outnb) v(outpb)
 .endc
 .end

@@ -148,6 +148,31 @@ def startup(folder, name="startup", t_stop=None):
     emit("t_us", worst * 1e6)
 
 
+def foa_startup(folder):
+    # the tone starts at 4 us and runs to the end, at 9 us
+    startup(folder, "foa_startup", 4e-6)
+    table = read_columns(os.path.join(folder, "foa_tone.txt"), 2 * len(STARTUP_CASES))
+    worst = -200.0
+    for i, case in enumerate(STARTUP_CASES):
+        dbc, vpp, _ = hd3(table[:, 0], table[:, 2 * i + 1], 1e6, 5e-6, 4)
+        emit(f"tone_vpp_{case}", vpp)
+        emit(f"tone_hd3_dbc_{case}", dbc)
+        worst = max(worst, dbc)
+    emit("tone_hd3_dbc", worst)
+
+
+def foa_swing(folder):
+    table = read_columns(os.path.join(folder, "foa_swing.txt"), 8)
+    t = table[:, 0]
+    for i, case in enumerate(("full", "unit")):
+        dbc, vpp, _ = hd3(t, table[:, 4 * i + 1], 1e6, 4e-6, 4)
+        side = table[(t >= 4e-6), 4 * i + 3]
+        emit(f"hd3_dbc_{case}", dbc)
+        emit(f"vout_vpp_{case}", vpp)
+        emit(f"side_min_v_{case}", side.min())
+        emit(f"side_max_v_{case}", side.max())
+
+
 def read_named(path):
     """'name = value' lines, as ngspice's print writes them."""
     if not os.path.isfile(path):
@@ -213,8 +238,8 @@ BENCHES = {
     "settle": settle,
     "func": func,
     "startup": startup,
-    # the tone starts at 4 us
-    "foa_startup": lambda folder: startup(folder, "foa_startup", 4e-6),
+    "foa_startup": foa_startup,
+    "foa_swing": foa_swing,
 }
 
 
