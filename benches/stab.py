@@ -19,7 +19,8 @@ sys.path.insert(0, os.path.join(HERE, "post"))
 from measure import MeasureError, emit, read_columns  # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SETTINGS = [(0, 1), (0, 15), (10, 1), (10, 15)]
+# codes 0 and 10 at the smallest and full setting, and each single section at code 10
+SETTINGS = [(0, 1), (0, 15), (10, 1), (10, 2), (10, 4), (10, 8), (10, 15)]
 SWEEP = "dec 20 10 2g"
 
 
@@ -37,7 +38,7 @@ BREAKS = {
     "x": Break("x", "pga_stage", ("xsp", "xsn"), "xfoa"),
     "dc": Break("dc", "pga_stage", ("pp", "pn"), "xdcoc"),
     "ota": Break("ota", "pga_ota", ("vns",), "gates"),
-    "foa": Break("foa", "pga_foa", ("cma",), "gates"),
+    "foa": Break("foa", "pga_foa", ("vocm",), "gates"),
     "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
 }
 # (loop, break, dc_wide, dc_rst). The offset loop passes through X too, and with X cut it would close

@@ -132,6 +132,57 @@ def func(folder):
     emit("gain_err_db", max(abs(gains[n] - n) for n in gains))
 
 
+STARTUP_CASES = ("g0_bw1", "g0_bw15", "g10_bw1", "g10_bw15")
+STARTUP_FINAL_S = 1e-6
+
+
+def startup_case(t, idd, cm, t_en):
+    """Times from t_en until idd stays within 2% and cm within 20 mV of their values at the end."""
+    final = t >= t[-1] - STARTUP_FINAL_S
+    idd_end, cm_end = idd[final].mean(), cm[final].mean()
+    if abs(cm_end) > 0.050:
+        raise MeasureError(f"output common mode {cm_end * 1e3:.0f} mV from vdd/2 at the end: not started")
+    t_idd = settle_time(t, idd - idd_end, t_en, 0.02 * abs(idd_end))
+    t_cm = settle_time(t, cm - cm_end, t_en, 0.020)
+    if t_en + max(t_idd, t_cm) > t[-1] - STARTUP_FINAL_S:
+        raise MeasureError("settles inside the final window: the run is too short")
+    return t_idd, t_cm, idd_end, cm_end
+
+
+def startup(folder):
+    table = read_columns(os.path.join(folder, "startup.txt"), 2 + 4 * len(STARTUP_CASES))
+    t, en = table[:, 0], table[:, 1]
+    t_en = crossing(t, en, 0.5 * en.max(), rising=True)
+    worst, worst_case = -1.0, None
+    for i, case in enumerate(STARTUP_CASES):
+        idd, cm = table[:, 4 * i + 3], table[:, 4 * i + 5]
+        try:
+            t_idd, t_cm, idd_end, cm_end = startup_case(t, idd, cm, t_en)
+        except MeasureError as error:
+            raise MeasureError(f"{case}: {error}") from None
+        emit(f"t_idd_us_{case}", t_idd * 1e6)
+        emit(f"t_cm_us_{case}", t_cm * 1e6)
+        emit(f"idd_off_ua_{case}", idd[0] * 1e6)
+        emit(f"idd_ma_{case}", idd_end * 1e3)
+        emit(f"cm_mv_{case}", cm_end * 1e3)
+        if max(t_idd, t_cm) > worst:
+            worst, worst_case = max(t_idd, t_cm), i
+    emit("worst_case", worst_case)
+    emit("t_us", worst * 1e6)
+
+
+def foa_swing(folder):
+    table = read_columns(os.path.join(folder, "foa_swing.txt"), 8)
+    t = table[:, 0]
+    for i, case in enumerate(("full", "unit")):
+        dbc, vpp, _ = hd3(t, table[:, 4 * i + 1], 1e6, 4e-6, 4)
+        side = table[(t >= 4e-6), 4 * i + 3]
+        emit(f"hd3_dbc_{case}", dbc)
+        emit(f"vout_vpp_{case}", vpp)
+        emit(f"side_min_v_{case}", side.min())
+        emit(f"side_max_v_{case}", side.max())
+
+
 def cpn_search(folder):
     """Bandwidth and peaking of each Cpn code for each run of the search, in the order the deck ran them."""
     runs = []
@@ -222,6 +273,8 @@ BENCHES = {
     "cpn_search": cpn_search,
     "settle": settle,
     "func": func,
+    "startup": startup,
+    "foa_swing": foa_swing,
 }
 
 
