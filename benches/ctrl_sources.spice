@@ -39,5 +39,5 @@ rwc2 wc2_s wc2 1k
 rwc1 wc1_s wc1 1k
 rwc0 wc0_s wc0 1k
 xctrl clk rst_n rx_en gain3 gain2 gain1 gain0 bw3 bw2 bw1 bw0 wc7 wc6 wc5 wc4 wc3 wc2 wc1 wc0
-+ en dc_rst dc_wide g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
++ en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 + sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd 0 pga_ctrl_io
