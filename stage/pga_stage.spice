@@ -13,8 +13,7 @@ xrnet pp pn xsp xsn outp outn tap5 tap4 tap3 tap2 tap1 tap0 vss vss vss vss vss 
 xfoa xsp xsn outp outn pp pn sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0
 + vcm ib_foa en vdd vss pga_foa
 
-xdcoc outp outn pp pn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vss vss vss vss vss
-+ vcm ib_dc en vdd vss pga_dcoc
+xdcoc outp outn fp fn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vcm ib_dc en vdd vss pga_dcoc
 
 * P: about 120 um of Metal2 from the OTA over the Cpn array to the entry switches, 0.15 fF/um
 cwire_pp pp vss {18f*wire}
