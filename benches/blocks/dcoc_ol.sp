@@ -1,58 +1,50 @@
-pga_dcoc open loop: integrator unity-gain frequency, gm_dc and the loop cut-off
+pga_dcoc open loop: integrator unity-gain frequency, gm_dc and the loop cut-off it gives
 .include ../../cells/pga_dcoc.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
-vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+vvcm vcm 0 {vdd/2}
+ven en 0 {vdd}
 vrst dc_rst 0 0
 vwide dc_wide 0 0
-vg10 g10 0 {vsup}
-vg9 g9 0 0
-vg8 g8 0 0
-vg7 g7 0 0
-vg6 g6 0 0
-vg5 g5 0 0
-vg4 g4 0 0
-vg3 g3 0 0
-vg2 g2 0 0
-vg1 g1 0 0
-vg0 g0 0 0
-* stage outputs stood in by sources at vcm, differential ac test signal
-voutp outp 0 {vcm} ac 0.5
-voutn outn 0 {vcm} ac 0.5 180
-vpp pp 0 {vcm}
-vpn pn 0 {vcm}
-x1 outp outn pp pn dc_wide dc_rst g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 vcm ib en vdd vss pga_dcoc
+vt5 tap5 0 {vdd}
+vt4 tap4 0 0
+vt3 tap3 0 0
+vt2 tap2 0 0
+vt1 tap1 0 0
+vt0 tap0 0 0
+* stage outputs stood in by sources at vcm, differential ac test signal; folding nodes at vdd - 0.2 V
+voutp outp 0 {vdd/2} ac 0.5
+voutn outn 0 {vdd/2} ac 0.5 180
+vfp fp 0 {vdd-0.2}
+vfn fn 0 {vdd-0.2}
+x1 outp outn fp fn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vcm ib en vdd vss pga_dcoc
 .control
 set num_threads=1
 op
 let vs = v(vdd)
 set vsupv = "$&vs"
-* mode 0: narrow (any code), 1: wide code 10, 2: wide code 0
-* fhp = gm_dc * rb(k) * fu_int: read fhp_code10 in mode 1, fhp_code0 in mode 2
+* mode 0: narrow, 1: wide on tap 5, 2: wide on tap 0
+* fhp = gm_dc * rb(tap) * fu_int, rb(tap 5) = 20 kOhm, rb(tap 0) = 6.32 kOhm
 foreach m 0 1 2
   if $m = 1
     alter vwide dc = $vsupv
+    op
   end
   if $m = 2
-    alter vg10 dc = 0
-    alter vg0 dc = $vsupv
+    alter vt5 dc = 0
+    alter vt0 dc = $vsupv
+    op
   end
   ac dec 40 100 100meg
   let hint = mag(v(x1.yp) - v(x1.yn))
-  let gm = mag(i(vpp)) / (mag(v(x1.yp) - v(x1.yn)) / 2)
+  let gm = mag(i(vfp)) / (mag(v(x1.yp) - v(x1.yn)) / 2)
   meas ac fu when hint = 1
   meas ac gmdc find gm at = 1k
-  let fhp10 = gmdc * 20k * fu
-  let fhp0 = gmdc * 2k * fu
-  echo mode$m: fu_int = $&fu  gm_dc = $&gmdc  fhp_code10 = $&fhp10  fhp_code0 = $&fhp0
+  let fhp5 = gmdc * 20k * fu
+  let fhp0 = gmdc * 6.32k * fu
+  echo mode$m: fu_int = $&fu  gm_dc = $&gmdc  fhp_tap5 = $&fhp5  fhp_tap0 = $&fhp0
 end
 .endc
 .end

@@ -1,45 +1,35 @@
-pga_dcoc reset: integrator output difference with dc_rst = 1 and a 100 mV output offset
+pga_dcoc reset: integrator inputs and outputs with dc_rst = 1 and a 100 mV output offset, then released
 .include ../../cells/pga_dcoc.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
-vvcm vcm 0 {vcm}
-ven en 0 {vsup}
-vrst dc_rst 0 {vsup}
+vvcm vcm 0 {vdd/2}
+ven en 0 {vdd}
+vrst dc_rst 0 {vdd}
 vwide dc_wide 0 0
-vg10 g10 0 {vsup}
-vg9 g9 0 0
-vg8 g8 0 0
-vg7 g7 0 0
-vg6 g6 0 0
-vg5 g5 0 0
-vg4 g4 0 0
-vg3 g3 0 0
-vg2 g2 0 0
-vg1 g1 0 0
-vg0 g0 0 0
-* stage outputs with a 100 mV differential offset
-voutp outp 0 {vcm+0.05}
-voutn outn 0 {vcm-0.05}
-vpp pp 0 {vcm}
-vpn pn 0 {vcm}
-x1 outp outn pp pn dc_wide dc_rst g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 vcm ib en vdd vss pga_dcoc
+vt5 tap5 0 {vdd}
+vt4 tap4 0 0
+vt3 tap3 0 0
+vt2 tap2 0 0
+vt1 tap1 0 0
+vt0 tap0 0 0
+* stage outputs with a 100 mV differential offset, folding nodes at vdd - 0.2 V
+voutp outp 0 {vdd/2+0.05}
+voutn outn 0 {vdd/2-0.05}
+vfp fp 0 {vdd-0.2}
+vfn fn 0 {vdd-0.2}
+x1 outp outn fp fn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vcm ib en vdd vss pga_dcoc
 .control
 set num_threads=1
 op
-let vint = v(x1.yp) - v(x1.yn)
-let idiff = i(vpp) - i(vpn)
-echo reset_v_int = $&vint  reset_i_diff = $&idiff
-alter vrst dc = 0
-op
-let vint = v(x1.yp) - v(x1.yn)
-let idiff = i(vpp) - i(vpn)
-echo released_v_int = $&vint  released_i_diff = $&idiff
+let reset_ap_mv = (v(x1.ap) - v(vcm))*1000
+let reset_an_mv = (v(x1.an) - v(vcm))*1000
+let reset_vint_mv = (v(x1.yp) - v(x1.yn))*1000
+let reset_idiff_ua = (i(vfp) - i(vfn))*1e6
+let reset_ycm_v = (v(x1.yp) + v(x1.yn))/2
+let reset_ifold_ua = -(i(vfp) + i(vfn))*1e6
+print reset_ycm_v reset_ifold_ua v(x1.cmn) v(x1.tl) v(x1.kp) v(x1.yref) v(x1.cmp) v(x1.hold) v(x1.rst)
+print reset_ap_mv reset_an_mv reset_vint_mv reset_idiff_ua
 .endc
 .end

@@ -1,43 +1,33 @@
-pga_dcoc output resistance and capacitance at pp
+pga_dcoc output resistance and capacitance at the folding node fp
 .include ../../cells/pga_dcoc.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
-vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+vvcm vcm 0 {vdd/2}
+ven en 0 {vdd}
 vrst dc_rst 0 0
 vwide dc_wide 0 0
-vg10 g10 0 {vsup}
-vg9 g9 0 0
-vg8 g8 0 0
-vg7 g7 0 0
-vg6 g6 0 0
-vg5 g5 0 0
-vg4 g4 0 0
-vg3 g3 0 0
-vg2 g2 0 0
-vg1 g1 0 0
-vg0 g0 0 0
-* stage outputs at vcm; pp driven by the ac test source
-voutp outp 0 {vcm}
-voutn outn 0 {vcm}
-vpp pp 0 {vcm} ac 1
-vpn pn 0 {vcm}
-x1 outp outn pp pn dc_wide dc_rst g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 vcm ib en vdd vss pga_dcoc
+vt5 tap5 0 {vdd}
+vt4 tap4 0 0
+vt3 tap3 0 0
+vt2 tap2 0 0
+vt1 tap1 0 0
+vt0 tap0 0 0
+* stage outputs at vcm; fp driven by the ac test source
+voutp outp 0 {vdd/2}
+voutn outn 0 {vdd/2}
+vfp fp 0 {vdd-0.2} ac 1
+vfn fn 0 {vdd-0.2}
+x1 outp outn fp fn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vcm ib en vdd vss pga_dcoc
 .control
 set num_threads=1
 op
 ac lin 1 1k 1k
-let rout = -1 / real(i(vpp))
-echo rout_pp = $&rout at 1 kHz
+let rout_fp_mohm = -1 / real(i(vfp)) / 1e6
+print rout_fp_mohm
 ac lin 1 10meg 10meg
-let cpp = -imag(i(vpp)) / (2 * pi * 10meg)
-echo c_pp = $&cpp at 10 MHz
+let c_fp_ff = -imag(i(vfp)) / (2 * pi * 10meg) * 1e15
+print c_fp_ff
 .endc
 .end
