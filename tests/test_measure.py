@@ -11,7 +11,7 @@ POST = os.path.join(HERE, "..", "benches", "post")
 sys.path.insert(0, POST)
 
 from measure import (MeasureError, bandwidth, crossing, gain_error, hd3, highpass_corner,  # noqa: E402
-                     read_columns, settle_time, tone)
+                     period_mean, read_columns, settle_time, tone)
 
 FREQ = np.logspace(4, 8.3, 400)
 
@@ -163,3 +163,58 @@ def test_settle_figures_from_a_known_run(tmp_path):
 def test_figures_fail_on_a_missing_file(tmp_path):
     assert run_figures("ac_full", tmp_path).returncode == 1
     assert run_figures("nobench", tmp_path).returncode == 2
+
+
+def test_period_mean_removes_the_tone_and_its_drift():
+    t = np.linspace(0, 8e-6, 8001)
+    # a ramp under a tone whose phase drifts by 0.2 rad over the run
+    v = 0.4 * np.sin(2 * np.pi * 1e6 * t + 0.7 + 0.2 * t / 8e-6) + 0.01 * t / 8e-6
+    centres, means = period_mean(t, v, 1e6, 0.0)
+    assert np.allclose(means, 0.01 * centres / 8e-6, atol=1e-4)
+
+
+def tone_run(frozen_mv, t_end=20e-6):
+    """A run of settle_tone: 200 mV decaying in the wide phase, a frozen error per phase after the hand-over."""
+    t = np.linspace(0, t_end, int(t_end / 5e-9) + 1)
+    t_on, t_handover = 0.5e-6, 8e-6
+    rx_en = np.where(t >= t_on, 1.2, 0.0)
+    wide = np.where((t >= 1.8e-6) & (t < t_handover), 1.2, 0.0)
+    columns = []
+    for phase, frozen in enumerate(frozen_mv):
+        offset = np.where(t < t_handover, 0.2 * np.exp(-(t - t_on) / 1e-6),
+                          frozen * 1e-3 * np.exp(-(t - t_handover) / 5e-6))
+        offset = np.where(t < t_on, 0.0, offset)
+        v = 0.4 * np.sin(2 * np.pi * 1e6 * t + phase * np.pi / 2) + offset
+        columns += [t, v]
+    columns += [t, wide, t, rx_en]
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("frozen_mv", [(15.0, 4.0, -6.0, 1.0), (1.0, -6.0, 4.0, -15.0)])
+def test_settle_tone_takes_the_worst_phase_in_either_order(tmp_path, frozen_mv):
+    np.savetxt(tmp_path / "settle_tone.txt", tone_run(frozen_mv))
+    result = run_figures("settle_tone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    # the 15 mV phase leaves 10 mV 5 us * ln(1.5) after the hand-over at 8 us, 0.5 us after rx_en
+    # (the triangle's mean of an exponential is 0.7% above its centre value)
+    assert figures["t_us"] == pytest.approx(7.5 + 5 * math.log(1.5 * 1.0067), rel=0.005)
+    # the largest mean after the hand-over: the two-period triangle over the frozen error, at its best centre
+    u = np.linspace(-1e-6, 1e-6, 2001)
+    weight = 1 - np.abs(u) / 1e-6
+    frozen = [np.sum(weight * np.where(c + u < 0, 0.0, 15.0 * np.exp(-(c + u) / 5e-6))) / np.sum(weight)
+              for c in np.linspace(0, 2e-6, 201)]
+    assert figures["after_mv"] == pytest.approx(max(frozen), rel=0.005)
+    assert figures["handover_us"] == pytest.approx(7.5, abs=0.01)
+    assert figures["vout_vpp"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_settle_tone_fails_on_a_garbled_file(tmp_path):
+    rows = tone_run((15.0, 4.0, -6.0, 1.0))
+    np.savetxt(tmp_path / "settle_tone.txt", rows)
+    lines = (tmp_path / "settle_tone.txt").read_text().splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[3], "nan", 1)
+    (tmp_path / "settle_tone.txt").write_text("\n".join(lines) + "\n")
+    assert run_figures("settle_tone", tmp_path).returncode == 1
+    np.savetxt(tmp_path / "settle_tone.txt", rows[:, :10])
+    assert run_figures("settle_tone", tmp_path).returncode == 1

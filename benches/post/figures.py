@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, bandwidth, crossing, emit, gain_error, hd3, highpass_corner,
-                     read_columns, settle_time, tone)
+                     period_mean, read_columns, settle_time, tone)
 
 CODES = 11
 
@@ -95,6 +95,40 @@ def settle(folder):
     emit("t_us", worst_t * 1e6)
 
 
+TONE_HZ = 1e6
+TONE_VPP = 0.8
+
+
+def settle_tone(folder):
+    """Offset settling with a full-scale tone: the output's mean over whole tone periods, worst phase."""
+    table = read_columns(os.path.join(folder, "settle_tone.txt"), 12)
+    t = table[:, 0]
+    wide, rx_en = table[:, 9], table[:, 11]
+    level = 0.5 * rx_en.max()
+    t_on = crossing(t, rx_en, level, rising=True)
+    t_handover = crossing(t, wide, level, rising=False, after=t_on)
+    if t_handover > t[-1] - 5 / TONE_HZ:
+        raise MeasureError("the run ends too soon after the hand-over")
+    worst_t, worst_after, least_vpp = 0.0, 0.0, float("inf")
+    for phase in range(4):
+        v = table[:, 2 * phase + 1]
+        vpp = 2 * abs(tone(t, v, TONE_HZ, t[-1] - 3 / TONE_HZ, 2)[1])
+        if abs(vpp - TONE_VPP) > 0.15 * TONE_VPP:
+            raise MeasureError(f"phase {phase}: the tone is {vpp:.3f} Vpp, not full scale")
+        least_vpp = min(least_vpp, vpp)
+        centres, means = period_mean(t, v, TONE_HZ, t_on)
+        settled = settle_time(centres, means, t_on, 0.010)
+        after = np.abs(means[centres >= t_handover]).max()
+        emit(f"t_us_phase{phase}", settled * 1e6)
+        emit(f"after_mv_phase{phase}", after * 1e3)
+        worst_t = max(worst_t, settled)
+        worst_after = max(worst_after, after)
+    emit("handover_us", (t_handover - t_on) * 1e6)
+    emit("vout_vpp", least_vpp)
+    emit("after_mv", worst_after * 1e3)
+    emit("t_us", worst_t * 1e6)
+
+
 def func(folder):
     table = read_columns(os.path.join(folder, "func.txt"), 6)
     t, vout, vin = table[:, 0], table[:, 1], table[:, 3]
@@ -171,6 +205,7 @@ BENCHES = {
     "hpf": hpf,
     "hd3": hd3_figures,
     "settle": settle,
+    "settle_tone": settle_tone,
     "func": func,
 }
 

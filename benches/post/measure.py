@@ -131,6 +131,26 @@ def settle_time(t, v, t_start, tolerance):
     return t_in - t_start
 
 
+def period_mean(t, v, f, t0, points_per_period=200):
+    """Mean of v over whole periods of f, on a uniform grid from t0; times are the windows' centres.
+
+    The one-period mean is taken twice (a triangle over two periods): a single one leaves a ripple at f
+    of about the tone's amplitude times its phase drift per radian of the tone, which would read as offset.
+    """
+    period = 1.0 / f
+    if t[0] > t0 or t[-1] < t0 + 3 * period or np.any(np.diff(t) < 0):
+        raise MeasureError("the waveform does not cover three periods from the start")
+    step = period / points_per_period
+    grid = t0 + step * np.arange(int((t[-1] - t0) / step) + 1)
+    means = np.interp(grid, t, v)
+    for _ in range(2):
+        # each window holds exactly one period of samples
+        sums = np.cumsum(np.concatenate(([0.0], means)))
+        means = (sums[points_per_period:] - sums[:-points_per_period]) / points_per_period
+    centres = grid[:len(means)] + period - step
+    return centres, means
+
+
 def crossing(t, v, level, rising=True, after=0.0):
     """First time after `after` at which v crosses level in the given direction."""
     for i in range(1, len(t)):
