@@ -29,7 +29,7 @@ let vos_mv = (v(outp) - v(outn))*1000
 print fp_v fn_v ap_v y_cm_v sm_v i_fp_ua i_pc_ua i_mnf_ua vos_mv
 let worst = 1
 set wname = none
-foreach d xmb0 xmb1 xm1p xm1n xmkp xmkn xmt1 xmt2 xmq1 xmq2 xmq3 xmq4 xmqt1 xmqt2 xmcd xmgp xmgn xmtp xmtn xmrep xmirn
+foreach d xmb1 xm1p xm1n xmkp xmkn xmt1 xmt2 xmq1 xmq2 xmq3 xmq4 xmqt1 xmqt2 xmgp xmgn xmtp xmtn xmirn xmht xmh3
   let m = @n.xdut.xstage.xdcoc.{$d}.nsg13_lv_nmos[vds] - @n.xdut.xstage.xdcoc.{$d}.nsg13_lv_nmos[vdss]
   echo margin_$d = $&m
   if m < worst
@@ -37,7 +37,7 @@ foreach d xmb0 xmb1 xm1p xm1n xmkp xmkn xmt1 xmt2 xmq1 xmq2 xmq3 xmq4 xmqt1 xmqt
     set wname = $d
   end
 end
-foreach d xmb2 xmlp xmln xmcp xmcm xmir
+foreach d xmlp xmln xmcm xmir
   let m = @n.xdut.xstage.xdcoc.{$d}.nsg13_lv_pmos[vds] - @n.xdut.xstage.xdcoc.{$d}.nsg13_lv_pmos[vdss]
   echo margin_$d = $&m
   if m < worst
@@ -48,5 +48,8 @@ end
 let sat_margin_v = worst
 print sat_margin_v
 echo worst_device = $wname
+* diodes: vds = vgs, saturated by construction; printed, not judged
+let diode_margin_v = @n.xdut.xstage.xdcoc.xmrep.nsg13_lv_nmos[vds] - @n.xdut.xstage.xdcoc.xmrep.nsg13_lv_nmos[vdss]
+print diode_margin_v
 .endc
 .end
