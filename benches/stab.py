@@ -24,28 +24,34 @@ SETTINGS = [(0, 1), (0, 15), (10, 1), (10, 2), (10, 4), (10, 8), (10, 15)]
 SWEEP = "dec 20 10 2g"
 
 
+SUPPLIES = ("vdd", "vss")
+
+
 class Break:
-    """One cut: in subckt `cell`, `nets` (one, or a differential pair) leave the instance `which`,
-    or, with which = "gates", every MOS gate on the net but those of diode-connected devices."""
+    """One cut: in subckt `cell`, `nets` (one, or a pair) leave the instance `which`; with which =
+    "gates", every MOS gate on the net but those of diode-connected devices; with which = "drivers", the
+    terminal of every MOS between the net and a supply (an output stage)."""
 
     def __init__(self, name, cell, nets, which):
         self.name, self.cell, self.nets, self.which = name, cell, nets, which
 
 
-# the loops: the main loop through the FOA, the offset loop (wide and narrow), and the common-mode
-# loops of the OTA, the FOA and the integrator
+# The FOA's loops are cut at its output stage, through which every one of them passes: the main loop,
+# its Miller loops, the common-mode loop through the sense and the one through the string, X and the
+# pairs' tails, which is positive and which the sense must overcome. Cut anywhere else, the loops left
+# closed can make the cut circuit unstable, and its return ratio says nothing of the margin.
 BREAKS = {
-    "x": Break("x", "pga_stage", ("xsp", "xsn"), "xfoa"),
-    "dc": Break("dc", "pga_stage", ("pp", "pn"), "xdcoc"),
+    "out": Break("out", "pga_foa", ("outp", "outn"), "drivers"),
+    "dc": Break("dc", "pga_stage", ("fp", "fn"), "xdcoc"),
     "ota": Break("ota", "pga_ota", ("vns",), "gates"),
-    "foa": Break("foa", "pga_foa", ("vocm",), "gates"),
     "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
 }
-# (loop, break, dc_wide, dc_rst). The offset loop passes through X too, and with X cut it would close
-# through the string alone, without the FOA's inversion: the main loop is read with the integrator held
-# in reset, the offset loop with the main loop closed
-LOOPS = [("main", "x", 0, 1), ("offset_wide", "dc", 1, 0), ("offset_narrow", "dc", 0, 0),
-         ("ota_cm", "ota", 0, 0), ("foa_cm", "foa", 0, 0), ("int_cm", "int", 0, 0)]
+# (loop, break, a pair driven differentially or in phase, dc_wide, dc_rst): the offset loop is cut
+# where its Gm_dc meets the OTA, with the main loop closed. The offset loop passes through the FOA's
+# outputs too, and with them cut it would close through the string alone, without the FOA's inversion:
+# the FOA's loops are read with the integrator held in reset
+LOOPS = [("main", "out", "dm", 0, 1), ("offset_wide", "dc", "dm", 1, 0), ("offset_narrow", "dc", "dm", 0, 0),
+         ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("int_cm", "int", "dm", 0, 0)]
 
 
 def joined(text):
@@ -72,13 +78,18 @@ def split(lines, cut):
                 out.append(f"istb_{cut.name}_{k} 0 {net} dc 0 ac 0")
             inside, placed = False, True
         elif inside and tokens and tokens[0][0] in "xXmM":
-            if cut.which == "gates":
+            if cut.which in ("gates", "drivers"):
                 if len(tokens) > 5 and tokens[5] in MOS_MODELS:
-                    drain, gate = tokens[1], tokens[2]
-                    if gate in moved and drain != gate:
+                    drain, gate, source = tokens[1], tokens[2], tokens[3]
+                    if cut.which == "gates" and gate in moved and drain != gate:
                         tokens[2] = gate + "_stb"
                         moved[gate] += 1
-                        line = " ".join(tokens)
+                    elif cut.which == "drivers":
+                        for i, other in ((1, source), (3, drain)):
+                            if tokens[i] in moved and other in SUPPLIES:
+                                moved[tokens[i]] += 1
+                                tokens[i] += "_stb"
+                    line = " ".join(tokens)
             elif tokens[0] == cut.which:
                 for i, token in enumerate(tokens[1:], 1):
                     if token in moved:
@@ -89,7 +100,7 @@ def split(lines, cut):
     if not placed:
         raise MeasureError(f"break {cut.name}: no subckt {cut.cell}")
     for net, count in moved.items():
-        if count == 0 or (cut.which != "gates" and count != 1):
+        if count == 0 or (cut.which not in ("gates", "drivers") and count != 1):
             raise MeasureError(f"break {cut.name}: net {net} of {cut.cell} moved {count} terminals")
     return out
 
@@ -142,40 +153,42 @@ def probe_vectors(path, cut):
     return names
 
 
-def injection(path, cut, kind, on):
+def injection(path, cut, mode, kind, on):
     lines = []
     for k in range(len(cut.nets)):
         source = f"@{kind}.{path}.{kind}stb_{cut.name}_{k}"
         lines.append(f"alter {source}[acmag] = {1 if on else 0}")
-        # a pair is driven differentially
-        lines.append(f"alter {source}[acphase] = {180 if on and k == 1 else 0}")
+        antiphase = on and k == 1 and mode == "dm"
+        lines.append(f"alter {source}[acphase] = {180 if antiphase else 0}")
     return lines
 
 
 def runs(paths, vdd):
     lines = []
-    for loop, cut_name, wide, reset in LOOPS:
+    for loop, cut_name, mode, wide, reset in LOOPS:
         cut = BREAKS[cut_name]
         path = paths[cut.cell]
         lines.append(f"alter @vwide[dc] = {vdd * wide:g}")
         lines.append(f"alter @vrst[dc] = {vdd * reset:g}")
         for kind in ("v", "i"):
-            lines += injection(path, cut, kind, True)
+            lines += injection(path, cut, mode, kind, True)
             lines.append(f"ac {SWEEP}")
             lines.append(f"wrdata {loop}_{kind}.txt " + " ".join(probe_vectors(path, cut)))
-            lines += injection(path, cut, kind, False)
+            lines += injection(path, cut, mode, kind, False)
     return "\n".join(lines)
 
 
-def read_run(folder, loop, kind, pairs):
+def read_run(folder, loop, kind, pairs, mode="dm"):
     table = read_columns(os.path.join(folder, f"{loop}_{kind}.txt"), 8 * pairs)
     freq = table[:, 0]
     values = [table[:, 2 * i + 1] for i in range(4 * pairs)]
     volts = [values[4 * k] + 1j * values[4 * k + 1] for k in range(pairs)]
     # ngspice gives the source's current from its + (driven) side to its - side
     amps = [-(values[4 * k + 2] + 1j * values[4 * k + 3]) for k in range(pairs)]
-    if pairs == 2:
+    if pairs == 2 and mode == "dm":
         return freq, ((volts[0] - volts[1]) / 2, (amps[0] - amps[1]) / 2)
+    if pairs == 2:
+        return freq, ((volts[0] + volts[1]) / 2, (amps[0] + amps[1]) / 2)
     return freq, (volts[0], amps[0])
 
 
@@ -231,10 +244,10 @@ def main():
             raise MeasureError(f"{setting}: ngspice exited with {run.returncode}")
         if re.search(r"transient op started|gmin stepping failed|source stepping failed", run.stdout, re.I):
             raise MeasureError(f"{setting}: the operating point did not converge directly (see ngspice.log)")
-        for loop, cut_name, _, _ in LOOPS:
-            pairs = len(BREAKS[cut_name].nets)
-            freq, v_run = read_run(sub, loop, "v", pairs)
-            freq_i, i_run = read_run(sub, loop, "i", pairs)
+        for loop, cut_name, mode, _, _ in LOOPS:
+            cut = BREAKS[cut_name]
+            freq, v_run = read_run(sub, loop, "v", len(cut.nets), mode)
+            freq_i, i_run = read_run(sub, loop, "i", len(cut.nets), mode)
             if len(freq_i) != len(freq):
                 raise MeasureError(f"{setting} {loop}: the two runs differ in length")
             pm, f = phase_margin(freq, tian(v_run, i_run))

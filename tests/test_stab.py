@@ -135,3 +135,18 @@ def test_read_run_fails_on_a_garbled_file(tmp_path):
         stab.read_run(str(tmp_path), "main", "v", 1)
     with pytest.raises(MeasureError):
         stab.read_run(str(tmp_path), "other", "v", 1)
+
+
+def test_split_moves_the_output_stage_only():
+    netlist = """.subckt cell out vdd vss
+XMP out g vdd vdd sg13_lv_pmos w=1u l=1u
+XMN vss gn out vss sg13_lv_nmos w=1u l=1u
+XMS out c plate vss sg13_lv_nmos w=1u l=1u
+XC plate out cap_cmim w=8u l=8u
+.ends
+"""
+    text = "\n".join(stab.split(stab.joined(netlist), stab.Break("k", "cell", ("out",), "drivers")))
+    assert "XMP out_stb g vdd" in text
+    assert "XMN vss gn out_stb vss" in text
+    assert "XMS out c plate" in text
+    assert "XC plate out cap_cmim" in text
