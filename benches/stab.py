@@ -36,21 +36,22 @@ class Break:
         self.name, self.cell, self.nets, self.which = name, cell, nets, which
 
 
-# The FOA's loops are cut at its output stage, through which every one of them passes: the main loop,
-# its Miller loops, the common-mode loop through the sense and the one through the string, X and the
-# pairs' tails, which is positive and which the sense must overcome. Cut anywhere else, the loops left
-# closed can make the cut circuit unstable, and its return ratio says nothing of the margin.
+# The main loop is cut at X, the FOA's inputs. The FOA's common-mode loops are cut at its output
+# stage, through which each of them passes: the sense's, and the one through the string, X and the
+# pairs' tails, which is positive and which the sense must overcome; cut at the sense alone, that one
+# stays closed and makes the cut circuit unstable, and the return ratio then says nothing of the margin.
 BREAKS = {
+    "x": Break("x", "pga_stage", ("xsp", "xsn"), "xfoa"),
     "out": Break("out", "pga_foa", ("outp", "outn"), "drivers"),
     "dc": Break("dc", "pga_stage", ("fp", "fn"), "xdcoc"),
     "ota": Break("ota", "pga_ota", ("vns",), "gates"),
     "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
 }
-# (loop, break, a pair driven differentially or in phase, dc_wide, dc_rst): the offset loop is cut
-# where its Gm_dc meets the OTA, with the main loop closed. The offset loop passes through the FOA's
-# outputs too, and with them cut it would close through the string alone, without the FOA's inversion:
-# the FOA's loops are read with the integrator held in reset
-LOOPS = [("main", "out", "dm", 0, 1), ("offset_wide", "dc", "dm", 1, 0), ("offset_narrow", "dc", "dm", 0, 0),
+# (loop, break, a pair driven differentially or in phase, dc_wide, dc_rst). The offset loop is cut
+# where its Gm_dc meets the OTA, with the main loop closed. It passes through X and the FOA's outputs
+# too, and with either cut it would close through the string alone, without the FOA's inversion, so
+# the FOA's loops are read with the integrator held in reset.
+LOOPS = [("main", "x", "dm", 0, 1), ("offset_wide", "dc", "dm", 1, 0), ("offset_narrow", "dc", "dm", 0, 0),
          ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("int_cm", "int", "dm", 0, 0)]
 
 
