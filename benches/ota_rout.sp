@@ -15,7 +15,8 @@ xl1 l1 vcm 0 rppd w=1e-6 l=121.4e-6 b=0 m=1
 xl2 l2 vcm 0 rppd w=1e-6 l=121.4e-6 b=0 m=1
 ipp 0 pp dc 0 ac 1
 ipn 0 pn dc 0 ac -1
-x1 inp inn pp pn vcm ib en vdd 0 pga_ota
+* fp, fn: the folding nodes, where the offset loop injects; att low: no attenuation
+x1 inp inn pp pn fp fn 0 vcm ib en vdd 0 pga_ota
 .control
 set num_threads=1
 op

@@ -41,7 +41,7 @@ xd3 a3p a3n op3 on3 en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0
 .control
 set num_threads=1
 save op0 on0 op1 on1 op2 on2 op3 on3 dc_wide rx_en xd0.xstage.xdcoc.wg
-tran 5n 28u 0 5n
+tran 10n 16u 0 10n
 wrdata settle_tone.txt v(op0)-v(on0) v(op1)-v(on1) v(op2)-v(on2) v(op3)-v(on3) v(dc_wide) v(rx_en)
 wrdata glide.txt v(xd0.xstage.xdcoc.wg)
 .endc

@@ -45,6 +45,12 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | sec = 0001 at a rail at ff_hot | wide tails (W/L 8) leaked with their gate at 0 V | W/L 1 tails on the sink mirror |
 | 486 uA at full setting | sink mirror at L = 1 um gave 14.8 uA a unit | L = 2 um, 8 fingers (foa_idd) |
 | gear integration stopped with 'timestep too small' at ff | the kit's MOS models at fast edges | foa_swing integrates with trap |
+| outputs held at ground after enable at ss_cold, code 0, full setting (startup) | the first-stage CMFB can only turn its loads off; with X below the pairs' threshold nothing pulls n1 down | start-up path MU1 to MU4 pulls n1 down while the output common mode is below about 0.35 V |
+| first start-up path too weak: outputs took 1.5 us to rise at ss_cold | a PMOS pull-down cannot take n1 below its threshold, so the second stage barely conducted | NMOS pull-downs driven high |
+| start-up path fired at full swing with one section at ff_cold: 1 mA spikes, output common mode +630 mV | it compared the CMFB load current with a fixed share of its nominal value, and overload dips reached that share | the path senses the output common-mode level itself, with an NMOS threshold about 0.2 V below vcm |
+| output common mode crawled at 0.4 V/us after start-up; FOA start-up 1.27 us at ff_cold | off Cc units' floating plates, equalised to vdd in power-down, were lifted by the rising outputs and emptied into n1 through the switch PMOS's drain-to-well junction | hold switches MTH tie an off unit's plates to its output (start-up 0.18 to 0.36 us) |
+| common-mode loop margin fell from 48 to 44 deg at ff_cold | the first start-up sense device doubled the gate capacitance on vocm | a 2/0.25 um sense device |
+| the common-mode loop read as positive feedback (return ratio -39 at low frequency) when cut at the sense | the output common mode reaches the pairs' tails through the string and X, and the tails' output resistance closes a positive loop of gain above 1 around the second stage, which the sense loop overcomes; cut at the sense, the rest latches | the loop is cut at the output stage, which every common-mode loop passes (benches/stab.py); a probe resistor added to the cell for the cut was taken out again |
 
 ## pga_rnet and pga_dcoc
 
@@ -68,3 +74,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the control-logic wiring test saw no gain step | the test's gain word went from 12 to 15, and both clamp to 10 | the test steps from 12 to 7 (tests/ctrl_wiring.sp) |
 | the sequenced benches took 6 minutes for 21 us | the 26 MHz pulse clock put four breakpoints a period into the whole analog run | the reference is a sine squared at the logic's input threshold, 2.5 times faster (benches/ctrl_sources.spice) |
 | a post script's window ran past the end of the run | the 14 dB window ended exactly at the last time point | windows end 0.5 us before the run (benches/post/figures.py) |
+| Icarus refused a second pga_ctrl in one deck ("This VVP simulation has already run and can not be reused") | d_cosim's Icarus runtime serves one instance per ngspice run | settle runs one sequencer, which also sets code 10's lines; the other three stages take pga_ctrl's static lines for their codes (benches/ctrl_words.spice) |
+| the stability bench read the main loop at X as positive feedback (return ratio -678 at 10 Hz) | with X cut, the offset loop closes from P through the string to the output without the FOA's inversion, a positive loop with the integrator's gain | the main loop and the FOA's common-mode loop are read with the integrator held in reset (benches/stab.py) |
+| one Cc and Cpn search at one corner took 1.5 hours | each of its 39 runs re-solves the operating point of 16 stages by gmin stepping (about 6 s a stage); direct Newton iteration does not converge even with 1000 iterations | the search runs as a make target at every corner in parallel, not in CI; the Miller code follows the unit count, so only Cpn is searched |
+| hd3 took 5.5 minutes for four stages at one corner | a 1 ns step over 7 us | a 4 ns step over 5.5 us (the same HD3 within 0.04 dB at -37 dBc, tt); the amplitude is set in two steps, from the 1 MHz gain and then from a short run |
