@@ -142,7 +142,7 @@ xdut15 sp sn outp15 outn15 en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0 s
 set num_threads=1
 set appendwrite
 * each tap at both ends of each section group that pga_ctrl allows it (at least 4, 3, 3, 2, 2, 1 units),
-* with the Miller code at units - 1, which holds the FOA near one GBW
+* with the Miller code at units + 6 (at most 15), as pga_ctrl sets it (rtl/pga_ctrl_pkg.sv, miller_for)
 compose taps values 0 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 3 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5
 compose counts values 4 7 8 14 15 3 4 7 8 14 15 3 4 7 8 14 15 2 3 4 7 8 14 15 2 3 4 7 8 14 15 1 2 3 4 7 8 14 15
 let supply = @vdd[dc]
@@ -150,7 +150,10 @@ let run = 0
 while run < 39
   let tap = taps[run]
   let units = counts[run]
-  let miller = units - 1
+  let miller = units + 6
+  if miller > 15
+    let miller = 15
+  end
   let bit = supply*(tap eq 0)
   alter @vtap0[dc] = $&bit
   let bit = supply*(tap eq 1)

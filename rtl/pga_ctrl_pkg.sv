@@ -34,9 +34,18 @@ package pga_ctrl_pkg;
     return (wanted > least) ? wanted : least;
   endfunction
 
-  // Miller capacitance and Cpn codes for each tap and section group
+  // Miller capacitance and Cpn codes. The Miller array holds cc + 1 units
+  // (one always on); cc = units + 6, at most 15: the output stage's second
+  // pole falls faster than its share of units because the load (1 pF, the
+  // string, the offset loop) is fixed, so a single unit needs 8 Miller units
+  // for 50 deg of main-loop margin at ff_hot (stab bench, scratch runs of
+  // cc 0 to 7 at one unit: 31 to 50 deg). Cpn for each tap and section group
   // (1, 2-3, 4-7, 8-14, 15 units); the response's shape depends on the tap
   // alone, since the attenuator only scales the input
+  function automatic logic [3:0] miller_for(input logic [3:0] sections);
+    return (sections >= 4'd9) ? 4'd15 : sections + 4'd6;
+  endfunction
+
   function automatic logic [7:0] tuning_for(input logic [2:0] tap, input logic [3:0] sections);
     logic [2:0] group;
     logic [7:0] tune;
@@ -73,6 +82,7 @@ package pga_ctrl_pkg;
       {3'd5, 3'd4}: tune = {4'd14, 4'd0};
       default: tune = 8'd0;
     endcase
+    tune[7:4] = miller_for(sections);
     return tune;
   endfunction
 

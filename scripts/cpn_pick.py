@@ -80,8 +80,8 @@ def pick(results):
 def write(choice, corner_names):
     lines = ["# Cc and Cpn table", "",
              "Written by scripts/cpn_pick.py from the cpn_search bench (`make cpn`), schematic, at "
-             + ", ".join(corner_names) + ". The Miller code is the unit count less one, which holds the FOA "
-             "near one GBW; the Cpn code of each tap and section group is the one with the widest bandwidth, "
+             + ", ".join(corner_names) + ". The Miller code is the unit count plus 6, at most 15 "
+             "(pga_ctrl_pkg::miller_for); the Cpn code of each tap and section group is the one with the widest bandwidth, "
              "worst over the corners and the group's end counts, whose peaking stays under the limit given.", "",
              "| tap | units | cpn | worst bandwidth (MHz) | at | worst peaking (dB) | at | peaking limit (dB) |",
              "|---|---|---|---|---|---|---|---|"]
