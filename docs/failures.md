@@ -51,6 +51,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | output common mode crawled at 0.4 V/us after start-up; FOA start-up 1.27 us at ff_cold | off Cc units' floating plates, equalised to vdd in power-down, were lifted by the rising outputs and emptied into n1 through the switch PMOS's drain-to-well junction | hold switches MTH tie an off unit's plates to its output (start-up 0.18 to 0.36 us) |
 | common-mode loop margin fell from 48 to 44 deg at ff_cold | the first start-up sense device doubled the gate capacitance on vocm | a 2/0.25 um sense device |
 | the common-mode loop read as positive feedback (return ratio -39 at low frequency) when cut at the sense | the output common mode reaches the pairs' tails through the string and X, and the tails' output resistance closes a positive loop of gain above 1 around the second stage, which the sense loop overcomes; cut at the sense, the rest latches | the loop is cut at the output stage, which every common-mode loop passes (benches/stab.py); a probe resistor added to the cell for the cut was taken out again |
+| main-loop margin 31 deg at ff_hot with one section (stab bench, cut at X), 46.7 deg at the full setting | the output stage's second pole falls with the unit count while its load (1 pF, the string, the offset loop) stays; the Miller code at units - 1 left one unit with one Miller unit. Doubling Miller (cc = units) gave only 37 deg; Cpn codes 0 to 13 moved it 18 to 31 deg | cc = units + 6, at most 15 (pga_ctrl_pkg::miller_for): one unit 50.3 deg, full setting 46.1 to 46.7 deg at the fast corners (stab, schematic) |
 
 ## pga_rnet and pga_dcoc
 
