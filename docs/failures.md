@@ -66,6 +66,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | settle gives no figure at ss_cold | at gain code 2 the offset loop does not pull the output in during the wide phase and 26.5 mV is left (codes 10 settles in 4.1 us) | open: the wide path of pga_dcoc at low codes and ss_cold |
 | Ra/Rb of 0.96 at code 0 | entry switch resistance against a 1.17 kOhm Ra | entry switches twice as wide on codes 0 to 3 (rnet_ra) |
 | MOS resistors in moderate inversion | units too wide for the current | 1/2 um units, weak inversion |
+| function 1.12 dB at tt (func): the sequenced stage read 21.1 dB where a stage never powered down read 20.0 | the glide ramped the wide-path switch off at 25 mV/us, so the wide path faded over about 25 us; the wide loop's gain at 1 MHz (about -0.12, past -180 deg through the path's filter) raised the in-band gain by 1.1 dB until then, and both of func's windows fell inside a glide | ramp current 4 times larger (MWR 0.15/7.5 um, about 100 mV/us); func's wide_cnt 96 so that each glide ends before its window: 0.14 dB at tt, settle_tone 4.60 us at tt (schematic) |
 
 ## Stage, logic and benches
 
