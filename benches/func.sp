@@ -3,10 +3,10 @@ func: the whole stage with its sequencer, a 1 MHz tone after receive-enable and 
 .include ../stage/pga_ctrl_io.spice
 .include pga_fixture.spice
 .include ctrl_words.spice
-* bw 15, wide_cnt 96 (3.7 us): the hand-over and the glide end before the 20 dB window at 8.8 us and, after the
+* bw 15, wide_cnt 64 (2.5 us): the hand-over and the glide end before the 20 dB window at 8.8 us and, after the
 * gain step at 11 us, before the 14 dB window at 18.5 us; the input tone is 40 mVpp differential
 .param bw3=1 bw2=1 bw1=1 bw0=1
-.param wc7=0 wc6=1 wc5=1 wc4=0 wc3=0 wc2=0 wc1=0 wc0=0
+.param wc7=0 wc6=1 wc5=0 wc4=0 wc3=0 wc2=0 wc1=0 wc0=0
 .param amp=0.01
 .include ctrl_sources.spice
 vdd vdd 0 {vdd}

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module pga_ctrl #(
-  // 52 cycles of the 26 MHz reference = 2.0 us: the startup bench's slowest corner took
-  // 1.30 us (ss_hot, schematic, signoff sim startup at the five corners), so 1.5 times that
-  parameter int POWERUP_CYCLES = 52
+  // 62 cycles of the 26 MHz reference = 2.38 us: the startup bench's slowest corner took
+  // 1.57 us (ss_cold, schematic, signoff sim startup at the five corners), so 1.5 times that
+  parameter int POWERUP_CYCLES = 62
 ) (
   input  logic        clk,
   input  logic        rst_n,
