@@ -5,14 +5,14 @@ pga_ctrl wiring through d_cosim, bridges and kit buffers
 .param vdd=1.2
 vdd vdd 0 {vdd}
 
-* 26 MHz clock, rx_en at 0.2 us, gain 12 (clamps to 10), then 7 from 3 us, bw 0, wide_cnt 10
+* 26 MHz clock, rx_en at 0.2 us, gain 12 (clamps to 10), then 7 from 3.5 us (after the first wide phase, which ends near 3.1 us), bw 0, wide_cnt 10
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 19.03n 38.46n)
 vrst rst_n 0 pwl(0 0 0.05u 0 0.0502u {vdd})
 vrx rx_en 0 pwl(0 0 0.2u 0 0.2002u {vdd})
-vg3 gain3 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)
+vg3 gain3 0 pwl(0 {vdd} 3.5u {vdd} 3.5002u 0)
 vg2 gain2 0 {vdd}
-vg1 gain1 0 pwl(0 0 3u 0 3.0002u {vdd})
-vg0 gain0 0 pwl(0 0 3u 0 3.0002u {vdd})
+vg1 gain1 0 pwl(0 0 3.5u 0 3.5002u {vdd})
+vg0 gain0 0 pwl(0 0 3.5u 0 3.5002u {vdd})
 vb3 bw3 0 0
 vb2 bw2 0 0
 vb1 bw1 0 0
