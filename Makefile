@@ -6,9 +6,9 @@ CELLS := pga_bias pga_ota pga_foa pga_rnet pga_dcoc
 RTL := rtl/pga_ctrl_pkg.sv rtl/pga_ctrl.sv
 CONFIG := signoff/pga.toml
 
-.PHONY: all netlists words ctrl sim wires cpn test signoff clean
+.PHONY: all netlists words ctrl layout sim wires cpn test signoff clean
 
-all: netlists words ctrl
+all: netlists words ctrl layout
 
 # xschem writes the absolute schematic path on its first line: replaced so that the netlist is the same in every clone
 netlists:
@@ -28,6 +28,17 @@ words: ctrl
 ctrl:
 	mkdir -p build/ctrl
 	iverilog -g2012 -o build/ctrl/pga_ctrl.vvp $(RTL) rtl/pga_ctrl_cosim.sv
+
+# the drawn core: layout/pga_foa.tcl through Magic, then EXTBlock over the rppd resistors (Magic leaves it out)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/pga_foa.gds
+
+build/layout/pga_foa.gds: layout/pga_foa.tcl cells/pga_foa.spice scripts/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga_foa.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q "^pga_foa: " build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/extblock.py $@
 
 sim: all
 	signoff sim $(CONFIG) sweep --corner tt

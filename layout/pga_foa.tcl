@@ -1,0 +1,540 @@
+# pga_foa: the drawn flexible op-amp core of tunable-baseband-pga (IHP SG13G2, all devices sg13_lv).
+# One Magic script: the kit's generators draw each device of cells/pga_foa.spice (sizes and nets read
+# from that netlist) and this script places them in rows and wires them by hand:
+#  - every row block has a channel of Metal2 tracks below its devices (sources, drains, taps, resistor
+#    ends) and one above (gates); each terminal drops a Metal1 stub and a Via1 onto its net's track,
+#    in the order of the hand-written table 'trackrank';
+#  - each track runs to its net's Metal3 spine in the spine column at x = 0 (table 'spines');
+#  - p-side rows (outp, n1p, ...) sit left of the spines and their n-side mirrors right, at the same
+#    heights, so a p net's track never meets an n net's track (p spines left of n spines);
+#  - the MIM arrays (Cc with the X caps, Cpn) run their plates' nets on Metal5 / Metal4 to the spines.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pga_foa.tcl
+# writes build/layout/pga_foa.mag and pga_foa.gds (then scripts/extblock.py adds EXTBlock over rppd).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir $root/build/layout
+cd $root/build/layout
+foreach f [glob -nocomplain *.mag] {file delete $f}
+drc off
+snap internal
+
+# ---------------------------------------------------------------- the netlist
+proc um {s} {
+    if {[regexp {^([-0-9.e+]+)u$} $s -> n]} {return [expr {round($n * 1000) / 1000.0}]}
+    return [expr {round($s * 1e9) / 1000.0}]
+}
+set fh [open $root/cells/pga_foa.spice]; set text [read $fh]; close $fh
+regsub -all {\n\+} $text " " text
+foreach line [split $text \n] {
+    if {[regexp {^\.subckt pga_foa (.*)$} $line -> ports]} {set ports [string tolower $ports]}
+    if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} continue
+    set nets {}; set pars {}
+    foreach wd [regexp -all -inline {\S+} $rest] {
+        if {[regexp {^(\w+)=(\S+)$} $wd -> k v]} {dict set pars $k $v
+        } elseif {[regexp {^(sg13_lv_[np]mos|rppd|cap_cmim)$} $wd]} {set model $wd
+        } else {lappend nets [string tolower $wd]}
+    }
+    set dev($name) [list $model $nets $pars]
+    set used($name) 0
+}
+
+# p-side nets and their n-side mirrors; all other nets are shared
+set pairs {outp outn n1p n1n xsp xsn pp pn crbp crbn ctbp ctbn}
+foreach k {0 1 2 3} {lappend pairs g2p$k g2n$k c1p$k c1n$k cr${k}p cr${k}n ct${k}p ct${k}n bpp$k bpn$k}
+foreach {a b} $pairs {set nm($a) $b; set nm($b) $a}
+proc mnet {n} {expr {[info exists ::nm($n)] ? $::nm($n) : $n}}
+# a device's mirror: same model and sizes, nets mirrored (sources and drains may swap)
+proc mdev {d} {
+    lassign $::dev($d) model nets pars
+    set want [lmap n $nets {mnet $n}]
+    set swap [lreplace $want 0 2 [lindex $want 2] [lindex $want 1] [lindex $want 0]]
+    foreach o [array names ::dev] {
+        lassign $::dev($o) m2 n2 p2
+        if {$m2 eq $model && $p2 eq $pars && ($n2 eq $want || ($model ne "cap_cmim" && $n2 eq $swap))} {return $o}
+    }
+    error "no mirror for $d"
+}
+
+# ---------------------------------------------------------------- drawing helpers (um, 5 nm grid)
+proc lmax {l} {lindex [lsort -real $l] end}
+proc lmin {l} {lindex [lsort -real $l] 0}
+proc g {v} {expr {round($v * 200) / 200.0}}
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+set vias {}
+# vias are painted last, over the metals; TopVia1 (via5) takes a 0.62 um square, the others 0.2 um
+proc via {type x y} {lappend ::vias $type $x $y}
+proc paint_vias {} {
+    foreach {type x y} $::vias {
+        set h [expr {$type eq "via5" ? 0.31 : 0.1}]
+        rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+# a kit device drawn once into its own cell, placed by its origin
+proc place {gen pars x y} {
+    set cell [string map {. p - m} "d_[join [concat $gen [dict values $pars]] _]"]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        load $cell -silent
+        box values 0 0 0 0
+        sg13g2::${gen}_draw [dict merge [sg13g2::${gen}_defaults] $pars]
+        save $cell
+        load pga_foa
+    }
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
+}
+
+# ---------------------------------------------------------------- elements of a row
+# An element is a dict: kind, class (n, or p:BODY), hx (half width), below/above (extent under and over
+# the row's diffusion top), terms {dx dir attach net} and what draws it.
+proc finger_split {d nf} {
+    incr ::used($d) $nf
+    return $::dev($d)
+}
+proc mos {type wf l nf strips gates body} {
+    set wf [expr {double($wf)}]; set l [expr {double($l)}]
+    set p [expr {$l + 0.38}]
+    set terms {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend terms [list [expr {($i - $nf / 2.0) * $p}] down [expr {-$wf + 0.15}] [lindex $strips $i]]}
+    if {[llength $gates] == 1} {
+        lappend terms [list 0 up 0.22 [lindex $gates 0]]
+    } else {
+        for {set j 0} {$j < $nf} {incr j} {lappend terms [list [expr {($j + 0.5 - $nf / 2.0) * $p}] up 0.22 [lindex $gates $j]]}
+    }
+    dict create kind mos type $type wf $wf l $l nf $nf cg [expr {[llength $gates] == 1}] \
+        class [expr {$type eq "n" ? "n" : "p:$body"}] hx [expr {$nf * $p / 2.0 + 0.15}] \
+        below [expr {$wf + ($type eq "p" ? 0.31 : 0.18)}] above 0.37 terms $terms
+}
+# DEV or DEV:NF (NF of its fingers), pair:A:B (one finger of A and one of B on a shared source),
+# dummy:W:L:NF (shorted to vss), tap (substrate), ntap:NET (well), res:DEV:N (N segments in series)
+proc element {spec} {
+    set f [split $spec :]
+    switch -glob -- [lindex $f 0] {
+        tap {return [dict create kind tap type n class n hx 0.15 below 1.0 above 0 terms {{0 down -0.85 vss}}]}
+        ntap {set n [lindex $f 1]; return [dict create kind tap type p class p:$n hx 0.15 below 1.0 above 0 terms [list [list 0 down -0.85 $n]]]}
+        dummy {lassign $f - w l nf; return [mos n $w $l $nf [lrepeat [expr {$nf + 1}] vss] vss vss]}
+        pair {
+            lassign $f - a b
+            lassign [finger_split $a 1] model na pa
+            lassign [finger_split $b 1] - nb
+            set wf [expr {[um [dict get $pa w]] / [dict get $pa ng]}]
+            return [mos n $wf [um [dict get $pa l]] 2 [list [lindex $na 0] [lindex $na 2] [lindex $nb 0]] \
+                [list [lindex $na 1] [lindex $nb 1]] vss]
+        }
+        res {
+            lassign $f - d n
+            lassign $::dev($d) - nets pars
+            set ::used($d) 1
+            set w [um [dict get $pars w]]; set ls [expr {[um [dict get $pars l]] / $n}]
+            set pitch [expr {$w + 0.9}]; set x0 [expr {-($n - 1) * $pitch / 2.0}]
+            set bot [expr {0.22 - $ls - 0.56}]
+            set terms [list [list $x0 down $bot [lindex $nets 0]]]
+            set xl [expr {-$x0}]
+            lappend terms [expr {$n % 2 ? [list $xl up 0.22 [lindex $nets 1]] : [list $xl down $bot [lindex $nets 1]]}]
+            return [dict create kind res type n class r w $w ls $ls n $n pitch $pitch hx [expr {-$x0 + $w / 2 + 0.2}] \
+                below [expr {$ls + 0.67}] above 0.55 terms $terms]
+        }
+        default {
+            set d [lindex $f 0]
+            lassign $::dev($d) model nets pars
+            set ng [dict get $pars ng]
+            set nf [expr {[llength $f] > 1 ? [lindex $f 1] : $ng}]
+            incr ::used($d) $nf
+            lassign $nets dn gn sn bn
+            set strips {}
+            for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $sn : $dn}]}
+            return [mos [string index $model 8] [expr {[um [dict get $pars w]] / $ng}] [um [dict get $pars l]] $nf $strips [list $gn] $bn]
+        }
+    }
+}
+proc mirror_spec {spec} {
+    set f [split $spec :]
+    switch -glob -- [lindex $f 0] {
+        tap - dummy* {return $spec}
+        ntap {return ntap:[mnet [lindex $f 1]]}
+        pair {return pair:[mdev [lindex $f 1]]:[mdev [lindex $f 2]]}
+        res {return res:[mdev [lindex $f 1]]:[lindex $f 2]}
+        default {return [join [lreplace $f 0 0 [mdev [lindex $f 0]]] :]}
+    }
+}
+# gap between diffusions (or resistor blocks) of neighbours
+proc gap {a b} {
+    set ca [dict get $a class]; set cb [dict get $b class]
+    if {$ca eq "r" || $cb eq "r"} {return 0.6}
+    if {$ca eq $cb} {return 0.45}
+    if {[string match p:* $ca] && [string match p:* $cb]} {return 2.9}
+    return 1.4
+}
+
+# ---------------------------------------------------------------- floorplan (bottom to top)
+# the four sections' input pairs: one common-centroid row, section 3 on even places, 2 on 1 5 9 13,
+# 1 on 3 11, 0 on 7; the right half mirrored so that xsp and xsn share the centroid too
+set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
+set inputs {dummy:3:0.25:2}; set tails {tap dummy:2:2:1}
+foreach s $order i [lsearch -all $order *] {
+    lappend inputs [expr {$i <= 7 ? "pair:XM1${s}p:XM1${s}n" : "pair:XM1${s}n:XM1${s}p"}]
+    lappend tails XMT$s:1
+}
+lappend inputs dummy:3:0.25:2; lappend tails dummy:2:2:1 tap
+set bands [list \
+    pair {tap XM33p:16 tap XM33p:16 tap} \
+    pair {tap XM33p:16 tap XM33p:16 tap} \
+    pair {tap XM32p:16 tap XM32p:16 tap} \
+    pair {tap XM31p:16 tap XM30p:8 tap} \
+    pair {ntap:vdd XM23p:8 XM22p ntap:vdd XM23p:8 XM21p XM20p ntap:vdd XMS0e XMS1e XMS2e XMS3e XMB4 ntap:vdd XML3p XML2p XML1p XML0p ntap:vdd} \
+    pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3} \
+    pair {tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
+    pair {tap res:XRCp:20 tap} \
+    centre {tap XMB0 XMC3 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMC1 XMC2 XMD1 XMD4 tap} \
+    centre {ntap:vdd XMC4 XMC7 XMC8 XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
+    centre {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap
+            ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
+    centre $tails \
+    centre {tap XMK3p XMK2p XMK1p XMK0p tap XMK0n XMK1n XMK2n XMK3n tap} \
+    ring $inputs \
+    cc {} \
+    pair {ntap:n1p XMTCbpp XMTC0pp XMTC1pp XMTC2pp XMTC3pp ntap:n1p} \
+    pair {tap XMTCbpn XMTC0pn XMTC1pn XMTC2pn XMTC3pn tap XMTH0p XMTH1p XMTH2p XMTH3p tap} \
+    pair {tap res:XRCbp:1 res:XRC0p:1 res:XRC1p:1 res:XRC2p:1 res:XRC3p:1 tap XMPp0 XMPp1 XMPp2 XMPp3 tap} \
+    cpn {}]
+
+# the order of tracks in a channel, nearest the devices first; a p net and its mirror share a rank
+set trackrank {vss vdd {outp outn} {n1p n1n} ib en enb vcm vocm cma cmb cmt sla slb sr vbp vcas sd
+    {xsp xsn} {c1p0 c1n0} {c1p1 c1n1} {c1p2 c1n2} {c1p3 c1n3} t0 t1 t2 t3 gn0 gn1 gn2 gn3
+    sec0 sec1 sec2 sec3 secb0 secb1 secb2 secb3 sl0 sl1 sl2 sl3 cc0 cc1 cc2 cc3 ccb0 ccb1 ccb2 ccb3
+    {g2p0 g2n0} {g2p1 g2n1} {g2p2 g2n2} {g2p3 g2n3} {crbp crbn} {cr0p cr0n} {cr1p cr1n} {cr2p cr2n} {cr3p cr3n}
+    {ctbp ctbn} {ct0p ct0n} {ct1p ct1n} {ct2p ct2n} {ct3p ct3n} {pp pn} {bpp0 bpn0} {bpp1 bpn1} {bpp2 bpn2} {bpp3 bpn3}
+    cpn0 cpn1 cpn2 cpn3}
+set r 0
+foreach grp $trackrank {foreach n $grp {set rank($n) $r}; incr r}
+# wide tracks and spines for the supplies and outputs
+proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.3}}
+proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.3}}
+# spines left of centre, from the left edge in; the n side is their mirror, the shared ones sit between
+set spines_left {outp pp bpp3 bpp2 bpp1 bpp0 ct3p ct2p ct1p ct0p ctbp cr3p cr2p cr1p cr0p crbp g2p3 g2p2 g2p1 g2p0 c1p3 c1p2 c1p1 c1p0 n1p xsp}
+set spines_mid {vdd cpn3 cpn2 cpn1 cpn0 cc3 cc2 cc1 cc0 ccb3 ccb2 ccb1 ccb0 sec3 sec2 sec1 sec0 secb3 secb2 secb1 secb0
+    gn3 gn2 gn1 gn0 t3 t2 t1 t0 sl3 sl2 sl1 sl0 cma cmb vcas vbp ib en enb vcm vocm sd vss}
+
+# ---------------------------------------------------------------- rows: elements, places, channels
+# a row block: elements placed left to right from x = 0; the right-hand mirror of a p-side row takes
+# the mirrored devices in reverse order, so its tracks lie at the same heights with mirrored nets
+proc build {specs} {
+    set els [lmap s $specs {element $s}]
+    set x 0; set prev {}
+    foreach e $els {
+        if {$prev ne ""} {set x [expr {$x + [gap $prev $e]}]}
+        dict set e cx [expr {$x + [dict get $e hx]}]
+        set x [expr {$x + 2 * [dict get $e hx]}]
+        lappend out $e; set prev $e
+    }
+    set bot {}; set top {}
+    foreach e $out {
+        foreach t [dict get $e terms] {
+            lassign $t dx dir - net
+            if {$dir eq "down"} {lappend bot $net} else {lappend top $net}
+        }
+    }
+    list $out $x [lsort -unique $bot] [lsort -unique $top]
+}
+set blocks {}
+foreach {kind specs} $bands {
+    switch $kind {
+        pair {
+            lappend blocks [list L [build $specs]]
+            lappend blocks [list R [build [lreverse [lmap s $specs {mirror_spec $s}]]]]
+        }
+        centre - ring {lappend blocks [list [expr {$kind eq "ring" ? "G" : "C"}] [build $specs]]}
+        default {lappend blocks [list $kind {}]}
+    }
+}
+# the MIM arrays, outer column first: D a dummy, b the base unit, c the X cap; Cc rows have a channel
+# between them, Cpn rows sit on their Metal4 tracks. Units 1:2:4:8 share the array's centre.
+set ccrows {{D 3 2 3 1 0 3 2 3 D c} {D 3 2 3 b 1 3 2 3 D}}
+set cprows {{D 3 2 3 1 0 3 2 3 b} {D 3 2 3 D 1 3 2 3 b}}
+set ccnets {ctbp ct0p ct1p ct2p ct3p xsp}
+set cpnets {{vss pp bpp0 bpp1 bpp2 bpp3} {pp bpp1 bpp2 bpp3}}
+
+# spines: every port, and every net that meets more than one channel
+foreach b $blocks {
+    lassign $b side body
+    if {$side in {L R C G}} {
+        foreach ch [lrange $body 2 3] {foreach n $ch {incr chans($n)}}
+    }
+}
+foreach n [concat $ccnets [lmap n $ccnets {mnet $n}] outp outn [join $cpnets] [lmap n [join $cpnets] {mnet $n}]] {incr chans($n)}
+set need $ports
+foreach n [array names chans] {if {$chans($n) > 1} {lappend need $n}}
+set spines [concat $spines_left $spines_mid [lreverse [lmap n $spines_left {mnet $n}]]]
+set spines [lmap n $spines {expr {$n in $need ? $n : [continue]}}]
+set miss [lmap n [lsort -unique $need] {expr {$n in $spines ? [continue] : $n}}]
+if {$miss ne ""} {error "these nets need a spine: $miss"}
+set miss [lmap n [array names chans] {expr {[info exists rank($n)] ? [continue] : $n}}]
+if {$miss ne ""} {error "these nets have no track rank: $miss"}
+set x [expr {-([::tcl::mathop::+ {*}[lmap n $spines {swidth $n}]] + 0.3 * ([llength $spines] - 1)) / 2.0}]
+foreach n $spines {
+    set w [swidth $n]
+    set sx($n) [g [expr {$x + $w / 2}]]
+    set x [expr {$x + $w + 0.3}]
+}
+set half [expr {$x - 0.3}]
+puts "spines: [llength $spines], column [format %.2f [expr {2 * $half}]] um wide"
+
+# ---------------------------------------------------------------- drawing
+load pga_foa
+proc track {layer net y w x1 x2} {
+    if {[info exists ::sx($net)]} {
+        set x1 [expr {min($x1, $::sx($net))}]; set x2 [expr {max($x2, $::sx($net))}]
+        lappend ::spans($net) $y
+        set ::stack($net,$y) $layer
+    }
+    rect $layer [expr {$x1 - 0.2}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
+}
+proc channel {nets y0 up} {
+    # tracks from y0 away from the devices (up = 0: downwards), nearest rank first; returns {net y} and the far edge
+    set nets [lsort -command {apply {{a b} {expr {$::rank($a) - $::rank($b)}}}} $nets]
+    set y $y0; set out {}
+    foreach n $nets {
+        set w [twidth $n]
+        set c [expr {$up ? $y + 0.3 + $w / 2 : $y - 0.3 - $w / 2}]
+        lappend out $n [g $c]
+        set y [expr {$up ? $c + $w / 2 : $c - $w / 2}]
+    }
+    list $out $y
+}
+proc draw_element {e cx dtop} {
+    switch [dict get $e kind] {
+        mos {
+            set wf [dict get $e wf]
+            place sg13_lv_[dict get $e type]mos [list w $wf l [dict get $e l] nf [dict get $e nf] guard 0 \
+                conn_gates [dict get $e cg] topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0 full_metal 1] \
+                $cx [expr {$dtop - $wf / 2 + 0.095}]
+        }
+        tap {
+            lassign [expr {[dict get $e type] eq "n" ? {psd psc} : {nsd nsc}}] d c
+            rect $d [expr {$cx - 0.15}] [expr {$dtop - 1.0}] [expr {$cx + 0.15}] $dtop
+            rect $c [expr {$cx - 0.08}] [expr {$dtop - 0.93}] [expr {$cx + 0.08}] [expr {$dtop - 0.07}]
+            rect metal1 [expr {$cx - 0.13}] [expr {$dtop - 0.98}] [expr {$cx + 0.13}] [expr {$dtop - 0.02}]
+        }
+        res {
+            set w [dict get $e w]; set ls [dict get $e ls]; set n [dict get $e n]; set p [dict get $e pitch]
+            set x0 [expr {$cx - ($n - 1) * $p / 2.0}]
+            for {set i 0} {$i < $n} {incr i} {
+                place rppd [list w $w l [g $ls] guard 0 bar 0 vias 0 doports 0] [expr {$x0 + $i * $p}] [expr {$dtop + 0.22 - $ls / 2 - 0.28}]
+                # series jumpers, alternately over the top and the bottom heads
+                if {$i < $n - 1} {
+                    set y [expr {$i % 2 ? $dtop + 0.22 - $ls - 0.56 : $dtop + 0.22}]
+                    rect metal1 [expr {$x0 + $i * $p - $w / 2 + 0.02}] [expr {$y - 0.08}] [expr {$x0 + ($i + 1) * $p + $w / 2 - 0.02}] [expr {$y + 0.08}]
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- the MIM arrays
+proc unit {d w y x} {
+    place cap_cmim [list w $w l $w doports 0] $x $y
+    if {$d ne ""} {set ::used($d) [expr {$::used($d) + $w * $w}]}
+}
+proc byrank {nets} {lsort -command {apply {{a b} {expr {$::rank($a) - $::rank($b)}}}} $nets}
+# Cc (and the X caps): bottom plates on one Metal5 plate per row (outp); tops (TopMetal1) leave each unit
+# in a 1.64 um stub into the channel between the rows, through TopVia1 onto their net's Metal5 track
+proc draw_cc {y0} {
+    set u [um [dict get [lindex $::dev(XCC0p) 2] w]]; set cb [um [dict get [lindex $::dev(XCBp) 2] w]]
+    set px 9.4
+    set yA [expr {$y0 + 0.6 + $u / 2}]; set topA [expr {$yA + $u / 2}]
+    set vA [expr {$topA + 1.0}]; set vB [expr {$topA + 2.2}]; set plA [expr {$topA + 2.8}]
+    set ty [expr {$plA + 0.6 + 0.31}]
+    foreach n [byrank $::ccnets] {set yt($n) $ty; set yt([mnet $n]) $ty; set last $ty; set ty [expr {$ty + 1.02}]}
+    set plB [expr {$last + 0.31 + 1.2}]
+    set yB [expr {$plB + 0.6 + $u / 2}]; set top [expr {$yB + $u / 2 + 0.6}]
+    set xcb [expr {-1.2 - $cb / 2}]; set x9 [expr {$xcb - 8.0}]
+    foreach sg {1 -1} {
+        set out [expr {$sg > 0 ? "outp" : "outn"}]
+        set x0 [expr {$x9 - 9 * $px}]
+        rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $y0 [expr {$sg * -0.6}] $plA
+        rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $plB [expr {$sg * -0.6}] $top
+        foreach yv [list [expr {$y0 + 0.3}] [expr {$top - 0.3}]] {lappend ::spans($out) $yv; set ::stack($out,$yv) metal5}
+        array unset xs
+        foreach row $::ccrows r {0 1} {
+            set y [expr {$r ? $yB : $yA}]
+            foreach code $row k {0 1 2 3 4 5 6 7 8 9 10} {
+                if {$code eq ""} continue
+                set x [expr {$sg * ($k == 10 ? $xcb : $x9 - (9 - $k) * $px)}]
+                set s [expr {$code eq "c" ? $x : $x + ($r ? 2.5 : -2.5) * $sg}]
+                if {$code eq "D"} {
+                    unit {} $u $y $x
+                    set yv [expr {$r ? $vB : $vA}]
+                } else {
+                    set d [expr {$code eq "c" ? "XCBp" : "XCC${code}p"}]
+                    if {$sg < 0} {set d [mdev $d]}
+                    unit $d [expr {$code eq "c" ? $cb : $u}] $y $x
+                    set net [lindex $::dev($d) 1 0]
+                    set yv $yt($net); lappend xs($net) $s
+                }
+                set edge [expr {$r ? $y - $u / 2 + 0.5 : $y + ($code eq "c" ? $cb : $u) / 2 - 0.5}]
+                rect metal6 [expr {$s - 0.82}] [expr {min($edge, $yv - 0.63)}] [expr {$s + 0.82}] [expr {max($edge, $yv + 0.63)}]
+                via via5 $s $yv
+            }
+        }
+        foreach n [array names xs] {
+            track metal5 $n $yt($n) 0.62 [expr {[lmin $xs($n)] - 0.21}] [expr {[lmax $xs($n)] + 0.21}]
+        }
+    }
+    expr {$top + 1.0}
+}
+# Cpn: tops on one TopMetal1 sheet (pp); each unit's own Metal5 island drops a Via4 onto its net's
+# Metal4 track, which runs under the row to the spine; the outer dummies tie the sheet to pp
+proc draw_cpn {y0} {
+    set u [um [dict get [lindex $::dev(XCPp0) 2] w]]; set bu [um [dict get [lindex $::dev(XCPpb) 2] w]]
+    set px [expr {$u + 1.8}]
+    set yA [expr {$y0 + 0.6 + $u / 2}]; set yB [expr {$yA + $px}]; set yb [expr {($yA + $yB) / 2}]
+    set xb [expr {-1.5 - $bu / 2}]; set x8 [expr {$xb - $bu / 2 - 1.8 - $u / 2}]; set x0 [expr {$x8 - 8 * $px}]
+    foreach sg {1 -1} {
+        array unset xs
+        foreach row $::cprows r {0 1} nets $::cpnets {
+            set y [expr {$r ? $yB : $yA}]
+            set t [expr {$y - 0.3 * ([llength $nets] - 1)}]
+            foreach n $nets {set yt($r,$n) $t; set yt($r,[mnet $n]) $t; set t [expr {$t + 0.6}]}
+            foreach code [lrange $row 0 8] k {0 1 2 3 4 5 6 7 8} {
+                set x [expr {$sg * ($x8 - (8 - $k) * $px)}]
+                if {$code eq "D"} {
+                    unit {} $u $y $x
+                    set net [expr {$sg > 0 ? "pp" : "pn"}]
+                    if {$k == 0} {
+                        rect metal5 [expr {$sg * ($x0 - $u / 2 - 2.3)}] [expr {$y - $u / 2 - 0.6}] [expr {$sg * ($x0 - $u / 2)}] [expr {$y + $u / 2 + 0.6}]
+                        via via5 [expr {$sg * ($x0 - $u / 2 - 1.4)}] $y
+                    }
+                } else {
+                    set d XCPp$code; if {$sg < 0} {set d [mdev $d]}
+                    unit $d $u $y $x
+                    set net [lindex $::dev($d) 1 1]
+                }
+                via via4 $x $yt($r,$net); lappend xs($r,$net) $x
+            }
+        }
+        set d XCPpb; if {$sg < 0} {set d [mdev $d]}
+        unit $d $bu $yb [expr {$sg * $xb}]
+        via via4 [expr {$sg * $xb}] $yt(0,vss); lappend xs(0,vss) [expr {$sg * $xb}]
+        rect metal6 [expr {$sg * ($x0 - $u / 2 - 2.1)}] [expr {$yA - $u / 2 - 0.6}] [expr {$sg * ($xb + $bu / 2 + 0.6)}] [expr {$yB + $u / 2 + 0.6}]
+        foreach key [array names xs] {
+            lassign [split $key ,] r n
+            track metal4 $n $yt($r,$n) 0.3 [lmin $xs($key)] [lmax $xs($key)]
+        }
+    }
+    expr {$yB + $u / 2 + 0.6 + 1.0}
+}
+
+set y 0
+foreach b $blocks {
+    lassign $b side body
+    if {$side in {cc cpn}} {set y [draw_$side $y]; continue}
+    lassign $body els width bot top
+    if {$side eq "R"} {set y $ybase}
+    set ybase $y
+    set ring [expr {$side eq "G"}]
+    set off [switch $side {L {expr {-$half - 1.0 - $width}} R {expr {$half + 1.0}} default {expr {-$width / 2.0}}}]
+    set below [lmax [concat 0 [lmap e $els {dict get $e below}]]]
+    set above [lmax [concat 0 [lmap e $els {dict get $e above}]]]
+    # bottom channel, devices, top channel
+    set ylo [expr {$y + ($ring ? 1.0 : 0.0)}]
+    lassign [channel $bot 0 0] tb depth
+    set dtop [g [expr {$ylo - $depth + 0.4 + $below}]]
+    foreach {n c} $tb {set ty($n) [expr {$c + $ylo - $depth}]}
+    lassign [channel $top [expr {$dtop + $above}] 1] tt ytop
+    set yend [expr {$ytop + 0.3 + ($ring ? 1.0 : 0.0)}]
+    array unset xs
+    foreach e $els {
+        set cx [expr {$off + [dict get $e cx]}]
+        draw_element $e $cx $dtop
+        foreach t [dict get $e terms] {
+            lassign $t dx dir att net
+            set tx [expr {$cx + $dx}]; set a [expr {$dtop + $att}]
+            set yt [expr {$dir eq "down" ? $ty($net) : [dict get $tt $net]}]
+            if {$dir eq "down"} {rect metal1 [expr {$tx - 0.13}] [expr {$yt - 0.2}] [expr {$tx + 0.13}] [expr {$a + 0.08}]
+            } else {rect metal1 [expr {$tx - 0.13}] [expr {$a - 0.06}] [expr {$tx + 0.13}] [expr {$yt + 0.2}]}
+            via via1 $tx $yt
+            lappend xs($dir,$net) $tx
+        }
+    }
+    # one n well over each run of p elements on one body
+    set run {}
+    foreach e [concat $els {{class end}}] {
+        if {$run ne "" && [dict get $e class] ne [dict get [lindex $run 0] class]} {
+            if {[string match p:* [dict get [lindex $run 0] class]]} {
+                set e0 [lindex $run 0]; set e1 [lindex $run end]
+                set wmax [lmax [lmap r $run {expr {[dict get $r kind] eq "tap" ? 1.0 : [dict get $r wf]}}]]
+                rect nwell [expr {$off + [dict get $e0 cx] - [dict get $e0 hx] - 0.4}] [expr {$dtop - $wmax - 0.4}] \
+                    [expr {$off + [dict get $e1 cx] + [dict get $e1 hx] + 0.4}] [expr {$dtop + 0.45}]
+            }
+            set run {}
+        }
+        lappend run $e
+    }
+    # the tracks
+    foreach {n c} $tb {
+        set xl [lmin $xs(down,$n)]; set xr [lmax $xs(down,$n)]
+        if {$ring && $n eq "vss"} {set xl [expr {$off - 1.15}]; set xr [expr {$off + $width + 1.15}]; via via1 $xl $ty($n); via via1 $xr $ty($n)}
+        track metal2 $n $ty($n) [twidth $n] $xl $xr
+    }
+    foreach {n c} $tt {track metal2 $n $c [twidth $n] [lmin $xs(up,$n)] [lmax $xs(up,$n)]}
+    # the guard ring around the input array: substrate tie, contacted all round, on vss
+    if {$ring} {
+        set x1 [expr {$off - 1.3}]; set x2 [expr {$off + $width + 1.3}]; set y2 [expr {$yend}]
+        foreach {a b c d} [list $x1 $y $x2 [expr {$y + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 $x1 $y [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y $x2 $y2] {
+            rect psd $a $b $c $d
+            rect metal1 $a $b $c $d
+        }
+        foreach {a b c d} [list [expr {$x1 + 0.07}] [expr {$y + 0.07}] [expr {$x2 - 0.07}] [expr {$y + 0.23}] \
+                               [expr {$x1 + 0.07}] [expr {$y2 - 0.23}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] \
+                               [expr {$x1 + 0.07}] [expr {$y + 0.45}] [expr {$x1 + 0.23}] [expr {$y2 - 0.45}] \
+                               [expr {$x2 - 0.23}] [expr {$y + 0.45}] [expr {$x2 - 0.07}] [expr {$y2 - 0.45}]] {
+            rect psc $a $b $c $d
+        }
+    }
+    set y [expr {$yend + 1.0}]
+}
+
+# ---------------------------------------------------------------- spines, ports, vias
+foreach n $spines {
+    if {![info exists spans($n)]} continue
+    set w [swidth $n]
+    set ys [lsort -real $spans($n)]
+    rect metal3 [expr {$sx($n) - $w / 2}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx($n) + $w / 2}] [expr {[lindex $ys end] + 0.3}]
+    foreach yv $ys {
+        switch $stack($n,$yv) {
+            metal2 {via via2 $sx($n) $yv}
+            default {
+                rect metal4 [expr {$sx($n) - 0.2}] [expr {$yv - 0.2}] [expr {$sx($n) + 0.2}] [expr {$yv + 0.2}]
+                via via3 $sx($n) $yv
+                if {$stack($n,$yv) eq "metal5"} {via via4 $sx($n) $yv}
+            }
+        }
+    }
+    set stop($n) [lindex $ys end]
+}
+paint_vias
+set i 0
+foreach p $ports {
+    incr i
+    box values [g [expr {$sx($p) - 0.1}]]um [g [expr {$stop($p) + 0.05}]]um [g [expr {$sx($p) + 0.1}]]um [g [expr {$stop($p) + 0.25}]]um
+    label $p c metal3
+    select area label
+    port make $i
+}
+# every device drawn once, whole
+foreach d [array names dev] {
+    lassign $dev($d) model nets pars
+    switch $model {
+        cap_cmim {set want [expr {[um [dict get $pars w]] * [um [dict get $pars l]]}]}
+        rppd {set want 1}
+        default {set want [dict get $pars ng]}
+    }
+    if {abs($used($d) - $want) > 0.01 * $want} {error "$d drawn $used($d), wants $want"}
+}
+select top cell
+puts "pga_foa: [box width] x [box height] um"
+save pga_foa
+gds write pga_foa.gds
+quit -noprompt
