@@ -429,7 +429,7 @@ proc draw_cpn {y0} {
 set y 0
 foreach b $blocks {
     lassign $b side body
-    if {$side in {cc cpn}} {set y [draw_$side $y]; continue}
+    if {$side in {cc cpn}} {set y0 $y; set y [draw_$side $y]; puts [format "block %s: y %.1f..%.1f" $side $y0 $y]; continue}
     lassign $body els width bot top
     if {$side eq "R"} {set y $ybase}
     set ybase $y
@@ -493,6 +493,7 @@ foreach b $blocks {
             rect psc $a $b $c $d
         }
     }
+    puts [format "block %s: x %.1f..%.1f, y %.1f..%.1f, %d+%d tracks" $side $off [expr {$off + $width}] $ybase $yend [llength [dict keys $tb]] [llength [dict keys $tt]]]
     set y [expr {$yend + 1.0}]
 }
 
@@ -513,6 +514,7 @@ foreach n $spines {
         }
     }
     set stop($n) [lindex $ys end]
+    puts [format "spine %s x %.2f y %.1f..%.1f" $n $sx($n) [lindex $ys 0] [lindex $ys end]]
 }
 paint_vias
 set i 0
