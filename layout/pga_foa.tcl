@@ -104,7 +104,7 @@ proc mos {type wf l nf strips gates body} {
         for {set j 0} {$j < $nf} {incr j} {lappend terms [list [expr {($j + 0.5 - $nf / 2.0) * $p}] up 0.22 [lindex $gates $j]]}
     }
     dict create kind mos type $type wf $wf l $l nf $nf cg [expr {[llength $gates] == 1}] \
-        class [expr {$type eq "n" ? "n" : "p:$body"}] hx [expr {$nf * $p / 2.0 + 0.15}] \
+        class [expr {$type eq "n" ? "n" : "p:$body"}] hx [expr {$nf * $p / 2.0 + 0.15}] reach -0.25 \
         below [expr {$wf + ($type eq "p" ? 0.31 : 0.18)}] above 0.37 terms $terms
 }
 # DEV or DEV:NF (NF of its fingers), pair:A:B (one finger of A and one of B on a shared source),
@@ -112,8 +112,8 @@ proc mos {type wf l nf strips gates body} {
 proc element {spec} {
     set f [split $spec :]
     switch -glob -- [lindex $f 0] {
-        tap {return [dict create kind tap type n class n hx 0.15 below 1.0 above 0 terms {{0 down -0.85 vss}}]}
-        ntap {set n [lindex $f 1]; return [dict create kind tap type p class p:$n hx 0.15 below 1.0 above 0 terms [list [list 0 down -0.85 $n]]]}
+        tap {return [dict create kind tap type n class n hx 0.15 below 1.0 above 0 reach -0.25 terms {{0 down -0.85 vss}}]}
+        ntap {set n [lindex $f 1]; return [dict create kind tap type p class p:$n hx 0.15 below 1.0 above 0 reach -0.25 terms [list [list 0 down -0.85 $n]]]}
         dummy {lassign $f - w l nf; return [mos n $w $l $nf [lrepeat [expr {$nf + 1}] vss] vss vss]}
         pair {
             lassign $f - a b
@@ -134,7 +134,7 @@ proc element {spec} {
             set xl [expr {-$x0}]
             lappend terms [expr {$n % 2 ? [list $xl up 0.22 [lindex $nets 1]] : [list $xl down $bot [lindex $nets 1]]}]
             return [dict create kind res type n class r w $w ls $ls n $n pitch $pitch hx [expr {-$x0 + $w / 2 + 0.2}] \
-                below [expr {$ls + 0.67}] above 0.55 terms $terms]
+                below [expr {$ls + 0.67}] above 0.55 reach [expr {$bot - 0.55}] terms $terms]
         }
         default {
             set d [lindex $f 0]
@@ -245,6 +245,8 @@ foreach {kind specs} $bands {
             lappend blocks [list L [build $specs]]
             lappend blocks [list R [build [lreverse [lmap s $specs {mirror_spec $s}]]]]
         }
+        left {lappend blocks [list L [build $specs]]}
+        right {lappend blocks [list R [build $specs]]}
         centre - ring {lappend blocks [list [expr {$kind eq "ring" ? "G" : "C"}] [build $specs]]}
         default {lappend blocks [list $kind {}]}
     }
@@ -266,20 +268,22 @@ foreach b $blocks {
 foreach n [concat $ccnets [lmap n $ccnets {mnet $n}] outp outn [join $cpnets] [lmap n [join $cpnets] {mnet $n}]] {incr chans($n)}
 set need $ports
 foreach n [array names chans] {if {$chans($n) > 1} {lappend need $n}}
-set spines [concat $spines_left $spines_mid [lreverse [lmap n $spines_left {mnet $n}]]]
-set spines [lmap n $spines {expr {$n in $need ? $n : [continue]}}]
+set columns [concat $spines_left $spines_mid [lreverse [lmap c $spines_left {lmap n $c {mnet $n}}]]]
+set columns [lmap c $columns {set c [lmap n $c {expr {$n in $need ? $n : [continue]}}]; expr {$c eq "" ? [continue] : $c}}]
+set spines [join $columns]
 set miss [lmap n [lsort -unique $need] {expr {$n in $spines ? [continue] : $n}}]
 if {$miss ne ""} {error "these nets need a spine: $miss"}
 set miss [lmap n [array names chans] {expr {[info exists rank($n)] ? [continue] : $n}}]
 if {$miss ne ""} {error "these nets have no track rank: $miss"}
-set x [expr {-([::tcl::mathop::+ {*}[lmap n $spines {swidth $n}]] + 0.3 * ([llength $spines] - 1)) / 2.0}]
-foreach n $spines {
-    set w [swidth $n]
-    set sx($n) [g [expr {$x + $w / 2}]]
+proc cwidth {c} {lmax [lmap n $c {swidth $n}]}
+set x [expr {-([::tcl::mathop::+ {*}[lmap c $columns {cwidth $c}]] + 0.3 * ([llength $columns] - 1)) / 2.0}]
+foreach c $columns {
+    set w [cwidth $c]
+    foreach n $c {set sx($n) [g [expr {$x + $w / 2}]]}
     set x [expr {$x + $w + 0.3}]
 }
 set half [expr {$x - 0.3}]
-puts "spines: [llength $spines], column [format %.2f [expr {2 * $half}]] um wide"
+puts "spines: [llength $spines] in [llength $columns] columns, [format %.2f [expr {2 * $half}]] um wide"
 
 # ---------------------------------------------------------------- drawing
 load pga_foa
@@ -287,7 +291,7 @@ proc track {layer net y w x1 x2} {
     if {[info exists ::sx($net)]} {
         set x1 [expr {min($x1, $::sx($net))}]; set x2 [expr {max($x2, $::sx($net))}]
         lappend ::spans($net) $y
-        set ::stack($net,$y) $layer
+        lappend ::stack($net,$y) $layer
     }
     rect $layer [expr {$x1 - 0.2}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
 }
@@ -355,7 +359,7 @@ proc draw_cc {y0} {
         set x0 [expr {$x9 - 9 * $px}]
         rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $y0 [expr {$sg * -0.6}] $plA
         rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $plB [expr {$sg * -0.6}] $top
-        foreach yv [list [expr {$y0 + 0.3}] [expr {$top - 0.3}]] {lappend ::spans($out) $yv; set ::stack($out,$yv) metal5}
+        foreach yv [list [expr {$y0 + 0.3}] [expr {$top - 0.3}]] {lappend ::spans($out) $yv; lappend ::stack($out,$yv) metal5}
         array unset xs
         foreach row $::ccrows r {0 1} {
             set y [expr {$r ? $yB : $yA}]
@@ -426,22 +430,35 @@ proc draw_cpn {y0} {
     expr {$yB + $u / 2 + 0.6 + 1.0}
 }
 
-set y 0
+# a right-hand row crosses the spine column on Metal4, so that it never meets a left-hand row's Metal2
+proc rtrack {net y w x1 x2 xe} {
+    rect metal2 [expr {min($x1 - 0.2, $xe - 0.25)}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
+    rect metal3 [expr {$xe - 0.25}] [expr {$y - 0.15}] [expr {$xe + 0.25}] [expr {$y + 0.15}]
+    via via2 $xe $y; via via3 $xe $y
+    rect metal4 [expr {$::sx($net) - 0.2}] [expr {$y - 0.15}] [expr {$xe + 0.2}] [expr {$y + 0.15}]
+    lappend ::spans($net) $y
+    lappend ::stack($net,$y) metal4
+}
+set yl 0; set yr 0
 foreach b $blocks {
     lassign $b side body
-    if {$side in {cc cpn}} {set y0 $y; set y [draw_$side $y]; puts [format "block %s: y %.1f..%.1f" $side $y0 $y]; continue}
+    set y [switch $side {L {set yl} R {set yr} default {expr {max($yl, $yr)}}}]
+    if {$side in {cc cpn}} {
+        set y0 $y; set y [draw_$side $y]; set yl $y; set yr $y
+        puts [format "block %s: y %.1f..%.1f" $side $y0 $y]; continue
+    }
     lassign $body els width bot top
-    if {$side eq "R"} {set y $ybase}
     set ybase $y
     set ring [expr {$side eq "G"}]
     set off [switch $side {L {expr {-$half - 1.0 - $width}} R {expr {$half + 1.0}} default {expr {-$width / 2.0}}}]
     set below [lmax [concat 0 [lmap e $els {dict get $e below}]]]
     set above [lmax [concat 0 [lmap e $els {dict get $e above}]]]
-    # bottom channel, devices, top channel
+    set reach [lmin [lmap e $els {dict get $e reach}]]
+    # bottom channel (it may run over the devices, whose strips it reaches from below), devices, top channel
     set ylo [expr {$y + ($ring ? 1.0 : 0.0)}]
     lassign [channel $bot 0 0] tb depth
-    set dtop [g [expr {$ylo - $depth + 0.4 + $below}]]
-    foreach {n c} $tb {set ty($n) [expr {$c + $ylo - $depth}]}
+    set dtop [g [expr {max($ylo + 0.3 + $below, $ylo - $depth - $reach - 0.3)}]]
+    foreach {n c} $tb {set ty($n) [expr {$c + $dtop + $reach + 0.3}]}
     lassign [channel $top [expr {$dtop + $above}] 1] tt ytop
     set yend [expr {$ytop + 0.3 + ($ring ? 1.0 : 0.0)}]
     array unset xs
@@ -452,7 +469,7 @@ foreach b $blocks {
             lassign $t dx dir att net
             set tx [expr {$cx + $dx}]; set a [expr {$dtop + $att}]
             set yt [expr {$dir eq "down" ? $ty($net) : [dict get $tt $net]}]
-            if {$dir eq "down"} {rect metal1 [expr {$tx - 0.13}] [expr {$yt - 0.2}] [expr {$tx + 0.13}] [expr {$a + 0.08}]
+            if {$dir eq "down"} {rect metal1 [expr {$tx - 0.13}] [expr {min($yt - 0.2, $a)}] [expr {$tx + 0.13}] [expr {max($yt + 0.2, $a + 0.08)}]
             } else {rect metal1 [expr {$tx - 0.13}] [expr {$a - 0.06}] [expr {$tx + 0.13}] [expr {$yt + 0.2}]}
             via via1 $tx $yt
             lappend xs($dir,$net) $tx
@@ -473,12 +490,17 @@ foreach b $blocks {
         lappend run $e
     }
     # the tracks
-    foreach {n c} $tb {
-        set xl [lmin $xs(down,$n)]; set xr [lmax $xs(down,$n)]
-        if {$ring && $n eq "vss"} {set xl [expr {$off - 1.15}]; set xr [expr {$off + $width + 1.15}]; via via1 $xl $ty($n); via via1 $xr $ty($n)}
-        track metal2 $n $ty($n) [twidth $n] $xl $xr
+    foreach {dir list} [list down $tb up $tt] {
+        foreach {n c} $list {
+            set yt [expr {$dir eq "down" ? $ty($n) : $c}]
+            set xl [lmin $xs($dir,$n)]; set xr [lmax $xs($dir,$n)]
+            if {$ring && $n eq "vss" && $dir eq "down"} {
+                set xl [expr {$off - 1.15}]; set xr [expr {$off + $width + 1.15}]; via via1 $xl $yt; via via1 $xr $yt
+            }
+            if {$side eq "R" && [info exists sx($n)]} {rtrack $n $yt [twidth $n] $xl $xr [expr {$half + 0.6}]
+            } else {track metal2 $n $yt [twidth $n] $xl $xr}
+        }
     }
-    foreach {n c} $tt {track metal2 $n $c [twidth $n] [lmin $xs(up,$n)] [lmax $xs(up,$n)]}
     # the guard ring around the input array: substrate tie, contacted all round, on vss
     if {$ring} {
         set x1 [expr {$off - 1.3}]; set x2 [expr {$off + $width + 1.3}]; set y2 [expr {$yend}]
@@ -495,6 +517,7 @@ foreach b $blocks {
     }
     puts [format "block %s: x %.1f..%.1f, y %.1f..%.1f, %d+%d tracks" $side $off [expr {$off + $width}] $ybase $yend [llength [dict keys $tb]] [llength [dict keys $tt]]]
     set y [expr {$yend + 1.0}]
+    switch $side {L {set yl $y} R {set yr $y} default {set yl $y; set yr $y}}
 }
 
 # ---------------------------------------------------------------- spines, ports, vias
@@ -503,18 +526,23 @@ foreach n $spines {
     set w [swidth $n]
     set ys [lsort -real $spans($n)]
     rect metal3 [expr {$sx($n) - $w / 2}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx($n) + $w / 2}] [expr {[lindex $ys end] + 0.3}]
-    foreach yv $ys {
-        switch $stack($n,$yv) {
-            metal2 {via via2 $sx($n) $yv}
-            default {
-                rect metal4 [expr {$sx($n) - 0.2}] [expr {$yv - 0.2}] [expr {$sx($n) + 0.2}] [expr {$yv + 0.2}]
-                via via3 $sx($n) $yv
-                if {$stack($n,$yv) eq "metal5"} {via via4 $sx($n) $yv}
-            }
+    foreach yv [lsort -unique -real $ys] {
+        if {"metal2" in $stack($n,$yv)} {via via2 $sx($n) $yv}
+        if {"metal4" in $stack($n,$yv) || "metal5" in $stack($n,$yv)} {
+            rect metal4 [expr {$sx($n) - 0.2}] [expr {$yv - 0.2}] [expr {$sx($n) + 0.2}] [expr {$yv + 0.2}]
+            via via3 $sx($n) $yv
         }
+        if {"metal5" in $stack($n,$yv)} {via via4 $sx($n) $yv}
     }
     set stop($n) [lindex $ys end]
     puts [format "spine %s x %.2f y %.1f..%.1f" $n $sx($n) [lindex $ys 0] [lindex $ys end]]
+}
+# columns shared by spines must hold them at different heights
+foreach c $columns {
+    set r [lsort -real -index 0 [lmap n $c {list [lmin $spans($n)] [lmax $spans($n)] $n}]]
+    foreach a [lrange $r 0 end-1] b [lrange $r 1 end] {
+        if {[lindex $a 1] + 1.5 > [lindex $b 0]} {error "spines [lindex $a 2] and [lindex $b 2] overlap in one column"}
+    }
 }
 paint_vias
 set i 0
