@@ -178,26 +178,25 @@ foreach s $order i [lsearch -all $order *] {
     lappend tails XMT$s:1
 }
 lappend inputs dummy:3:0.25:2; lappend tails dummy:2:2:1 tap
+# two towers, p side left and its n-side mirror right (a "pair"), or own rows on either side; full-width
+# rows (centre, ring, the MIM arrays) start above both towers
 set bands [list \
     pair {tap XM33p:16 tap XM33p:16 tap} \
     pair {tap XM33p:16 tap XM33p:16 tap} \
     pair {tap XM32p:16 tap XM32p:16 tap} \
     pair {tap XM31p:16 tap XM30p:8 tap} \
     pair {ntap:vdd XM23p:8 XM22p ntap:vdd XM23p:8 XM21p XM20p ntap:vdd XMS0e XMS1e XMS2e XMS3e XMB4 ntap:vdd XML3p XML2p XML1p XML0p ntap:vdd} \
-    pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3} \
-    pair {tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
-    pair {tap res:XRCp:20 tap} \
-    centre {tap XMB0 XMC3 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMC1 XMC2 XMD1 XMD4 tap} \
-    centre {ntap:vdd XMC4 XMC7 XMC8 XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
-    centre {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap
-            ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
-    centre $tails \
-    centre {tap XMK3p XMK2p XMK1p XMK0p tap XMK0n XMK1n XMK2n XMK3n tap} \
+    pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3 tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
+    left {tap XMB0 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMD1 XMD4 tap} \
+    left {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap} \
+    right {ntap:vdd XMC4 XMC7 XMC8 XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
+    right {ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
+    centre {tap res:XRCp:40 tap XMC1 XMC3 XMC2 tap res:XRCn:40 tap} \
+    centre [concat {tap XMK3p XMK2p XMK1p XMK0p} $tails {XMK0n XMK1n XMK2n XMK3n tap}] \
     ring $inputs \
     cc {} \
-    pair {ntap:n1p XMTCbpp XMTC0pp XMTC1pp XMTC2pp XMTC3pp ntap:n1p} \
-    pair {tap XMTCbpn XMTC0pn XMTC1pn XMTC2pn XMTC3pn tap XMTH0p XMTH1p XMTH2p XMTH3p tap} \
-    pair {tap res:XRCbp:1 res:XRC0p:1 res:XRC1p:1 res:XRC2p:1 res:XRC3p:1 tap XMPp0 XMPp1 XMPp2 XMPp3 tap} \
+    pair {ntap:n1p XMTCbpp XMTC0pp XMTC1pp XMTC2pp XMTC3pp ntap:n1p tap XMPp0 XMPp1 XMPp2 XMPp3 tap} \
+    pair {tap XMTCbpn XMTC0pn XMTC1pn XMTC2pn XMTC3pn tap XMTH0p XMTH1p XMTH2p XMTH3p tap res:XRCbp:2 res:XRC0p:2 res:XRC1p:2 res:XRC2p:2 res:XRC3p:2 tap} \
     cpn {}]
 
 # the order of tracks in a channel, nearest the devices first; a p net and its mirror share a rank
@@ -210,8 +209,10 @@ set trackrank {vss vdd {outp outn} {n1p n1n} ib en enb vcm vocm cma cmb cmt sla 
 set r 0
 foreach grp $trackrank {foreach n $grp {set rank($n) $r}; incr r}
 # wide tracks and spines for the supplies and outputs
-proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.3}}
-proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.3}}
+proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.2}}
+proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.2}}
+# space beside a wide line (Mn.e) or between thin ones
+proc space {a b} {expr {max($a, $b) > 0.39 ? 0.26 : 0.22}}
 # spines left of centre, from the left edge in; the n side is their mirror, the shared ones sit between
 set spines_left {outp pp bpp3 bpp2 bpp1 bpp0 ct3p ct2p ct1p ct0p ctbp cr3p cr2p cr1p cr0p crbp g2p3 g2p2 g2p1 g2p0 c1p3 c1p2 c1p1 c1p0 n1p xsp}
 set spines_mid {vdd cpn3 cpn2 cpn1 cpn0 cc3 cc2 cc1 cc0 ccb3 ccb2 ccb1 ccb0 sec3 sec2 sec1 sec0 secb3 secb2 secb1 secb0
@@ -276,13 +277,15 @@ if {$miss ne ""} {error "these nets need a spine: $miss"}
 set miss [lmap n [array names chans] {expr {[info exists rank($n)] ? [continue] : $n}}]
 if {$miss ne ""} {error "these nets have no track rank: $miss"}
 proc cwidth {c} {lmax [lmap n $c {swidth $n}]}
-set x [expr {-([::tcl::mathop::+ {*}[lmap c $columns {cwidth $c}]] + 0.3 * ([llength $columns] - 1)) / 2.0}]
+set x 0; set wp 0.2
 foreach c $columns {
     set w [cwidth $c]
-    foreach n $c {set sx($n) [g [expr {$x + $w / 2}]]}
-    set x [expr {$x + $w + 0.3}]
+    set x [expr {$x + [space $w $wp]}]
+    foreach n $c {set sx($n) [expr {$x + $w / 2}]}
+    set x [expr {$x + $w}]; set wp $w
 }
-set half [expr {$x - 0.3}]
+set half [expr {($x - 0.22) / 2}]
+foreach n [array names sx] {set sx($n) [g [expr {$sx($n) - 0.22 - $half}]]}
 puts "spines: [llength $spines] in [llength $columns] columns, [format %.2f [expr {2 * $half}]] um wide"
 
 # ---------------------------------------------------------------- drawing
@@ -298,10 +301,11 @@ proc track {layer net y w x1 x2} {
 proc channel {nets y0 up} {
     # tracks from y0 away from the devices (up = 0: downwards), nearest rank first; returns {net y} and the far edge
     set nets [lsort -command {apply {{a b} {expr {$::rank($a) - $::rank($b)}}}} $nets]
-    set y $y0; set out {}
+    set y $y0; set out {}; set wp 0.2
     foreach n $nets {
         set w [twidth $n]
-        set c [expr {$up ? $y + 0.3 + $w / 2 : $y - 0.3 - $w / 2}]
+        set sp [expr {$out eq "" ? 0.3 : [space $w $wp]}]; set wp $w
+        set c [expr {$up ? $y + $sp + $w / 2 : $y - $sp - $w / 2}]
         lappend out $n [g $c]
         set y [expr {$up ? $c + $w / 2 : $c - $w / 2}]
     }
@@ -433,9 +437,9 @@ proc draw_cpn {y0} {
 # a right-hand row crosses the spine column on Metal4, so that it never meets a left-hand row's Metal2
 proc rtrack {net y w x1 x2 xe} {
     rect metal2 [expr {min($x1 - 0.2, $xe - 0.25)}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
-    rect metal3 [expr {$xe - 0.25}] [expr {$y - 0.15}] [expr {$xe + 0.25}] [expr {$y + 0.15}]
+    rect metal3 [expr {$xe - 0.36}] [expr {$y - 0.1}] [expr {$xe + 0.36}] [expr {$y + 0.1}]
     via via2 $xe $y; via via3 $xe $y
-    rect metal4 [expr {$::sx($net) - 0.2}] [expr {$y - 0.15}] [expr {$xe + 0.2}] [expr {$y + 0.15}]
+    rect metal4 [expr {$::sx($net) - 0.2}] [expr {$y - 0.1}] [expr {$xe + 0.2}] [expr {$y + 0.1}]
     lappend ::spans($net) $y
     lappend ::stack($net,$y) metal4
 }
@@ -525,14 +529,14 @@ foreach n $spines {
     if {![info exists spans($n)]} continue
     set w [swidth $n]
     set ys [lsort -real $spans($n)]
-    rect metal3 [expr {$sx($n) - $w / 2}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx($n) + $w / 2}] [expr {[lindex $ys end] + 0.3}]
+    rect metal3 [expr {$sx($n) - $w / 2}] [expr {[lindex $ys 0] - 0.4}] [expr {$sx($n) + $w / 2}] [expr {[lindex $ys end] + 0.4}]
     foreach yv [lsort -unique -real $ys] {
         if {"metal2" in $stack($n,$yv)} {via via2 $sx($n) $yv}
-        if {"metal4" in $stack($n,$yv) || "metal5" in $stack($n,$yv)} {
+        if {"metal4" in $stack($n,$yv) || "metal5" in $stack($n,$yv)} {via via3 $sx($n) $yv}
+        if {"metal5" in $stack($n,$yv)} {
             rect metal4 [expr {$sx($n) - 0.2}] [expr {$yv - 0.2}] [expr {$sx($n) + 0.2}] [expr {$yv + 0.2}]
-            via via3 $sx($n) $yv
+            via via4 $sx($n) $yv
         }
-        if {"metal5" in $stack($n,$yv)} {via via4 $sx($n) $yv}
     }
     set stop($n) [lindex $ys end]
     puts [format "spine %s x %.2f y %.1f..%.1f" $n $sx($n) [lindex $ys 0] [lindex $ys end]]
