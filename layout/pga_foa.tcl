@@ -199,9 +199,10 @@ set bands [list \
     pair {tap XMTCbpn XMTC0pn XMTC1pn XMTC2pn XMTC3pn tap XMTH0p XMTH1p XMTH2p XMTH3p tap res:XRCbp:2 res:XRC0p:2 res:XRC1p:2 res:XRC2p:2 res:XRC3p:2 tap} \
     cpn {}]
 
-# the order of tracks in a channel, nearest the devices first; a p net and its mirror share a rank
-set trackrank {vss vdd {outp outn} {n1p n1n} ib en enb vcm vocm cma cmb cmt sla slb sr vbp vcas sd
-    {xsp xsn} {c1p0 c1n0} {c1p1 c1n1} {c1p2 c1n2} {c1p3 c1n3} t0 t1 t2 t3 gn0 gn1 gn2 gn3
+# the order of tracks in a channel, nearest the devices first; a p net and its mirror share a rank;
+# vss runs between X's two tracks in the input array's gate channel
+set trackrank {xsp vss xsn vdd {outp outn} {n1p n1n} ib en enb vcm vocm cma cmb cmt sla slb sr vbp vcas sd
+    {c1p0 c1n0} {c1p1 c1n1} {c1p2 c1n2} {c1p3 c1n3} t0 t1 t2 t3 gn0 gn1 gn2 gn3
     sec0 sec1 sec2 sec3 secb0 secb1 secb2 secb3 sl0 sl1 sl2 sl3 cc0 cc1 cc2 cc3 ccb0 ccb1 ccb2 ccb3
     {g2p0 g2n0} {g2p1 g2n1} {g2p2 g2n2} {g2p3 g2n3} {crbp crbn} {cr0p cr0n} {cr1p cr1n} {cr2p cr2n} {cr3p cr3n}
     {ctbp ctbn} {ct0p ct0n} {ct1p ct1n} {ct2p ct2n} {ct3p ct3n} {pp pn} {bpp0 bpn0} {bpp1 bpn1} {bpp2 bpn2} {bpp3 bpn3}
@@ -213,10 +214,13 @@ proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.2}}
 proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.2}}
 # space beside a wide line (Mn.e) or between thin ones
 proc space {a b} {expr {max($a, $b) > 0.39 ? 0.26 : 0.22}}
-# spines left of centre, from the left edge in; the n side is their mirror, the shared ones sit between
-set spines_left {outp pp bpp3 bpp2 bpp1 bpp0 ct3p ct2p ct1p ct0p ctbp cr3p cr2p cr1p cr0p crbp g2p3 g2p2 g2p1 g2p0 c1p3 c1p2 c1p1 c1p0 n1p xsp}
-set spines_mid {vdd cpn3 cpn2 cpn1 cpn0 cc3 cc2 cc1 cc0 ccb3 ccb2 ccb1 ccb0 sec3 sec2 sec1 sec0 secb3 secb2 secb1 secb0
-    gn3 gn2 gn1 gn0 t3 t2 t1 t0 sl3 sl2 sl1 sl0 cma cmb vcas vbp ib en enb vcm vocm sd vss}
+# spine columns from left to right; nets in one column lie at different heights (checked). p nets stay
+# left of their n mirrors, for the MIM arrays' tracks; X has quiet neighbours (nothing at its height, vdd, vss)
+set spines {outp {g2p3 c1p3 pp} {g2p2 c1p2 bpp3} {g2p1 c1p1 bpp2} {g2p0 c1p0 bpp1} {sec3 t3 bpp0} {sec2 t2 ct3p}
+    {sec1 t1 ct2p} {sec0 t0 ct1p} {secb3 ct0p} {secb2 ctbp} {secb1 cr3p} {secb0 cr2p} {sl3 cr1p} {sl2 cr0p} {sl1 crbp}
+    {cma xsp} vdd n1p {gn3 cpn3} {gn2 cpn2} {gn1 cpn1} {gn0 cpn0} {sl0 cc3} {en cc2} {enb cc1} {vbp cc0} {sd ccb3}
+    ccb2 ccb1 ccb0 n1n vss xsn crbn cr0n cr1n cr2n cr3n ctbn {vcas ct0n} {vocm ct1n} {vcm ct2n} {ib ct3n}
+    {cmb bpn0} {g2n0 c1n0 bpn1} {g2n1 c1n1 bpn2} {g2n2 c1n2 bpn3} {g2n3 c1n3 pn} outn}
 
 # ---------------------------------------------------------------- rows: elements, places, channels
 # a row block: elements placed left to right from x = 0; the right-hand mirror of a p-side row takes
@@ -252,12 +256,13 @@ foreach {kind specs} $bands {
         default {lappend blocks [list $kind {}]}
     }
 }
-# the MIM arrays, outer column first: D a dummy, b the base unit, c the X cap; Cc rows have a channel
-# between them, Cpn rows sit on their Metal4 tracks. Units 1:2:4:8 share the array's centre.
-set ccrows {{D 3 2 3 1 0 3 2 3 D c} {D 3 2 3 b 1 3 2 3 D}}
-set cprows {{D 3 2 3 1 0 3 2 3 b} {D 3 2 3 D 1 3 2 3 b}}
+# the MIM arrays, outer column first (the right-hand arrays are their mirrors): D a dummy, b the base
+# unit, c the X cap at the inner end. Units 1:2:4:8 share each array's centre. Cc rows have a channel
+# between them; Cpn rows sit on their own Metal4 tracks, with the base unit at the inner end.
+set ccrows {{D 3 2 3 1 0 3 2 3 c} {D 3 2 3 b 1 3 2 3}}
+set cprows {{D 3 2 3 2 3 D} {D 1 3 0 3 1 D} {D 3 2 3 2 3 D}}
 set ccnets {ctbp ct0p ct1p ct2p ct3p xsp}
-set cpnets {{vss pp bpp0 bpp1 bpp2 bpp3} {pp bpp1 bpp2 bpp3}}
+set cpnets {vss pp bpp0 bpp1 bpp2 bpp3}
 
 # spines: every port, and every net that meets more than one channel
 foreach b $blocks {
@@ -266,11 +271,11 @@ foreach b $blocks {
         foreach ch [lrange $body 2 3] {foreach n $ch {incr chans($n)}}
     }
 }
-foreach n [concat $ccnets [lmap n $ccnets {mnet $n}] outp outn [join $cpnets] [lmap n [join $cpnets] {mnet $n}]] {incr chans($n)}
+foreach n [concat $ccnets [lmap n $ccnets {mnet $n}] outp outn $cpnets [lmap n $cpnets {mnet $n}]] {incr chans($n)}
 set need $ports
 foreach n [array names chans] {if {$chans($n) > 1} {lappend need $n}}
-set columns [concat $spines_left $spines_mid [lreverse [lmap c $spines_left {lmap n $c {mnet $n}}]]]
-set columns [lmap c $columns {set c [lmap n $c {expr {$n in $need ? $n : [continue]}}]; expr {$c eq "" ? [continue] : $c}}]
+set columns [lmap c $spines {set c [lmap n $c {expr {$n in $need ? $n : [continue]}}]; expr {$c eq "" ? [continue] : $c}}]
+if {[llength [lsort -unique [join $spines]]] != [llength [join $spines]]} {error "a net has two spines"}
 set spines [join $columns]
 set miss [lmap n [lsort -unique $need] {expr {$n in $spines ? [continue] : $n}}]
 if {$miss ne ""} {error "these nets need a spine: $miss"}
@@ -291,6 +296,7 @@ puts "spines: [llength $spines] in [llength $columns] columns, [format %.2f [exp
 # ---------------------------------------------------------------- drawing
 load pga_foa
 proc track {layer net y w x1 x2} {
+    if {$x2 - $x1 < 0.4} {set x1 [expr {$x1 - 0.2}]; set x2 [expr {$x2 + 0.2}]}
     if {[info exists ::sx($net)]} {
         set x1 [expr {min($x1, $::sx($net))}]; set x2 [expr {max($x2, $::sx($net))}]
         lappend ::spans($net) $y
@@ -357,19 +363,20 @@ proc draw_cc {y0} {
     foreach n [byrank $::ccnets] {set yt($n) $ty; set yt([mnet $n]) $ty; set last $ty; set ty [expr {$ty + 1.02}]}
     set plB [expr {$last + 0.31 + 1.2}]
     set yB [expr {$plB + 0.6 + $u / 2}]; set top [expr {$yB + $u / 2 + 0.6}]
-    set xcb [expr {-1.2 - $cb / 2}]; set x9 [expr {$xcb - 8.0}]
+    set nc [llength [lindex $::ccrows 1]]
+    set xcb [expr {-1.2 - $cb / 2}]; set xl [expr {$xcb - 8.0}]
     foreach sg {1 -1} {
         set out [expr {$sg > 0 ? "outp" : "outn"}]
-        set x0 [expr {$x9 - 9 * $px}]
+        set x0 [expr {$xl - ($nc - 1) * $px}]
         rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $y0 [expr {$sg * -0.6}] $plA
         rect metal5 [expr {$sg * ($x0 - $u / 2 - 0.6)}] $plB [expr {$sg * -0.6}] $top
         foreach yv [list [expr {$y0 + 0.3}] [expr {$top - 0.3}]] {lappend ::spans($out) $yv; lappend ::stack($out,$yv) metal5}
         array unset xs
         foreach row $::ccrows r {0 1} {
             set y [expr {$r ? $yB : $yA}]
-            foreach code $row k {0 1 2 3 4 5 6 7 8 9 10} {
-                if {$code eq ""} continue
-                set x [expr {$sg * ($k == 10 ? $xcb : $x9 - (9 - $k) * $px)}]
+            set k 0
+            foreach code $row {
+                set x [expr {$sg * ($k == $nc ? $xcb : $xl - ($nc - 1 - $k) * $px)}]; incr k
                 set s [expr {$code eq "c" ? $x : $x + ($r ? 2.5 : -2.5) * $sg}]
                 if {$code eq "D"} {
                     unit {} $u $y $x
@@ -396,17 +403,22 @@ proc draw_cc {y0} {
 # Metal4 track, which runs under the row to the spine; the outer dummies tie the sheet to pp
 proc draw_cpn {y0} {
     set u [um [dict get [lindex $::dev(XCPp0) 2] w]]; set bu [um [dict get [lindex $::dev(XCPpb) 2] w]]
-    set px [expr {$u + 1.8}]
-    set yA [expr {$y0 + 0.6 + $u / 2}]; set yB [expr {$yA + $px}]; set yb [expr {($yA + $yB) / 2}]
-    set xb [expr {-1.5 - $bu / 2}]; set x8 [expr {$xb - $bu / 2 - 1.8 - $u / 2}]; set x0 [expr {$x8 - 8 * $px}]
+    set px [expr {$u + 1.8}]; set nr [llength $::cprows]; set nc [llength [lindex $::cprows 0]]
+    set ym [expr {$y0 + 0.6 + $u / 2 + ($nr - 1) * $px / 2.0}]
+    set xb [expr {-1.5 - $bu / 2}]; set xl [expr {$xb - $bu / 2 - 1.8 - $u / 2}]; set x0 [expr {$xl - ($nc - 1) * $px}]
     foreach sg {1 -1} {
-        array unset xs
-        foreach row $::cprows r {0 1} nets $::cpnets {
-            set y [expr {$r ? $yB : $yA}]
-            set t [expr {$y - 0.3 * ([llength $nets] - 1)}]
-            foreach n $nets {set yt($r,$n) $t; set yt($r,[mnet $n]) $t; set t [expr {$t + 0.6}]}
-            foreach code [lrange $row 0 8] k {0 1 2 3 4 5 6 7 8} {
-                set x [expr {$sg * ($x8 - (8 - $k) * $px)}]
+        array unset xs; array unset yt
+        set r 0
+        foreach row $::cprows {
+            set y [expr {$ym + ($r - ($nr - 1) / 2.0) * $px}]
+            # this row's tracks: its units' bottom plates, and vss under the base unit's middle
+            set nets [lmap c $row {expr {$c eq "D" ? "pp" : "bpp$c"}}]
+            if {abs($y - $ym) < $px / 2} {lappend nets vss}
+            set t [expr {$y - 0.3 * ([llength [lsort -unique $nets]] - 1)}]
+            foreach n [byrank [lsort -unique $nets]] {set yt($r,$n) $t; set yt($r,[mnet $n]) $t; set t [expr {$t + 0.6}]}
+            set k 0
+            foreach code $row {
+                set x [expr {$sg * ($xl - ($nc - 1 - $k) * $px)}]
                 if {$code eq "D"} {
                     unit {} $u $y $x
                     set net [expr {$sg > 0 ? "pp" : "pn"}]
@@ -420,20 +432,23 @@ proc draw_cpn {y0} {
                     set net [lindex $::dev($d) 1 1]
                 }
                 via via4 $x $yt($r,$net); lappend xs($r,$net) $x
+                incr k
             }
+            if {[info exists yt($r,vss)]} {set rb $r}
+            incr r
         }
         set d XCPpb; if {$sg < 0} {set d [mdev $d]}
-        unit $d $bu $yb [expr {$sg * $xb}]
-        via via4 [expr {$sg * $xb}] $yt(0,vss); lappend xs(0,vss) [expr {$sg * $xb}]
-        rect metal6 [expr {$sg * ($x0 - $u / 2 - 2.1)}] [expr {$yA - $u / 2 - 0.6}] [expr {$sg * ($xb + $bu / 2 + 0.6)}] [expr {$yB + $u / 2 + 0.6}]
+        unit $d $bu $ym [expr {$sg * $xb}]
+        via via4 [expr {$sg * $xb}] $yt($rb,vss); lappend xs($rb,vss) [expr {$sg * $xb}]
+        set ya [expr {$ym - ($nr - 1) * $px / 2.0 - $u / 2 - 0.6}]; set yz [expr {$ym + ($nr - 1) * $px / 2.0 + $u / 2 + 0.6}]
+        rect metal6 [expr {$sg * ($x0 - $u / 2 - 2.1)}] $ya [expr {$sg * ($xb + $bu / 2 + 0.6)}] $yz
         foreach key [array names xs] {
             lassign [split $key ,] r n
             track metal4 $n $yt($r,$n) 0.3 [lmin $xs($key)] [lmax $xs($key)]
         }
     }
-    expr {$yB + $u / 2 + 0.6 + 1.0}
+    expr {$yz + 1.0}
 }
-
 # a right-hand row crosses the spine column on Metal4, so that it never meets a left-hand row's Metal2
 proc rtrack {net y w x1 x2 xe} {
     rect metal2 [expr {min($x1 - 0.2, $xe - 0.25)}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
