@@ -399,21 +399,26 @@ proc draw_cc {y0} {
     }
     expr {$top + 1.0}
 }
-# Cpn: tops on one TopMetal1 sheet (pp); each unit's own Metal5 island drops a Via4 onto its net's
-# Metal4 track, which runs under the row to the spine; the outer dummies tie the sheet to pp
+# Cpn: tops joined by TopMetal1 straps (pp) along each row, down the end columns and to the base unit;
+# each unit's own Metal5 island drops a Via4 onto its net's Metal4 track under the row, which runs to the
+# spine. The dummies at both ends tie their islands to the tops through TopVia1 on an island tab; pp
+# leaves through the inner dummy of the middle row, next to the spines.
 proc draw_cpn {y0} {
     set u [um [dict get [lindex $::dev(XCPp0) 2] w]]; set bu [um [dict get [lindex $::dev(XCPpb) 2] w]]
     set px [expr {$u + 1.8}]; set nr [llength $::cprows]; set nc [llength [lindex $::cprows 0]]
     set ym [expr {$y0 + 0.6 + $u / 2 + ($nr - 1) * $px / 2.0}]
-    set xb [expr {-1.5 - $bu / 2}]; set xl [expr {$xb - $bu / 2 - 1.8 - $u / 2}]; set x0 [expr {$xl - ($nc - 1) * $px}]
+    set xb [expr {-1.5 - $bu / 2}]; set xl [expr {$xb - $bu / 2 - 3.5 - $u / 2}]; set x0 [expr {$xl - ($nc - 1) * $px}]
+    set yA [expr {$ym - ($nr - 1) * $px / 2.0}]; set yZ [expr {$ym + ($nr - 1) * $px / 2.0}]
+    set h [expr {$u / 2 - 0.2}]
     foreach sg {1 -1} {
         array unset xs; array unset yt
         set r 0
         foreach row $::cprows {
             set y [expr {$ym + ($r - ($nr - 1) / 2.0) * $px}]
-            # this row's tracks: its units' bottom plates, and vss under the base unit's middle
-            set nets [lmap c $row {expr {$c eq "D" ? "pp" : "bpp$c"}}]
-            if {abs($y - $ym) < $px / 2} {lappend nets vss}
+            set mid [expr {abs($y - $ym) < $px / 2}]
+            # this row's tracks: its units' bottom plates; in the middle row also vss (base) and pp
+            set nets [lmap c $row {expr {$c eq "D" ? [continue] : "bpp$c"}}]
+            if {$mid} {lappend nets vss pp}
             set t [expr {$y - 0.3 * ([llength [lsort -unique $nets]] - 1)}]
             foreach n [byrank [lsort -unique $nets]] {set yt($r,$n) $t; set yt($r,[mnet $n]) $t; set t [expr {$t + 0.6}]}
             set k 0
@@ -421,34 +426,43 @@ proc draw_cpn {y0} {
                 set x [expr {$sg * ($xl - ($nc - 1 - $k) * $px)}]
                 if {$code eq "D"} {
                     unit {} $u $y $x
-                    set net [expr {$sg > 0 ? "pp" : "pn"}]
-                    if {$k == 0} {
-                        rect metal5 [expr {$sg * ($x0 - $u / 2 - 2.3)}] [expr {$y - $u / 2 - 0.6}] [expr {$sg * ($x0 - $u / 2)}] [expr {$y + $u / 2 + 0.6}]
-                        via via5 [expr {$sg * ($x0 - $u / 2 - 1.4)}] $y
-                    }
+                    # island tab and TopVia1, outward at the outer end, inward at the inner end
+                    set o [expr {$k == 0 ? -1 : 1}]
+                    set e [expr {$x + $sg * $o * ($u / 2 + 0.6)}]
+                    rect metal5 $e [expr {$y - $u / 2 - 0.6}] [expr {$e + $sg * $o * 1.7}] [expr {$y + $u / 2 + 0.6}]
+                    via via5 [expr {$e + $sg * $o * 0.85}] $y
+                    rect metal6 [expr {$x + $sg * $o * $h}] [expr {$y - 0.82}] [expr {$e + $sg * $o * 1.48}] [expr {$y + 0.82}]
+                    set pnet [expr {$sg > 0 ? "pp" : "pn"}]
+                    if {$k > 0 && $mid} {via via4 $x $yt($r,$pnet); lappend xs($r,$pnet) $x}
                 } else {
                     set d XCPp$code; if {$sg < 0} {set d [mdev $d]}
                     unit $d $u $y $x
                     set net [lindex $::dev($d) 1 1]
+                    via via4 $x $yt($r,$net); lappend xs($r,$net) $x
                 }
-                via via4 $x $yt($r,$net); lappend xs($r,$net) $x
+                # strap to the next unit of the row
+                if {$k < $nc - 1} {rect metal6 [expr {$x + $sg * $h}] [expr {$y - 0.82}] [expr {$x + $sg * ($px - $h)}] [expr {$y + 0.82}]}
                 incr k
             }
-            if {[info exists yt($r,vss)]} {set rb $r}
+            if {$mid} {set rb $r}
             incr r
         }
+        # straps down the two end columns, and from the middle row's inner dummy to the base unit
+        foreach x [list [expr {$sg * $x0}] [expr {$sg * $xl}]] {
+            rect metal6 [expr {$x - 0.82}] [expr {$yA + $h}] [expr {$x + 0.82}] [expr {$yZ - $h}]
+        }
+        rect metal6 [expr {$sg * ($xl + $h)}] [expr {$ym - 0.82}] [expr {$sg * ($xb - $bu / 2 + 0.5)}] [expr {$ym + 0.82}]
         set d XCPpb; if {$sg < 0} {set d [mdev $d]}
         unit $d $bu $ym [expr {$sg * $xb}]
         via via4 [expr {$sg * $xb}] $yt($rb,vss); lappend xs($rb,vss) [expr {$sg * $xb}]
-        set ya [expr {$ym - ($nr - 1) * $px / 2.0 - $u / 2 - 0.6}]; set yz [expr {$ym + ($nr - 1) * $px / 2.0 + $u / 2 + 0.6}]
-        rect metal6 [expr {$sg * ($x0 - $u / 2 - 2.1)}] $ya [expr {$sg * ($xb + $bu / 2 + 0.6)}] $yz
         foreach key [array names xs] {
             lassign [split $key ,] r n
             track metal4 $n $yt($r,$n) 0.3 [lmin $xs($key)] [lmax $xs($key)]
         }
     }
-    expr {$yz + 1.0}
+    expr {$yZ + $u / 2 + 0.6 + 1.0}
 }
+
 # a right-hand row crosses the spine column on Metal4, so that it never meets a left-hand row's Metal2
 proc rtrack {net y w x1 x2 xe} {
     rect metal2 [expr {min($x1 - 0.2, $xe - 0.25)}] [expr {$y - $w / 2}] [expr {$x2 + 0.2}] [expr {$y + $w / 2}]
