@@ -78,3 +78,14 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the stability bench read the main loop at X as positive feedback (return ratio -678 at 10 Hz) | with X cut, the offset loop closes from P through the string to the output without the FOA's inversion, a positive loop with the integrator's gain | the main loop and the FOA's common-mode loop are read with the integrator held in reset (benches/stab.py) |
 | one Cc and Cpn search at one corner took 1.5 hours | each of its 39 runs re-solves the operating point of 16 stages by gmin stepping (about 6 s a stage); direct Newton iteration does not converge even with 1000 iterations | the search runs as a make target at every corner in parallel, not in CI; the Miller code follows the unit count, so only Cpn is searched |
 | hd3 took 5.5 minutes for four stages at one corner | a 1 ns step over 7 us | a 4 ns step over 5.5 us (the same HD3 within 0.04 dB at -37 dBc, tt); the amplitude is set in two steps, from the 1 MHz gain and then from a short run |
+
+## Drawn core (layout/pga_foa.tcl)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| a dummy of the input array stood 0.5 um above its row and its outer drains were open (LVS) | Tcl divided the integer width 3 by 2 as integers when placing the generator's cell | widths and lengths are made doubles where an element is built |
+| 85 contacts of the substrate and well ties failed M1.c1 | the tie's contact row had Metal1 of the contact's own width, with no end cap | a 0.26 um Metal1 strip over each tie |
+| TopMetal1 of the two Cpn sheets 1.2 um apart (TM1.b) | the arrays sat 0.6 um either side of the centre line | the arrays start 1.5 um from the centre |
+| a right-hand row's tracks shorted to the left-hand row's at the spines, and sec0 to 3 lost their left gates (LVS) | both sides at one height wrote one entry per spine point, so the later (Metal4) one dropped the other's Via2 | each spine point keeps the list of the layers that land on it |
+| Metal3 pads and one-point spines below the 0.144 um2 minimum area (M3.d) | 0.3 x 0.2 um pads, 0.6 um spines | 0.72 um pads, spines 0.4 um past their last via |
+| X coupled 8.5 fF to its mirror, P carried 100 fF inside the core | X's two tracks ran side by side in the input array's gate channel; a TopMetal1 sheet over the whole Cpn array coupled to the switched plates and Metal4 tracks under it | vss runs between xsp and xsn (2.5 fF left); TopMetal1 straps join the Cpn tops and pp leaves at the inner end (47 fF) |
