@@ -66,8 +66,7 @@ xdut4 sp sn outp4 outn4 en_s dc_rst dc_wide att_4 tap5_4 tap4_4 tap3_4 tap2_4 ta
 .control
 set num_threads=1
 op
-let cx_gates_ff = 1e15*(@n.xdut4.xstage.xfoa.xm10p.nsg13_lv_nmos[cgg] + @n.xdut4.xstage.xfoa.xm11p.nsg13_lv_nmos[cgg] + @n.xdut4.xstage.xfoa.xm12p.nsg13_lv_nmos[cgg] + @n.xdut4.xstage.xfoa.xm13p.nsg13_lv_nmos[cgg])
-echo "cx_gates_ff = $&cx_gates_ff"
+* the drawn core runs extracted, with its devices renumbered: no probe of a device inside pga_foa here
 ac dec 20 100 2g
 let h = (v(outn0) - v(outp0))/(v(xdut0.xstage.xsp) - v(xdut0.xstage.xsn))
 let hdb = db(h)
