@@ -213,7 +213,11 @@ foreach grp $trackrank {foreach n $grp {set rank($n) $r}; incr r}
 proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.2}}
 proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.2}}
 # space beside a wide line (Mn.e) or between thin ones
-proc space {a b} {expr {max($a, $b) > 0.39 ? 0.26 : 0.22}}
+# and 0.6 um beside the high-impedance nodes (X, the first stage's outputs, the Miller nodes)
+proc space {a b {na {}} {nb {}}} {
+    foreach n [concat $na $nb] {if {[regexp {^(xs[pn]|n1[pn]|c[rt][0-3b][pn])$} $n]} {return 0.6}}
+    expr {max($a, $b) > 0.39 ? 0.26 : 0.22}
+}
 # spine columns from left to right; nets in one column lie at different heights (checked). p nets stay
 # left of their n mirrors, for the MIM arrays' tracks; X has quiet neighbours (nothing at its height, vdd, vss)
 set spines {outp {g2p3 c1p3 pp} {g2p2 c1p2 bpp3} {g2p1 c1p1 bpp2} {g2p0 c1p0 bpp1} {sec3 t3 bpp0} {sec2 t2 ct3p}
@@ -282,10 +286,10 @@ if {$miss ne ""} {error "these nets need a spine: $miss"}
 set miss [lmap n [array names chans] {expr {[info exists rank($n)] ? [continue] : $n}}]
 if {$miss ne ""} {error "these nets have no track rank: $miss"}
 proc cwidth {c} {lmax [lmap n $c {swidth $n}]}
-set x 0; set wp 0.2
+set x 0; set wp 0.2; set cp {}
 foreach c $columns {
     set w [cwidth $c]
-    set x [expr {$x + [space $w $wp]}]
+    set x [expr {$x + [space $w $wp $c $cp]}]; set cp $c
     foreach n $c {set sx($n) [expr {$x + $w / 2}]}
     set x [expr {$x + $w}]; set wp $w
 }
@@ -307,10 +311,10 @@ proc track {layer net y w x1 x2} {
 proc channel {nets y0 up} {
     # tracks from y0 away from the devices (up = 0: downwards), nearest rank first; returns {net y} and the far edge
     set nets [lsort -command {apply {{a b} {expr {$::rank($a) - $::rank($b)}}}} $nets]
-    set y $y0; set out {}; set wp 0.2
+    set y $y0; set out {}; set wp 0.2; set np {}
     foreach n $nets {
         set w [twidth $n]
-        set sp [expr {$out eq "" ? 0.3 : [space $w $wp]}]; set wp $w
+        set sp [expr {$out eq "" ? 0.3 : [space $w $wp $n $np]}]; set wp $w; set np $n
         set c [expr {$up ? $y + $sp + $w / 2 : $y - $sp - $w / 2}]
         lappend out $n [g $c]
         set y [expr {$up ? $c + $w / 2 : $c - $w / 2}]
