@@ -89,3 +89,4 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | a right-hand row's tracks shorted to the left-hand row's at the spines, and sec0 to 3 lost their left gates (LVS) | both sides at one height wrote one entry per spine point, so the later (Metal4) one dropped the other's Via2 | each spine point keeps the list of the layers that land on it |
 | Metal3 pads and one-point spines below the 0.144 um2 minimum area (M3.d) | 0.3 x 0.2 um pads, 0.6 um spines | 0.72 um pads, spines 0.4 um past their last via |
 | X coupled 8.5 fF to its mirror, P carried 100 fF inside the core | X's two tracks ran side by side in the input array's gate channel; a TopMetal1 sheet over the whole Cpn array coupled to the switched plates and Metal4 tracks under it | vss runs between xsp and xsn (2.5 fF left); TopMetal1 straps join the Cpn tops and pp leaves at the inner end (47 fF) |
+| the stage lost 8% of its bandwidth on the extracted core (tt 16.5 against 17.9 MHz) | Miller nodes coupled 17 to 27 fF to each other and to n1p through neighbouring tracks and spines at 0.22 um; n1p carried 166 fF | 0.6 um beside X, n1p/n1n and the Miller nodes: n1p 119 fF, tt 16.9 MHz (still 5% under the schematic; the Cc/Cpn table was chosen on the schematic) |
