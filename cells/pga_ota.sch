@@ -260,13 +260,13 @@ C {lab_pin.sym} 2720 530 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l173 lab=ka}
-C {lab_pin.sym} -20 750 0 0 {name=l174 lab=inp}
+C {lab_pin.sym} -20 750 0 0 {name=l174 lab=gp}
 C {lab_pin.sym} 20 780 0 1 {name=l175 lab=sa}
 C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vss}
 T {weak inv, gm 2.1 ms at 105 ua} 45 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
-C {lab_pin.sym} 280 750 0 0 {name=l178 lab=inn}
+C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=10.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -339,3 +339,58 @@ C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
 C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
 T {cm loop gain ~8 into 31.7k} 2745 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -530 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} 3880 -500 0 0 {name=l1002 lab=att}
+C {lab_pin.sym} 3920 -470 0 1 {name=l1003 lab=atb}
+C {lab_pin.sym} 3920 -500 0 1 {name=l1004 lab=vdd}
+T {att inverter} 3945 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -500 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -530 0 1 {name=l1005 lab=atb}
+C {lab_pin.sym} 4180 -500 0 0 {name=l1006 lab=att}
+C {lab_pin.sym} 4220 -470 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 4220 -500 0 1 {name=l1008 lab=vss}
+T {input attenuator, codes 0 to 4: x0.2512 (-12.0 dB) with the 100 ohm source per side} 0 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RA1 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1220 0 1 {name=l1009 lab=inp}
+C {lab_pin.sym} 0 1280 0 1 {name=l1010 lab=ap1}
+T {4.00k unit} 45 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RA2 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1220 0 1 {name=l1011 lab=ap1}
+C {lab_pin.sym} 300 1280 0 1 {name=l1012 lab=ap2}
+C {sg13g2_pr/rppd.sym} 600 1250 0 0 {name=RA3 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1220 0 1 {name=l1013 lab=ap2}
+C {lab_pin.sym} 600 1280 0 1 {name=l1014 lab=gp}
+C {sg13g2_pr/rppd.sym} 900 1250 0 0 {name=RB1 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1220 0 1 {name=l1015 lab=inn}
+C {lab_pin.sym} 900 1280 0 1 {name=l1016 lab=an1}
+C {sg13g2_pr/rppd.sym} 1200 1250 0 0 {name=RB2 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1220 0 1 {name=l1017 lab=an1}
+C {lab_pin.sym} 1200 1280 0 1 {name=l1018 lab=an2}
+C {sg13g2_pr/rppd.sym} 1500 1250 0 0 {name=RB3 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1220 0 1 {name=l1019 lab=an2}
+C {lab_pin.sym} 1500 1280 0 1 {name=l1020 lab=gn}
+C {sg13g2_pr/rppd.sym} 1800 1250 0 0 {name=RH1 w=2e-6 l=31.030e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1220 0 1 {name=l1021 lab=gp}
+C {lab_pin.sym} 1800 1280 0 1 {name=l1022 lab=sh1}
+T {4.045k: shunt 8.09k + switch 28 ohm} 1845 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1250 0 0 {name=MSH l=0.5u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1220 0 1 {name=l1023 lab=sh1}
+C {lab_pin.sym} 2080 1250 0 0 {name=l1024 lab=att}
+C {lab_pin.sym} 2120 1280 0 1 {name=l1025 lab=sh2}
+C {lab_pin.sym} 2120 1250 0 1 {name=l1026 lab=vss}
+T {at the shunt's midpoint: no swing, 16 to 48 ohm} 2145 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1250 0 0 {name=RH2 w=2e-6 l=31.030e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1220 0 1 {name=l1027 lab=sh2}
+C {lab_pin.sym} 2400 1280 0 1 {name=l1028 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1250 0 0 {name=MBP l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1220 0 1 {name=l1029 lab=inp}
+C {lab_pin.sym} 2680 1250 0 0 {name=l1030 lab=atb}
+C {lab_pin.sym} 2720 1280 0 1 {name=l1031 lab=gp}
+C {lab_pin.sym} 2720 1250 0 1 {name=l1032 lab=vss}
+T {bypass: 90 ohm tt, 170 ohm ss_hot} 2745 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1250 0 0 {name=MBN l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1220 0 1 {name=l1033 lab=inn}
+C {lab_pin.sym} 2980 1250 0 0 {name=l1034 lab=atb}
+C {lab_pin.sym} 3020 1280 0 1 {name=l1035 lab=gn}
+C {lab_pin.sym} 3020 1250 0 1 {name=l1036 lab=vss}

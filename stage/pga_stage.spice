@@ -8,7 +8,7 @@ xbias ibias en vcm ib_ota ib_foa ib_dc vdd vss pga_bias
 
 xota inp inn pp pn fp fn att vcm ib_ota en vdd vss pga_ota
 
-xrnet pp pn xsp xsn outp outn tap5 tap4 tap3 tap2 tap1 tap0 vss vss vss vss vss vdd vss pga_rnet
+xrnet pp pn xsp xsn outp outn tap5 tap4 tap3 tap2 tap1 tap0 vdd vss pga_rnet
 
 xfoa xsp xsn outp outn pp pn sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0
 + vcm ib_foa en vdd vss pga_foa

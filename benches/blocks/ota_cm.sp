@@ -1,16 +1,12 @@
-pga_ota output common mode against vcm with the bench load
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_cm: the OTA's output common mode against vcm, 20 dB string load
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 * inputs at vcm through 100 ohm each
 vip ip0 0 {vcm}
 vin in0 0 {vcm}
@@ -23,7 +19,7 @@ xl3 pn l3 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
 xl4 l3 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
 cl1 pp vss 1.1p
 cl2 pn vss 1.1p
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
 op

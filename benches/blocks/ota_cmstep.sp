@@ -1,16 +1,12 @@
-pga_ota common-mode loop: overshoot for a 10 uA step into pp and pn, bench load
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_cmstep: the OTA's common-mode loop, overshoot for a 10 uA step into pp and pn, 20 dB string load
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 vip ip0 0 {vcm}
 vin in0 0 {vcm}
 rip ip0 inp 100
@@ -24,8 +20,7 @@ cl1 pp vss 1.1p
 cl2 pn vss 1.1p
 icm1 0 pp pulse(0 10u 0.2u 1n 1n 1 2)
 icm2 0 pn pulse(0 10u 0.2u 1n 1n 1 2)
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
-.option method=gear reltol=1e-4
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
 tran 1n 1u

@@ -1,16 +1,12 @@
-pga_ota output capacitance at p per side, differential, at 1 MHz
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_cout: the OTA's output capacitance at P per side, differential, 1 MHz
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 vip inp 0 {vcm}
 vin inn 0 {vcm}
 * bench load for the bias point only: 1 MH stands for an open at ac
@@ -22,7 +18,7 @@ xl3 l2 l3 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
 xl4 l3 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
 ipp 0 pp dc 0 ac 1
 ipn 0 pn dc 0 ac -1
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

@@ -1,16 +1,12 @@
-pga_ota half-circuit gm at 100 kHz, outputs held at vcm
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_gm: the OTA's half-circuit Gm at 100 kHz with the outputs held at vcm, attenuator bypassed and in
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 * differential ac input, 1 V peak to peak between inp and inn
 vip ip0 0 dc {vcm} ac 0.5
 vin in0 0 dc {vcm} ac -0.5
@@ -19,11 +15,19 @@ rin in0 inn 100
 * current into the ota at pp and pn read by sources at vcm
 vpp pp vcm 0
 vpn pn vcm 0
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
+op
+let vs = v(vdd)
+set vsupv = "$&vs"
 ac lin 1 100k 100k
-let gm = real(i(vpp)) / -0.5
-print gm
+let gm_ms = real(i(vpp)) / -0.5 * 1000
+print gm_ms
+alter vatt dc = $vsupv
+op
+ac lin 1 100k 100k
+let gm_att_ms = real(i(vpp)) / -0.5 * 1000
+print gm_att_ms
 .endc
 .end

@@ -1,42 +1,41 @@
-pga_ota at 0 dB: hd3 of v(pp)-v(pn) for 0.8 Vpp differential at 1 MHz, code-0 load, and the lowest tail drain
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_hd3: the OTA at 0 dB, attenuator in, 0.8 Vpp differential at the source, 1 MHz: hd3 of the current into Ra, and the lowest tail drain
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
-* pga_bias stand-ins: 10 uA into ib, vcm
+vatt att 0 {vdd}
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 vip ip0 0 sin({vcm} 0.2 1meg)
 vin in0 0 sin({vcm} -0.2 1meg)
 rip ip0 inp 100
 rin in0 inn 100
-* stand-in for the stage at code 0: 3.17k rppd to vcm and 1.1 pF per side
-xl1 pp vcm vss rppd w=1e-6 l=11.92e-6 b=0 m=1
-xl2 pn vcm vss rppd w=1e-6 l=11.92e-6 b=0 m=1
+
+* stand-in for Ra of tap 1 and its entry switch, 5.4k to X (a source at vcm), 1.1 pF per side
+xl1 pp l1 vss rppd w=1e-6 l=20.75e-6 b=0 m=1
+xl2 pn l2 vss rppd w=1e-6 l=20.75e-6 b=0 m=1
+vxp l1 vcm 0
+vxn l2 vcm 0
 cl1 pp vss 1.1p
 cl2 pn vss 1.1p
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
-.option method=gear reltol=1e-4
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
+
 .control
 set num_threads=1
-tran 2n 5u 0 2n
-let od = v(pp) - v(pn)
+tran 2n 6u 0 2n
+let id = i(vxp) - i(vxn)
 let w = 2 * pi * 1meg
-let s1 = od * sin(w * time)
-let c1 = od * cos(w * time)
-let s3 = od * sin(3 * w * time)
-let c3 = od * cos(3 * w * time)
-meas tran a1 integ s1 from = 4u to = 5u
-meas tran b1 integ c1 from = 4u to = 5u
-meas tran a3 integ s3 from = 4u to = 5u
-meas tran b3 integ c3 from = 4u to = 5u
-let hd3 = 10 * log10((a3^2 + b3^2) / (a1^2 + b1^2))
-print hd3
-meas tran tail_min min v(x1.sa) from = 3u to = 5u
+let s1 = id * sin(w * time)
+let c1 = id * cos(w * time)
+let s3 = id * sin(3 * w * time)
+let c3 = id * cos(3 * w * time)
+meas tran a1 integ s1 from = 5u to = 6u
+meas tran b1 integ c1 from = 5u to = 6u
+meas tran a3 integ s3 from = 5u to = 6u
+meas tran b3 integ c3 from = 5u to = 6u
+let ipk_ua = 2 * sqrt(a1^2 + b1^2) / 1u * 1e6
+let hd3_dbc = 10 * log10((a3^2 + b3^2) / (a1^2 + b1^2))
+meas tran tail_min min v(x1.sa) from = 5u to = 6u
+print ipk_ua hd3_dbc tail_min
 .endc
 .end

@@ -1,18 +1,14 @@
-pga_ota at 20 dB with p swinging: hd3 of the differential current into the 12.3k loads, 1 MHz
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
+ota_hd3_p: the OTA at 20 dB with P swinging, hd3 of the differential current into 12.3k stand-ins for Ra, 1 MHz
+.param vcm={vdd/2}
 * amp: peak per side (0.02 spec, 0.03 margin)
 .param amp=0.02
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 vip ip0 0 sin({vcm} {amp} 1meg)
 vin in0 0 sin({vcm} {-amp} 1meg)
 rip ip0 inp 100
@@ -24,8 +20,7 @@ vxp l1 vcm 0
 vxn l2 vcm 0
 cl1 pp vss 1.1p
 cl2 pn vss 1.1p
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
-.option method=gear reltol=1e-4
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
 tran 1n 6u 0 1n

@@ -1,16 +1,12 @@
-pga_ota linear range: differential input where the incremental gm has moved 1%, outputs at vcm
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
+ota_lin: the OTA's linear range, differential input where the incremental Gm has moved 1%, outputs at vcm
+.param vcm={vdd/2}
+vdd vdd 0 {vdd}
 vss vss 0 0
+vatt att 0 0
 * pga_bias stand-ins: 10 uA into ib, vcm
 iib 0 ib 10u
 vvcm vcm 0 {vcm}
-ven en 0 {vsup}
+ven en 0 {vdd}
 vid id 0 0
 eip ip0 0 vol='v(vcm) + v(id)/2'
 ein in0 0 vol='v(vcm) - v(id)/2'
@@ -18,7 +14,7 @@ rip ip0 inp 100
 rin in0 inn 100
 vpp pp vcm 0
 vpn pn vcm 0
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
+x1 inp inn pp pn fp fn att vcm ib en vdd vss pga_ota
 .control
 set num_threads=1
 dc vid -0.3 0.3 0.002

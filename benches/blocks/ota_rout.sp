@@ -1,32 +1,0 @@
-pga_ota output resistance at p per side, differential, at 1 kHz
-.include ../../cells/pga_ota.spice
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2 vcm={vsup/2}
-vdd vdd 0 {vsup}
-vss vss 0 0
-* pga_bias stand-ins: 10 uA into ib, vcm
-iib 0 ib 10u
-vvcm vcm 0 {vcm}
-ven en 0 {vsup}
-vip inp 0 {vcm}
-vin inn 0 {vcm}
-* bench load for the bias point only: 1 MH stands for an open at ac
-ll1 pp l0 1meg
-ll2 pn l2 1meg
-xl1 l0 l1 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
-xl2 l1 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
-xl3 l2 l3 vss rppd w=1e-6 l=60.69e-6 b=0 m=1
-xl4 l3 vcm vss rppd w=1e-6 l=60.69e-6 b=0 m=1
-ipp 0 pp dc 0 ac 1
-ipn 0 pn dc 0 ac -1
-x1 inp inn pp pn vcm ib en vdd vss pga_ota
-.control
-set num_threads=1
-ac lin 1 1k 1k
-let r_p = 1 / real(1 / v(pp))
-print r_p
-.endc
-.end
