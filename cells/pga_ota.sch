@@ -92,12 +92,12 @@ C {lab_pin.sym} 3580 -500 0 0 {name=l50 lab=enb}
 C {lab_pin.sym} 3620 -470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 3620 -500 0 1 {name=l52 lab=vss}
 T {off: pair cascode to vss} 3645 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l53 lab=ib}
 C {lab_pin.sym} -20 -250 0 0 {name=l54 lab=ib}
 C {lab_pin.sym} 20 -220 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 20 -250 0 1 {name=l56 lab=vss}
-T {ib diode, 10 ua, same l as tails} 45 -210 0 0 0.2 0.2 {}
+T {ib diode: 10 ua in, 10 ua from the reference} 45 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MB1 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=l57 lab=vpx}
 C {lab_pin.sym} 280 -250 0 0 {name=l58 lab=ib}
@@ -136,10 +136,10 @@ C {lab_pin.sym} 2120 -280 0 1 {name=l79 lab=gk}
 C {lab_pin.sym} 2080 -250 0 0 {name=l80 lab=ib}
 C {lab_pin.sym} 2120 -220 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 2120 -250 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=50.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -280 0 1 {name=l83 lab=rkt}
 C {lab_pin.sym} 2400 -220 0 1 {name=l84 lab=gk}
-T {18.8k: gk = vdd - 0.27 v} 2445 -210 0 0 0.2 0.2 {}
+T {13k: gk = vdd - 0.19 v, room for the pair at ss_hot} 2445 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
@@ -258,21 +258,21 @@ C {lab_pin.sym} 2720 470 0 1 {name=l169 lab=bdb}
 C {lab_pin.sym} 2680 500 0 0 {name=l170 lab=bdb}
 C {lab_pin.sym} 2720 530 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l173 lab=ka}
 C {lab_pin.sym} -20 750 0 0 {name=l174 lab=gp}
 C {lab_pin.sym} 20 780 0 1 {name=l175 lab=sa}
 C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vss}
-T {weak inv, gm 2.1 ms at 105 ua} 45 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {320/0.5: 1/gm 350 ohm of the 2k of 1/Gm} 45 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
 C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=10.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
 C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
-T {2.7k: gm 0.5 ms half-circuit} 645 790 0 0 0.2 0.2 {}
+T {2.9k: Gm 0.5 mS half-circuit with body effect} 645 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
 C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 2720 970 0 1 {name=l227 lab=vns}
 C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
 C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
-T {fast path: 1/4 of the old gain} 2745 1040 0 0 0.2 0.2 {}
+T {fast path, 5 ua: crossover below the cm resonance at P} 2745 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -530 0 1 {name=l1001 lab=vdd}
 C {lab_pin.sym} 3880 -500 0 0 {name=l1002 lab=att}
@@ -434,3 +434,68 @@ C {lab_pin.sym} 4480 -500 0 0 {name=l2024 lab=en}
 C {lab_pin.sym} 4520 -470 0 1 {name=l2025 lab=w}
 C {lab_pin.sym} 4520 -500 0 1 {name=l2026 lab=vdd}
 T {off: w to vdd} 4545 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -500 0 0 {name=MS14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -530 0 1 {name=l3005 lab=ng}
+C {lab_pin.sym} 5080 -500 0 0 {name=l3006 lab=enb}
+C {lab_pin.sym} 5120 -470 0 1 {name=l3007 lab=vss}
+C {lab_pin.sym} 5120 -500 0 1 {name=l3008 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -500 0 0 {name=MS15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -530 0 1 {name=l3009 lab=vdd}
+C {lab_pin.sym} 5380 -500 0 0 {name=l3010 lab=en}
+C {lab_pin.sym} 5420 -470 0 1 {name=l3011 lab=pg}
+C {lab_pin.sym} 5420 -500 0 1 {name=l3012 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -500 0 0 {name=MS16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -530 0 1 {name=l3013 lab=su}
+C {lab_pin.sym} 5680 -500 0 0 {name=l3014 lab=enb}
+C {lab_pin.sym} 5720 -470 0 1 {name=l3015 lab=vss}
+C {lab_pin.sym} 5720 -500 0 1 {name=l3016 lab=vss}
+T {reference, ptat over R: gm of the pair follows the string over temperature} 2700 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=MRA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -280 0 1 {name=l3017 lab=ng}
+C {lab_pin.sym} 2680 -250 0 0 {name=l3018 lab=ng}
+C {lab_pin.sym} 2720 -220 0 1 {name=l3019 lab=vss}
+C {lab_pin.sym} 2720 -250 0 1 {name=l3020 lab=vss}
+T {pair's current density} 2745 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -250 0 0 {name=MRB l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -280 0 1 {name=l3021 lab=pg}
+C {lab_pin.sym} 2980 -250 0 0 {name=l3022 lab=ng}
+C {lab_pin.sym} 3020 -220 0 1 {name=l3023 lab=rs}
+C {lab_pin.sym} 3020 -250 0 1 {name=l3024 lab=vss}
+T {4x MRA} 3045 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -250 0 0 {name=RB w=1e-6 l=37.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 -280 0 1 {name=l3025 lab=rs}
+C {lab_pin.sym} 3300 -220 0 1 {name=l3026 lab=vss}
+T {9.5k: 8 ua at tt} 3345 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -250 0 0 {name=MRPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -280 0 1 {name=l3027 lab=vdd}
+C {lab_pin.sym} 3580 -250 0 0 {name=l3028 lab=pg}
+C {lab_pin.sym} 3620 -220 0 1 {name=l3029 lab=ng}
+C {lab_pin.sym} 3620 -250 0 1 {name=l3030 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -250 0 0 {name=MRPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -280 0 1 {name=l3031 lab=vdd}
+C {lab_pin.sym} 3880 -250 0 0 {name=l3032 lab=pg}
+C {lab_pin.sym} 3920 -220 0 1 {name=l3033 lab=pg}
+C {lab_pin.sym} 3920 -250 0 1 {name=l3034 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=MRPO l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -280 0 1 {name=l3035 lab=vdd}
+C {lab_pin.sym} 4180 -250 0 0 {name=l3036 lab=pg}
+C {lab_pin.sym} 4220 -220 0 1 {name=l3037 lab=ib}
+C {lab_pin.sym} 4220 -250 0 1 {name=l3038 lab=vdd}
+T {into ib: half the bias tracks 1/R and T} 4245 -210 0 0 0.2 0.2 {}
+T {start-up: pulls pg down while ng is low} 4800 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -250 0 0 {name=MSP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -280 0 1 {name=l3043 lab=vdd}
+C {lab_pin.sym} 4780 -250 0 0 {name=l3044 lab=enb}
+C {lab_pin.sym} 4820 -220 0 1 {name=l3045 lab=su}
+C {lab_pin.sym} 4820 -250 0 1 {name=l3046 lab=vdd}
+T {weak pull-up} 4845 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -250 0 0 {name=MSN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -280 0 1 {name=l3047 lab=su}
+C {lab_pin.sym} 5080 -250 0 0 {name=l3048 lab=ng}
+C {lab_pin.sym} 5120 -220 0 1 {name=l3049 lab=vss}
+C {lab_pin.sym} 5120 -250 0 1 {name=l3050 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -250 0 0 {name=MSU l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -280 0 1 {name=l3051 lab=pg}
+C {lab_pin.sym} 5380 -250 0 0 {name=l3052 lab=su}
+C {lab_pin.sym} 5420 -220 0 1 {name=l3053 lab=vss}
+C {lab_pin.sym} 5420 -250 0 1 {name=l3054 lab=vss}

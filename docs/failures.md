@@ -24,6 +24,11 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | R_P 1.9 MOhm at ss_hot | the PMOS source and cascode needed 0.45 V above P where 0.42 V was left | source L 3 um, cascode 40/1 um, cascode-bias diode resized |
 | input capacitance 208 fF | a 160/1 um pair | back to 80/0.5 um (64 fF) |
 | HD3 -15 dBc at 0 dB, 0.8 Vpp | each folded branch carries 48 uA, under the 100 uA peak that 0 dB needs; at ss_cold the tail also falls to 44 mV | open: the first cut traded the 0 dB range for 20 dB linearity (pending row hd3_code0) |
+| gain codes 0 to 4 read 12 dB high | the stage already reused taps 1 to 5 for them, but the OTA had no attenuator yet | switched rppd attenuator ahead of the gates: three 4.0 kOhm units in series per side, a 8.09 kOhm shunt with a 200/0.5 um switch at its midpoint (no swing there), 60/0.5 um bypass switches (ota_att: within 0.02 dB of x0.2512 at every corner) |
+| hd3 -37.5 dBc at 20 dB at ss_hot | the output common mode sat 100 mV below vcm (44 to 76 mV at three other corners): after the offset loop's 18 uA at the folding node, the fold current fell below the fixed sink plus the least current of the common-mode loop, which ran out of range, and the NMOS cascode left saturation on the down swing (ota_op) | fixed sink cut to 15 uA and an integrating path added to the common-mode loop: P within 11 mV of vcm at every corner, hd3 -56.6 dBc at ss_hot |
+| common-mode loop phase margin -8 deg at ff_cold | a loop gain of 9 with P as its only low pole put the crossover at 50 MHz, beside the common-mode resonance of P with the FOA's own common-mode loop | the fast path cut to a quarter; the DC gain comes from a second path that integrates the sense's imbalance on 0.5 pF and hands over below 2 MHz (80 deg at ff_cold, stab) |
+| a constant-gm reference for the tails spread the gain further (-0.66 to +0.56 dB at code 5) | its current moved from 5.8 to 11.5 uA over the corners, since at L = 0.5 um in moderate inversion gm*R is not constant, and at ff_hot the doubled tail current left the pair with too little drain voltage | half of ib from the reference, half from the bias block's current (ota_gm) |
+| widening the pair four times narrowed the gain spread only from 0.86 to 0.78 dB | 1/gm is a third of 1/Gm, but the body effect and the pair's output conductance scale the degeneration by 1.14 to 1.19, and the tails' 15 kOhm output resistance sits beside the 1.45 kOhm half of Rs | kept together with the blended bias and 0.08 V more drain voltage for the pair (gk) |
 
 ## pga_bias
 
