@@ -92,12 +92,12 @@ C {lab_pin.sym} 3580 -500 0 0 {name=l50 lab=enb}
 C {lab_pin.sym} 3620 -470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 3620 -500 0 1 {name=l52 lab=vss}
 T {off: pair cascode to vss} 3645 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l53 lab=ib}
 C {lab_pin.sym} -20 -250 0 0 {name=l54 lab=ib}
 C {lab_pin.sym} 20 -220 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 20 -250 0 1 {name=l56 lab=vss}
-T {ib diode, 10 ua, same l as tails} 45 -210 0 0 0.2 0.2 {}
+T {ib diode: 10 ua in, 10 ua from the reference} 45 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MB1 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=l57 lab=vpx}
 C {lab_pin.sym} 280 -250 0 0 {name=l58 lab=ib}
@@ -136,10 +136,10 @@ C {lab_pin.sym} 2120 -280 0 1 {name=l79 lab=gk}
 C {lab_pin.sym} 2080 -250 0 0 {name=l80 lab=ib}
 C {lab_pin.sym} 2120 -220 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 2120 -250 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=50.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -280 0 1 {name=l83 lab=rkt}
 C {lab_pin.sym} 2400 -220 0 1 {name=l84 lab=gk}
-T {18.8k: gk = vdd - 0.27 v} 2445 -210 0 0 0.2 0.2 {}
+T {13k: gk = vdd - 0.19 v, room for the pair at ss_hot} 2445 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
@@ -184,24 +184,24 @@ C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
 C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
 C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 320 250 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=56.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=37.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l117 lab=na}
 C {lab_pin.sym} 580 250 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l120 lab=vss}
-T {22 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=56.25u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {15 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=37.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l121 lab=nb}
 C {lab_pin.sym} 880 250 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 920 280 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 920 250 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNF1 l=1u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNF1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l125 lab=na}
 C {lab_pin.sym} 1180 250 0 0 {name=l126 lab=vns}
 C {lab_pin.sym} 1220 280 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 250 0 1 {name=l128 lab=vss}
-T {26 ua from cmfb, l=1u: small gate c} 1245 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 to 25 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l129 lab=nb}
 C {lab_pin.sym} 1480 250 0 0 {name=l130 lab=vns}
 C {lab_pin.sym} 1520 280 0 1 {name=l131 lab=vss}
@@ -258,21 +258,21 @@ C {lab_pin.sym} 2720 470 0 1 {name=l169 lab=bdb}
 C {lab_pin.sym} 2680 500 0 0 {name=l170 lab=bdb}
 C {lab_pin.sym} 2720 530 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l173 lab=ka}
-C {lab_pin.sym} -20 750 0 0 {name=l174 lab=inp}
+C {lab_pin.sym} -20 750 0 0 {name=l174 lab=gp}
 C {lab_pin.sym} 20 780 0 1 {name=l175 lab=sa}
 C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vss}
-T {weak inv, gm 2.1 ms at 105 ua} 45 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {320/0.5: 1/gm 350 ohm of the 2k of 1/Gm} 45 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M2 l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
-C {lab_pin.sym} 280 750 0 0 {name=l178 lab=inn}
+C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=10.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
 C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
-T {2.7k: gm 0.5 ms half-circuit} 645 790 0 0 0.2 0.2 {}
+T {2.9k: Gm 0.5 mS half-circuit with body effect} 645 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
 C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
@@ -328,14 +328,174 @@ C {lab_pin.sym} 2080 1000 0 0 {name=l220 lab=d1}
 C {lab_pin.sym} 2120 1030 0 1 {name=l221 lab=d1}
 C {lab_pin.sym} 2120 1000 0 1 {name=l222 lab=vdd}
 T {dummy load} 2145 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l224 lab=vgc}
 C {lab_pin.sym} 2420 1030 0 1 {name=l225 lab=vns}
 C {lab_pin.sym} 2420 1000 0 1 {name=l226 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1000 0 0 {name=MND l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1000 0 0 {name=MND l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 970 0 1 {name=l227 lab=vns}
 C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
 C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
-T {cm loop gain ~8 into 31.7k} 2745 1040 0 0 0.2 0.2 {}
+T {fast path, 5 ua: crossover below the cm resonance at P} 2745 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -530 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} 3880 -500 0 0 {name=l1002 lab=att}
+C {lab_pin.sym} 3920 -470 0 1 {name=l1003 lab=atb}
+C {lab_pin.sym} 3920 -500 0 1 {name=l1004 lab=vdd}
+T {att inverter} 3945 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -500 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -530 0 1 {name=l1005 lab=atb}
+C {lab_pin.sym} 4180 -500 0 0 {name=l1006 lab=att}
+C {lab_pin.sym} 4220 -470 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 4220 -500 0 1 {name=l1008 lab=vss}
+T {input attenuator, codes 0 to 4: x0.2512 (-12.0 dB) with the 100 ohm source per side} 0 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RA1 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1220 0 1 {name=l1009 lab=inp}
+C {lab_pin.sym} 0 1280 0 1 {name=l1010 lab=ap1}
+T {4.00k unit} 45 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RA2 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1220 0 1 {name=l1011 lab=ap1}
+C {lab_pin.sym} 300 1280 0 1 {name=l1012 lab=ap2}
+C {sg13g2_pr/rppd.sym} 600 1250 0 0 {name=RA3 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1220 0 1 {name=l1013 lab=ap2}
+C {lab_pin.sym} 600 1280 0 1 {name=l1014 lab=gp}
+C {sg13g2_pr/rppd.sym} 900 1250 0 0 {name=RB1 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1220 0 1 {name=l1015 lab=inn}
+C {lab_pin.sym} 900 1280 0 1 {name=l1016 lab=an1}
+C {sg13g2_pr/rppd.sym} 1200 1250 0 0 {name=RB2 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1220 0 1 {name=l1017 lab=an1}
+C {lab_pin.sym} 1200 1280 0 1 {name=l1018 lab=an2}
+C {sg13g2_pr/rppd.sym} 1500 1250 0 0 {name=RB3 w=2e-6 l=30.680e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1220 0 1 {name=l1019 lab=an2}
+C {lab_pin.sym} 1500 1280 0 1 {name=l1020 lab=gn}
+C {sg13g2_pr/rppd.sym} 1800 1250 0 0 {name=RH1 w=2e-6 l=31.030e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1220 0 1 {name=l1021 lab=gp}
+C {lab_pin.sym} 1800 1280 0 1 {name=l1022 lab=sh1}
+T {4.045k: shunt 8.09k + switch 28 ohm} 1845 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1250 0 0 {name=MSH l=0.5u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1220 0 1 {name=l1023 lab=sh1}
+C {lab_pin.sym} 2080 1250 0 0 {name=l1024 lab=att}
+C {lab_pin.sym} 2120 1280 0 1 {name=l1025 lab=sh2}
+C {lab_pin.sym} 2120 1250 0 1 {name=l1026 lab=vss}
+T {at the shunt's midpoint: no swing, 16 to 48 ohm} 2145 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1250 0 0 {name=RH2 w=2e-6 l=31.030e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1220 0 1 {name=l1027 lab=sh2}
+C {lab_pin.sym} 2400 1280 0 1 {name=l1028 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1250 0 0 {name=MBP l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1220 0 1 {name=l1029 lab=inp}
+C {lab_pin.sym} 2680 1250 0 0 {name=l1030 lab=atb}
+C {lab_pin.sym} 2720 1280 0 1 {name=l1031 lab=gp}
+C {lab_pin.sym} 2720 1250 0 1 {name=l1032 lab=vss}
+T {bypass: 90 ohm tt, 170 ohm ss_hot} 2745 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1250 0 0 {name=MBN l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1220 0 1 {name=l1033 lab=inn}
+C {lab_pin.sym} 2980 1250 0 0 {name=l1034 lab=atb}
+C {lab_pin.sym} 3020 1280 0 1 {name=l1035 lab=gn}
+C {lab_pin.sym} 3020 1250 0 1 {name=l1036 lab=vss}
+T {slow path: integrates the sense's imbalance on w} 3000 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MCW1 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=l2001 lab=vdd}
+C {lab_pin.sym} 2980 1000 0 0 {name=l2002 lab=d1}
+C {lab_pin.sym} 3020 1030 0 1 {name=l2003 lab=w}
+C {lab_pin.sym} 3020 1000 0 1 {name=l2004 lab=vdd}
+T {1:10 of the dummy side} 3045 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MCW2 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 970 0 1 {name=l2005 lab=vdd}
+C {lab_pin.sym} 3280 1000 0 0 {name=l2006 lab=vgc}
+C {lab_pin.sym} 3320 1030 0 1 {name=l2007 lab=wn}
+C {lab_pin.sym} 3320 1000 0 1 {name=l2008 lab=vdd}
+T {1:10 of the sense side} 3345 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MNWD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 970 0 1 {name=l2009 lab=wn}
+C {lab_pin.sym} 3580 1000 0 0 {name=l2010 lab=wn}
+C {lab_pin.sym} 3620 1030 0 1 {name=l2011 lab=vss}
+C {lab_pin.sym} 3620 1000 0 1 {name=l2012 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1000 0 0 {name=MNW l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 970 0 1 {name=l2013 lab=w}
+C {lab_pin.sym} 3880 1000 0 0 {name=l2014 lab=wn}
+C {lab_pin.sym} 3920 1030 0 1 {name=l2015 lab=vss}
+C {lab_pin.sym} 3920 1000 0 1 {name=l2016 lab=vss}
+T {l=4u: w high impedance} 3945 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 1000 0 0 {name=CW model=cap_cmim w=18.1e-6 l=18.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 970 0 0 {name=l2017 lab=vdd}
+C {lab_pin.sym} 4200 1030 0 0 {name=l2018 lab=w}
+T {0.5p: w pole} 4245 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1000 0 0 {name=MPW l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 970 0 1 {name=l2019 lab=vdd}
+C {lab_pin.sym} 4480 1000 0 0 {name=l2020 lab=w}
+C {lab_pin.sym} 4520 1030 0 1 {name=l2021 lab=vns}
+C {lab_pin.sym} 4520 1000 0 1 {name=l2022 lab=vdd}
+T {w low: more sink current} 4545 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -500 0 0 {name=MS12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -530 0 1 {name=l2023 lab=vdd}
+C {lab_pin.sym} 4480 -500 0 0 {name=l2024 lab=en}
+C {lab_pin.sym} 4520 -470 0 1 {name=l2025 lab=w}
+C {lab_pin.sym} 4520 -500 0 1 {name=l2026 lab=vdd}
+T {off: w to vdd} 4545 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -500 0 0 {name=MS14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -530 0 1 {name=l3005 lab=ng}
+C {lab_pin.sym} 5080 -500 0 0 {name=l3006 lab=enb}
+C {lab_pin.sym} 5120 -470 0 1 {name=l3007 lab=vss}
+C {lab_pin.sym} 5120 -500 0 1 {name=l3008 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -500 0 0 {name=MS15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -530 0 1 {name=l3009 lab=vdd}
+C {lab_pin.sym} 5380 -500 0 0 {name=l3010 lab=en}
+C {lab_pin.sym} 5420 -470 0 1 {name=l3011 lab=pg}
+C {lab_pin.sym} 5420 -500 0 1 {name=l3012 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -500 0 0 {name=MS16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -530 0 1 {name=l3013 lab=su}
+C {lab_pin.sym} 5680 -500 0 0 {name=l3014 lab=enb}
+C {lab_pin.sym} 5720 -470 0 1 {name=l3015 lab=vss}
+C {lab_pin.sym} 5720 -500 0 1 {name=l3016 lab=vss}
+T {reference, ptat over R: gm of the pair follows the string over temperature} 2700 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=MRA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -280 0 1 {name=l3017 lab=ng}
+C {lab_pin.sym} 2680 -250 0 0 {name=l3018 lab=ng}
+C {lab_pin.sym} 2720 -220 0 1 {name=l3019 lab=vss}
+C {lab_pin.sym} 2720 -250 0 1 {name=l3020 lab=vss}
+T {pair's current density} 2745 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -250 0 0 {name=MRB l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -280 0 1 {name=l3021 lab=pg}
+C {lab_pin.sym} 2980 -250 0 0 {name=l3022 lab=ng}
+C {lab_pin.sym} 3020 -220 0 1 {name=l3023 lab=rs}
+C {lab_pin.sym} 3020 -250 0 1 {name=l3024 lab=vss}
+T {4x MRA} 3045 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -250 0 0 {name=RB w=1e-6 l=37.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 -280 0 1 {name=l3025 lab=rs}
+C {lab_pin.sym} 3300 -220 0 1 {name=l3026 lab=vss}
+T {9.5k: 8 ua at tt} 3345 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -250 0 0 {name=MRPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -280 0 1 {name=l3027 lab=vdd}
+C {lab_pin.sym} 3580 -250 0 0 {name=l3028 lab=pg}
+C {lab_pin.sym} 3620 -220 0 1 {name=l3029 lab=ng}
+C {lab_pin.sym} 3620 -250 0 1 {name=l3030 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -250 0 0 {name=MRPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -280 0 1 {name=l3031 lab=vdd}
+C {lab_pin.sym} 3880 -250 0 0 {name=l3032 lab=pg}
+C {lab_pin.sym} 3920 -220 0 1 {name=l3033 lab=pg}
+C {lab_pin.sym} 3920 -250 0 1 {name=l3034 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=MRPO l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -280 0 1 {name=l3035 lab=vdd}
+C {lab_pin.sym} 4180 -250 0 0 {name=l3036 lab=pg}
+C {lab_pin.sym} 4220 -220 0 1 {name=l3037 lab=ib}
+C {lab_pin.sym} 4220 -250 0 1 {name=l3038 lab=vdd}
+T {into ib: half the bias tracks 1/R and T} 4245 -210 0 0 0.2 0.2 {}
+T {start-up: pulls pg down while ng is low} 4800 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -250 0 0 {name=MSP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -280 0 1 {name=l3043 lab=vdd}
+C {lab_pin.sym} 4780 -250 0 0 {name=l3044 lab=enb}
+C {lab_pin.sym} 4820 -220 0 1 {name=l3045 lab=su}
+C {lab_pin.sym} 4820 -250 0 1 {name=l3046 lab=vdd}
+T {weak pull-up} 4845 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -250 0 0 {name=MSN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -280 0 1 {name=l3047 lab=su}
+C {lab_pin.sym} 5080 -250 0 0 {name=l3048 lab=ng}
+C {lab_pin.sym} 5120 -220 0 1 {name=l3049 lab=vss}
+C {lab_pin.sym} 5120 -250 0 1 {name=l3050 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -250 0 0 {name=MSU l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -280 0 1 {name=l3051 lab=pg}
+C {lab_pin.sym} 5380 -250 0 0 {name=l3052 lab=su}
+C {lab_pin.sym} 5420 -220 0 1 {name=l3053 lab=vss}
+C {lab_pin.sym} 5420 -250 0 1 {name=l3054 lab=vss}
