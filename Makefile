@@ -47,7 +47,8 @@ sim: all
 wires: all
 	signoff sim $(CONFIG) ac_full --corner tt --at wire=0.5,1,2
 
-# the Cc and Cpn table: every Cpn code at each tap and section group, at every corner (about an hour on 5 cores)
+# the Cc and Cpn table: every Cpn code at each tap and section group, at every corner (about two hours on 5 cores);
+# cpn_pick.py writes docs/cpn_table.md and prints the lines for the table in rtl/pga_ctrl_pkg.sv
 cpn: all
 	signoff sim $(CONFIG) cpn_search -j 5 --out build/cpn
 	$(PYTHON) scripts/cpn_pick.py build/cpn

@@ -138,7 +138,14 @@ rcpn0_15 cpn0_15 vdd 1k
 xdut15 sp sn outp15 outn15 en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0
 + cc3 cc2 cc1 cc0 cpn3_15 cpn2_15 cpn1_15 cpn0_15 vdd 0 pga_tb
 
+* the first run of the list below (0 for the whole table; 31 for tap 5 alone, `--at first_run=31`)
+.param first_run=0
+vfirst first_run_n 0 {first_run}
+
 .control
+* only the outputs are kept, and each run's plot is dropped after it is written: 39 runs of sixteen
+* stages with every node kept outgrew ngspice's data limit (6.6 GB) and died at run 15
+save outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 set num_threads=1
 set appendwrite
 * each tap at both ends of each section group that pga_ctrl allows it (at least 4, 3, 3, 2, 2, 1 units),
@@ -146,7 +153,7 @@ set appendwrite
 compose taps values 0 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 3 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5
 compose counts values 4 7 8 14 15 3 4 7 8 14 15 3 4 7 8 14 15 2 3 4 7 8 14 15 2 3 4 7 8 14 15 1 2 3 4 7 8 14 15
 let supply = @vdd[dc]
-let run = 0
+let run = @vfirst[dc]
 while run < 39
   let tap = taps[run]
   let units = counts[run]
@@ -186,6 +193,7 @@ while run < 39
   ac dec 20 100k 200meg
   wrdata cpn_search.txt mag(v(outp0)-v(outn0)) mag(v(outp1)-v(outn1)) mag(v(outp2)-v(outn2)) mag(v(outp3)-v(outn3)) mag(v(outp4)-v(outn4)) mag(v(outp5)-v(outn5)) mag(v(outp6)-v(outn6)) mag(v(outp7)-v(outn7)) mag(v(outp8)-v(outn8)) mag(v(outp9)-v(outn9)) mag(v(outp10)-v(outn10)) mag(v(outp11)-v(outn11)) mag(v(outp12)-v(outn12)) mag(v(outp13)-v(outn13)) mag(v(outp14)-v(outn14)) mag(v(outp15)-v(outn15))
   setplot const
+  destroy all
   let run = run + 1
 end
 .endc

@@ -52,3 +52,15 @@ def test_read_fails_on_a_missing_corner(tmp_path):
     (folder / "post.log").write_text("nothing here\n")
     with pytest.raises(SystemExit):
         cpn_pick.read(str(tmp_path), "tt")
+
+
+def test_read_takes_one_partial_run_and_refuses_two(tmp_path):
+    folder = tmp_path / "spec" / "cpn_search" / "tt_first_run_31.0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("bw_t5_n15_c3_mhz = 12.5\npeak_t5_n15_c3_db = 0.4\n")
+    assert cpn_pick.read(str(tmp_path), "tt") == {(5, 15, 3): {"bw": 12.5, "peak": 0.4}}
+    other = tmp_path / "spec" / "cpn_search" / "tt_first_run_17.0"
+    other.mkdir(parents=True)
+    (other / "post.log").write_text("bw_t3_n2_c0_mhz = 9.0\n")
+    with pytest.raises(SystemExit):
+        cpn_pick.read(str(tmp_path), "tt")
