@@ -140,13 +140,13 @@ C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=50.3e-6 model=rppd body=v
 C {lab_pin.sym} 2400 -280 0 1 {name=l83 lab=rkt}
 C {lab_pin.sym} 2400 -220 0 1 {name=l84 lab=gk}
 T {13k: gk = vdd - 0.19 v, room for the pair at ss_hot} 2445 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
 C {lab_pin.sym} 20 30 0 1 {name=l87 lab=fp}
 C {lab_pin.sym} 20 0 0 1 {name=l88 lab=vdd}
-T {l=3u: ro at 150 ua, vdss 0.16 v} 45 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=510u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {l=3u, 185 ua: fold 40 to 76 ua, above the 32 ua peak of tap 0} 45 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
 C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fn}
@@ -184,13 +184,13 @@ C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
 C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
 C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 320 250 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=37.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l117 lab=na}
 C {lab_pin.sym} 580 250 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l120 lab=vss}
-T {15 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=37.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {37 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l121 lab=nb}
 C {lab_pin.sym} 880 250 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 920 280 0 1 {name=l123 lab=vss}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l125 lab=na}
 C {lab_pin.sym} 1180 250 0 0 {name=l126 lab=vns}
 C {lab_pin.sym} 1220 280 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 250 0 1 {name=l128 lab=vss}
-T {12 to 25 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
+T {10 to 28 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l129 lab=nb}
 C {lab_pin.sym} 1480 250 0 0 {name=l130 lab=vns}
