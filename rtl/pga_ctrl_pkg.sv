@@ -54,7 +54,10 @@ package pga_ctrl_pkg;
     else if (sections <= 4'd7)  group = 3'd2;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
-    // {cc, cpn}
+    // {cc, cpn}; cc is replaced by miller_for below. Tap 5 at 8 to 15 units: from the cpn_search
+    // bench on the extracted core at every corner (make cpn, run from its run 36; docs/cpn_table.md).
+    // The other entries are the first cut's, picked at tt with the Miller code at units - 1, and
+    // are not yet searched at every corner (signoff/pending, cpn_table)
     case ({tap, group})
       {3'd0, 3'd2}: tune = {4'd10, 4'd0};
       {3'd0, 3'd3}: tune = {4'd7, 4'd9};
@@ -78,8 +81,8 @@ package pga_ctrl_pkg;
       {3'd5, 3'd0}: tune = {4'd0, 4'd13};
       {3'd5, 3'd1}: tune = {4'd1, 4'd5};
       {3'd5, 3'd2}: tune = {4'd3, 4'd2};
-      {3'd5, 3'd3}: tune = {4'd7, 4'd0};
-      {3'd5, 3'd4}: tune = {4'd14, 4'd0};
+      {3'd5, 3'd3}: tune = {4'd7, 4'd3};
+      {3'd5, 3'd4}: tune = {4'd14, 4'd4};
       default: tune = 8'd0;
     endcase
     tune[7:4] = miller_for(sections);

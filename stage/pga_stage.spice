@@ -1,5 +1,5 @@
 * pga_stage: boost OTA, gain network, flexible op-amp, offset loop and bias
-* wire loads are estimates until pga_foa is drawn; wire scales all of them
+* wire loads of the runs between the blocks are estimates; wire scales all of them
 .subckt pga_stage inp inn outp outn ibias en dc_rst dc_wide
 + att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0
 + cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 cpn0 vdd vss wire=1
@@ -15,15 +15,18 @@ xfoa xsp xsn outp outn pp pn sec3 sec2 sec1 sec0 cc3 cc2 cc1 cc0 cpn3 cpn2 cpn1 
 
 xdcoc outp outn fp fn dc_wide dc_rst tap5 tap4 tap3 tap2 tap1 tap0 vcm ib_dc en vdd vss pga_dcoc
 
-* P: about 120 um of Metal2 from the OTA over the Cpn array to the entry switches, 0.15 fF/um
-cwire_pp pp vss {18f*wire}
-cwire_pn pn vss {18f*wire}
-* X: about 80 um of minimum Metal2 from the sense switches to the FOA gates, 0.12 fF/um
-cwire_xsp xsp vss {10f*wire}
-cwire_xsn xsn vss {10f*wire}
-* P to X: the two runs side by side over 60 um, 0.05 fF/um of coupling
-cwire_pxp pp xsp {3f*wire}
-cwire_pxn pn xsn {3f*wire}
+* The drawn core (pga_foa, extracted) carries P over its Cpn arrays (46 fF a side in the extraction), X up
+* to the pairs' gates (16 fF) and keeps P and X apart inside it (no coupling extracted); what stays here
+* are estimates of the runs between the undrawn blocks and the core's pins.
+* P: about 60 um of Metal2 from the OTA to the core's pin and on to the entry switches, 0.15 fF/um
+cwire_pp pp vss {9f*wire}
+cwire_pn pn vss {9f*wire}
+* X: about 40 um of minimum Metal2 from the sense switches to the core's pins, 0.12 fF/um
+cwire_xsp xsp vss {5f*wire}
+cwire_xsn xsn vss {5f*wire}
+* P to X: the two runs side by side over about 30 um outside the core, 0.05 fF/um of coupling
+cwire_pxp pp xsp {1.5f*wire}
+cwire_pxn pn xsn {1.5f*wire}
 * outputs: about 200 um each to the string, the offset loop and the pins, 0.15 fF/um
 cwire_outp outp vss {30f*wire}
 cwire_outn outn vss {30f*wire}

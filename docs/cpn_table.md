@@ -1,41 +1,8 @@
-Cc and Cpn codes against gain code and section count, schematic, tt; written by scripts/cpn_table.py. The pick is the widest -3 dB bandwidth with at most 0.5 dB of peaking, or else the least peaking.
+# Cc and Cpn table
 
-| code | units | cc | cpn | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|
-| 0 | 10 | 9 | 0 | 33.99 | 0.12 |
-| 0 | 15 | 14 | 0 | 32.82 | 0.01 |
-| 1 | 8 | 7 | 0 | 32.29 | 0.35 |
-| 1 | 15 | 14 | 0 | 31.08 | 0.09 |
-| 2 | 7 | 10 | 0 | 22.37 | 0.12 |
-| 2 | 8 | 7 | 0 | 29.98 | 0.47 |
-| 2 | 15 | 14 | 0 | 29.25 | 0.22 |
-| 3 | 5 | 8 | 0 | 19.50 | 0.28 |
-| 3 | 8 | 11 | 0 | 21.42 | 0.21 |
-| 3 | 15 | 14 | 0 | 27.36 | 0.35 |
-| 4 | 4 | 7 | 0 | 17.11 | 0.41 |
-| 4 | 8 | 7 | 13 | 17.14 | 0.50 |
-| 4 | 15 | 14 | 0 | 25.46 | 0.46 |
-| 5 | 4 | 10 | 0 | 12.79 | 0.14 |
-| 5 | 8 | 7 | 9 | 17.02 | 0.48 |
-| 5 | 15 | 14 | 4 | 19.95 | 0.49 |
-| 6 | 3 | 2 | 15 | 13.12 | 0.49 |
-| 6 | 4 | 3 | 12 | 14.11 | 0.44 |
-| 6 | 8 | 7 | 6 | 16.74 | 0.45 |
-| 6 | 15 | 14 | 3 | 18.67 | 0.46 |
-| 7 | 3 | 2 | 11 | 13.06 | 0.47 |
-| 7 | 4 | 3 | 8 | 14.28 | 0.48 |
-| 7 | 8 | 7 | 4 | 16.30 | 0.46 |
-| 7 | 15 | 14 | 2 | 17.70 | 0.48 |
-| 8 | 2 | 1 | 12 | 11.40 | 0.42 |
-| 8 | 4 | 3 | 6 | 13.66 | 0.41 |
-| 8 | 8 | 7 | 2 | 16.07 | 0.49 |
-| 8 | 15 | 14 | 1 | 16.76 | 0.47 |
-| 9 | 2 | 1 | 8 | 11.58 | 0.45 |
-| 9 | 4 | 3 | 3 | 13.98 | 0.48 |
-| 9 | 8 | 7 | 1 | 15.18 | 0.45 |
-| 9 | 15 | 14 | 0 | 16.02 | 0.47 |
-| 10 | 1 | 0 | 13 | 8.70 | 0.32 |
-| 10 | 2 | 1 | 5 | 11.65 | 0.46 |
-| 10 | 4 | 3 | 2 | 13.08 | 0.34 |
-| 10 | 8 | 7 | 0 | 14.48 | 0.39 |
-| 10 | 15 | 14 | 0 | 14.34 | 0.32 |
+Written by scripts/cpn_pick.py from the cpn_search bench (`make cpn`) on the stage as signoff/pga.toml simulates it (pga_foa extracted), at tt, ss_hot, ss_cold, ff_cold, ff_hot. The Miller code is the unit count plus 6, at most 15 (pga_ctrl_pkg::miller_for); the Cpn code of each tap and section group is the one with the widest bandwidth, worst over the corners and the group's end counts, whose peaking stays under the limit given. Taps and groups missing below were not in the run read, and keep the codes that rtl/pga_ctrl_pkg.sv gives them.
+
+| tap | units | cpn | worst bandwidth (MHz) | at | worst peaking (dB) | at | peaking limit (dB) |
+|---|---|---|---|---|---|---|---|
+| 5 | 8-14 | 3 | 8.08 | ss_hot, 8 units | 0.78 | ff_hot, 8 units | 0.8 |
+| 5 | 15 | 4 | 9.91 | ss_hot, 15 units | 0.46 | ff_hot, 15 units | 0.6 |
