@@ -78,62 +78,58 @@ docs/cpn_table.md says which entries that search has set and which are still the
 
 ## Results
 
-Worst figure over the corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) of each row, from
-`signoff run signoff/pga.toml` on this tree (build/signoff/pga/report.json). Every figure is from the
-schematic with estimated wire loads: no block is drawn yet, so none is extracted.
+Figures on this tree come from two kinds of run, each named. "CI run" is `.ci/run` on a clean clone of
+commit 1ee9c29 (pga_foa extracted from layout/pga_foa.tcl, every other block from its schematic), which
+had finished gain, ac_full, ac_min, idd, offset, hd3, noise and hpf at every corner when this README was
+written; its settle runs hit signoff's 30-minute time-out on the extracted core (the benches of the
+stage's transients now carry `minutes = 120`), and its other benches had not finished. Rows marked
+"signoff sim" come from single benches at named corners during the work, on the circuits named.
 
-| Row | Limit | Figure | Corner | Netlist | Status |
+| Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| function_tt | <= 1 dB | 0.04 dB | tt | schematic | met |
-| function | <= 1 dB | 0.95 dB | ss_cold | schematic | met |
-| gain_error | <= 0.5 dB | 0.70 dB (tt 0.23) | ff_cold | schematic | pending |
-| bw_full | >= 8 MHz, extracted | 7.18 MHz (tt 14.35) | ss_hot | schematic | pending |
-| peak_full | <= 1 dB | 0.32 dB | tt | schematic | met on the schematic |
-| bw_min | >= 0.4 MHz | 5.23 MHz | ss_hot | schematic | met |
-| idd_full | <= 2.2 mA | 0.956 mA | tt | schematic | met |
-| offset | +-15 mV, 3 sigma of 30 | -4.97 mV | tt | schematic | met |
-| settle | <= 10 us | 4.51 us at ss_hot; no figure at ss_cold | ss_cold | schematic | pending |
-| hd3 | <= -40 dBc | -29.1 dBc (tt -36.9) | ss_hot | schematic | pending |
-| noise (stretch) | <= 15 nV/rtHz | 30.6 nV/rtHz (tt 27.0) | ss_hot | schematic | printed, not met |
-| hpf_narrow (stretch) | 4 to 20 kHz | 5.39 to 16.6 kHz | all | schematic | met |
-| stability, startup, model_bw | | not built yet | | | pending |
-| ctrl_bench, ctrl_checks, ctrl_reset, flow_* | | not built yet | | | pending |
+| gain_error | <= 0.5 dB | 0.48 dB (code 0 -0.47 dB, code 10 19.55 dB) | ss_hot | CI run, extracted core | met |
+| bw_full | >= 8 MHz, extracted | 9.95 MHz (tt 12.7, ss_cold 10.6, ff_hot 14.5, ff_cold 16.2) | ss_hot | CI run, extracted core | met |
+| peak_full | <= 1 dB | 0.46 dB (tt 0.34) | ff_hot | CI run, extracted core | met |
+| bw_min | >= 0.4 MHz | 2.51 MHz | ss_hot | CI run, extracted core | met |
+| idd_full | <= 2.2 mA | 1.018 mA | tt | CI run, extracted core | met |
+| offset | +-15 mV, 3 sigma of 30 | -1.81 mV | tt | CI run, extracted core | met |
+| hd3 | <= -40 dBc | -62.3 dBc at ff_hot (tt -66.3); no figure at ss_hot, ss_cold | ss_hot, ss_cold | CI run, extracted core | pending |
+| hd3_loop | <= -60 dBc | -77.1 dBc at ff_cold; no figure at ss_hot, ss_cold | ss_hot, ss_cold | CI run, extracted core | pending |
+| hd3_code0_bw1 | <= -40 dBc | -36.8 dBc; 0.78 Vpp at ss_hot, ss_cold | tt | CI run, extracted core | pending |
+| hd3_codes, hd3_code0 | <= -40 dBc | -48.4 dBc at ss_hot, -47.2 at ss_cold | ss_hot | signoff sim hd3_codes, schematic core (gain-path branch, 1cc89af) | not read on the extracted core |
+| stability | >= 45 deg | 40.1 deg (OTA common-mode loop, code 10, one unit); ff_hot 45.4 | ff_cold | signoff sim stab, extracted core | pending |
+| startup | <= 2 us | 1.56 us | ss_cold | signoff sim startup, schematic core (6990475) | not read on the extracted core |
+| settle_tone | <= 10 us | 4.60 us | tt | signoff sim settle_tone, schematic core (53bb210) | not read at the other corners on this tree |
+| function, function_tt | <= 1 dB | 0.14 dB | tt | signoff sim func, schematic core (53bb210, before the power-up count of 62) | not read on this tree |
+| noise (stretch) | <= 15 nV/rtHz | the OTA's share alone 31.3 nV/rtHz (tt 27.9) | ss_hot | CI run | printed, not met |
+| hpf_narrow (stretch) | 4 to 20 kHz | 5.70 to 12.0 kHz | all | CI run | met |
+| model_bw, ctrl_*, flow_* | | not built yet | | | pending |
 
-The project's own rows, from the review:
-
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| sense_ron | <= 10 kOhm | 9.45 kOhm | ss_cold | met |
-| entry_ron | <= 3 kOhm | 2.51 kOhm | ss_cold | met |
-| ota_rout | >= 2 MOhm | 2.33 MOhm | ss_hot | met |
-| cm_sections | <= 25 mV | 5.8 mV | ff_hot | met |
-| offset_range | <= 10 mV | 19.6 mV (tt 4.6) | ff_hot | pending |
-| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 6.2 and -4.5 mV | tt | met |
-| hd3_code0, hd3_code0_bw1 | <= -40 dBc | -14.6 dBc | ff_hot | pending |
-| hd3_loop | <= -60 dBc | -36.5 dBc (tt -58.8) | ss_hot | pending |
-
-At tt the stage's gain and bandwidth for every code are in docs/sweep_tt.md and below (`make sim`):
-
-![gain curves](docs/gain_curves.png)
+signoff/pending holds what is not met or not built; CI prints it.
 
 ## Use
 
     make sim     # the stage at tt: gain and bandwidth of every gain code, docs/sweep_tt.md and docs/gain_curves.png
     make test    # builds every view from source and runs the measurement and logic tests
 
-Other targets: `make schematics netlists` (cells/*.sch and cells/*.spice), `make words` (the static
-control words of benches/ctrl_words.spice, from the RTL), `make wires` (ac_full with the wire loads at
-x0.5, x1 and x2), `make signoff` (the whole sign-off run). `python3 scripts/cpn_table.py` sweeps the Cc
-and Cpn codes again and `--sv` prints the cases of rtl/pga_ctrl_pkg.sv.
+Other targets: `make netlists` (cells/*.spice from cells/*.sch through xschem), `make layout`
+(build/layout/pga_foa.gds from layout/pga_foa.tcl through Magic), `make words` (the static control
+words of benches/ctrl_words.spice, from the RTL), `make wires` (ac_full with the wire loads at x0.5, x1
+and x2), `make cpn` (the Cpn search at every corner, then scripts/cpn_pick.py), `make signoff` (the
+stage's sign-off run). docs/sweep_tt.md and docs/gain_curves.png are from the first cut's `make sim`
+and were not written again on this tree.
 
 ## Sign-off
 
 The project is judged by the `signoff` command installed on the machine; CI runs
-`signoff run signoff/pga.toml` whole. Its last line is the verdict, and only SIGNOFF PASS on the last line
-is signed off. signoff/pga.limits.toml is an equal copy of the locked limits; signoff/pga.toml adds the
-cells, the benches and the project's own rows; signoff/pending lists every row that is not met and every
-part that is not built yet, and CI prints it. The first cut ends in SIGNOFF OPEN: every row that fails stands on
-the pending list, and the stage is not signed off.
+`signoff run signoff/pga_foa.toml` (the drawn core: DRC, LVS, extraction and its open-loop unity-gain
+frequency) and `signoff run signoff/pga.toml` (the stage, with pga_foa's layout key, so that every stage
+bench simulates the extracted core) whole. The last line of each is its verdict, and only SIGNOFF PASS on
+the last line is signed off. signoff/*.limits.toml are equal copies of the locked limits; the other
+files in signoff/ add the cells, layouts, benches and the project's own rows; signoff/pending lists every
+row that is not met and every part that is not built yet, and CI prints it. The stage ends in SIGNOFF
+OPEN at best: every row that fails stands on the pending list, and it is not signed off. The drawn core
+alone passed (`SIGNOFF PASS pga_foa` in the CI run of 1ee9c29).
 
 ## Tools
 
@@ -142,17 +138,23 @@ the pending list, and the stage is not signed off.
 | signoff | the project's sign-off |
 | ngspice 45 with XSPICE d_cosim and the IHP SG13G2 kit's OSDI models | every bench |
 | xschem | netlists of the leaf cells |
+| Magic 8.3 with the kit's rc file | the drawn core, layout/pga_foa.tcl |
+| KLayout's Python module (klayout) | EXTBlock over the rppd resistors of Magic's GDS (scripts/extblock.py), the layout picture (scripts/layout_png.py) |
 | Icarus Verilog 13 | pga_ctrl in d_cosim, and the control words |
-| Yosys with read_slang | a synthesis check of pga_ctrl |
-| Python 3 with numpy, matplotlib and pytest (requirements.txt) | bench figures, the sweep plot, tests |
-| IHP SG13G2 kit under $PDK_ROOT | models, stdcells (sg13g2_buf_2 drives the control lines), xschem symbols |
+| Python 3 with numpy, matplotlib, pytest and klayout (requirements.txt) | bench figures, the Cpn pick, the sweep plot, tests |
+| IHP SG13G2 kit under $PDK_ROOT | models, device generators, stdcells (sg13g2_buf_2 drives the control lines), xschem symbols |
 
-The 26 MHz reference in the sequenced benches (settle, func) is a sine, squared at the logic's input
-threshold, because a pulse clock puts four breakpoints a period into the whole analog run.
+The 26 MHz reference in the sequenced benches (settle, settle_tone, func) is a sine, squared at the
+logic's input threshold, because a pulse clock puts four breakpoints a period into the whole analog run.
 
 ## CI
 
 `.ci/run` installs its packages, builds every view from source, checks that the committed generated files
-equal the fresh ones, runs `make test` and `signoff run signoff/pga.toml`, prints signoff/pending and exits
-with the sign-off's status. On a clean clone with 8 cores the whole of CI took 1005 s, of which the sign-off
-run's spec check took 988 s; CI prints its time on its last lines.
+equal the fresh ones, runs `make test`, signs off the drawn core and then the stage, prints
+signoff/pending and exits with the sign-offs' status. CI is over its aim of 30 minutes: with the
+extracted core (Magic extracts 961 devices, one per finger, and 2944 capacitors against 194 devices in
+the schematic) every transient of the stage takes about four times as long, and settle took more than
+30 minutes a corner in the CI run of 1ee9c29. The first cut's CI took 1005 s, the last one before the
+core was drawn 2453 s. Merging the fingers in the extracted netlist (signoff's `extracted` key takes a
+netlist of the project's own that matches the schematic) is the next step for CI's time; CI prints its
+time on its last lines.

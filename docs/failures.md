@@ -86,6 +86,10 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the stability bench read the main loop at X as positive feedback (return ratio -678 at 10 Hz) | with X cut, the offset loop closes from P through the string to the output without the FOA's inversion, a positive loop with the integrator's gain | the main loop and the FOA's common-mode loop are read with the integrator held in reset (benches/stab.py) |
 | one Cc and Cpn search at one corner took 1.5 hours | each of its 39 runs re-solves the operating point of 16 stages by gmin stepping (about 6 s a stage); direct Newton iteration does not converge even with 1000 iterations | the search runs as a make target at every corner in parallel, not in CI; the Miller code follows the unit count, so only Cpn is searched |
 | hd3 took 5.5 minutes for four stages at one corner | a 1 ns step over 7 us | a 4 ns step over 5.5 us (the same HD3 within 0.04 dB at -37 dBc, tt); the amplitude is set in two steps, from the 1 MHz gain and then from a short run |
+| the Cpn search died at run 15 of 39 at three corners | ngspice kept every node of every run's sixteen stages ("approaching max data size: 6346 MB") | the deck keeps only the outputs and drops each run's plot after writing it; it can start at a later run (`--at first_run=N`) |
+| the search on the extracted core took about 7 minutes a run, 25 minutes for one run at tt | the operating point of sixteen extracted stages needs gmin stepping, slower with the helpers' runs sharing the cores | this session searched tap 5 at 8 to 15 units only (runs 36 to 38); the whole table stays a make target, pending |
+| stability 40.1 deg at ff_cold (the OTA's common-mode loop, code 10, one unit, extracted core; 45.4 at ff_hot) | not separated yet: the same loop read 65 to 93 deg on the schematic core before the Miller code rose, so the FOA's slower single unit or the core's wiring at P is the suspect | open (signoff/pending) |
+| hd3's stage d (code 0, bw 1: 3 units, 10 Miller units) stopped at 0.78 Vpp at ss_hot and ss_cold, and read -36.8 dBc at tt (extracted core) | not separated yet: it read -52.1 dBc at tt on the schematic core with the Miller code at 2 | open (signoff/pending) |
 
 ## Drawn core (layout/pga_foa.tcl)
 
