@@ -80,7 +80,7 @@ docs/cpn_table.md says which entries that search has set and which are still the
 
 Figures on this tree come from two kinds of run, each named. "CI run" is `.ci/run` on a clean clone of
 commit 1ee9c29 (pga_foa extracted from layout/pga_foa.tcl, every other block from its schematic), which
-had finished gain, ac_full, ac_min, idd, offset, hd3, noise, hpf, func and (at tt, ss_hot, ss_cold)
+had finished gain, ac_full, ac_min, idd, offset, hd3, noise, hpf, func, startup and (at tt, ss_hot, ss_cold)
 stab when this README was written; its settle runs hit signoff's 30-minute time-out on the extracted core (the benches of the
 stage's transients now carry `minutes = 120`), and its other benches had not finished. Rows marked
 "signoff sim" come from single benches at named corners during the work, on the circuits named.
@@ -98,7 +98,7 @@ stage's transients now carry `minutes = 120`), and its other benches had not fin
 | hd3_code0_bw1 | <= -40 dBc | -36.8 dBc; 0.78 Vpp at ss_hot, ss_cold | tt | CI run, extracted core | pending |
 | hd3_codes, hd3_code0 | <= -40 dBc | -48.4 dBc at ss_hot, -47.2 at ss_cold | ss_hot | signoff sim hd3_codes, schematic core (gain-path branch, 1cc89af) | not read on the extracted core |
 | stability | >= 45 deg | 40.1 deg (OTA common-mode loop, code 10, one unit); ff_hot 45.4, tt 47.1, ss_cold 51.2, ss_hot 53.2 | ff_cold | signoff sim stab at the fast corners, CI run at the others; extracted core | pending |
-| startup | <= 2 us | 1.56 us | ss_cold | signoff sim startup, schematic core (6990475) | not read on the extracted core |
+| startup | <= 2 us | 1.75 us (tt 1.43, ss_hot 1.65, ff 1.24) | ss_cold | CI run, extracted core | met; the power-up count of 2.38 us was set from the schematic's 1.57 us and keeps 1.36 times the extracted figure, not the 1.5 intended |
 | settle_tone | <= 10 us | 4.60 us | tt | signoff sim settle_tone, schematic core (53bb210) | not read at the other corners on this tree |
 | function, function_tt | <= 1 dB | 0.51 dB (tt 0.15; sequence loss -0.27 dB against a stage never powered down) | ss_hot | CI run, extracted core | met |
 | noise (stretch) | <= 15 nV/rtHz | the OTA's share alone 31.3 nV/rtHz (tt 27.9) | ss_hot | CI run | printed, not met |
