@@ -101,6 +101,9 @@ stage's transients now carry `minutes = 120`), and its other benches had not fin
 | startup | <= 2 us | 1.75 us (tt 1.43, ss_hot 1.65, ff 1.24) | ss_cold | CI run, extracted core | met; the power-up count of 2.38 us was set from the schematic's 1.57 us and keeps 1.36 times the extracted figure, not the 1.5 intended |
 | settle_tone | <= 10 us | 4.60 us | tt | signoff sim settle_tone, schematic core (53bb210) | not read at the other corners on this tree |
 | function, function_tt | <= 1 dB | 0.51 dB (tt 0.15; sequence loss -0.27 dB against a stage never powered down) | ss_hot | CI run, extracted core | met |
+| ota_rout (own row) | >= 2 MOhm | 1.10 MOhm (tt 1.58) | ss_hot | CI run, OTA alone (schematic) | pending: the wider folded branches lowered it |
+| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.20 kOhm (ss_cold); 17.2 mV (ff_cold); 1.08 mV (ss_hot) | | CI run | met |
+| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 1.92 and -2.74 mV | tt | CI run, extracted core | met |
 | noise (stretch) | <= 15 nV/rtHz | the OTA's share alone 31.3 nV/rtHz (tt 27.9) | ss_hot | CI run | printed, not met |
 | hpf_narrow (stretch) | 4 to 20 kHz | 5.70 to 12.0 kHz | all | CI run | met |
 | model_bw, ctrl_*, flow_* | | not built yet | | | pending |

@@ -30,6 +30,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | a constant-gm reference for the tails spread the gain further (-0.66 to +0.56 dB at code 5) | its current moved from 5.8 to 11.5 uA over the corners, since at L = 0.5 um in moderate inversion gm*R is not constant, and at ff_hot the doubled tail current left the pair with too little drain voltage | half of ib from the reference, half from the bias block's current (ota_gm) |
 | widening the pair four times narrowed the gain spread only from 0.86 to 0.78 dB | 1/gm is a third of 1/Gm, but the body effect and the pair's output conductance scale the degeneration by 1.14 to 1.19, and the tails' 15 kOhm output resistance sits beside the 1.45 kOhm half of Rs | kept together with the blended bias and 0.08 V more drain voltage for the pair (gk) |
 | hd3 -21 dBc at gain code 5 at ss_hot (-38.6 at tt), every other code below -41 | tap 0 (Rb 6.3 kOhm) needs 32 uA peak per side at 0.8 Vpp, and the fold current was 28 to 33 uA, so each folded branch cut off on one half-cycle (hd3_codes) | PMOS sources 600/3 um and fixed sinks 37 uA: fold 40 to 76 uA over the corners |
+| ota_rout 1.10 MOhm at ss_hot against at least 2 (CI run of 1ee9c29; 2.33 before) | the folded branches were widened to 40 to 76 uA so that code 5 (32 uA peak) no longer cuts them off; more current through the PMOS sources and the sinks lowers their output resistance at P | open (signoff/pending): longer sources or a cascoded sink, checked against hd3_codes and gain_error |
 
 ## pga_bias
 
