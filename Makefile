@@ -32,13 +32,20 @@ ctrl:
 # the drawn core: layout/pga_foa.tcl through Magic, then EXTBlock over the rppd resistors (Magic leaves it out)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-layout: build/layout/pga_foa.gds
+layout: build/layout/pga_foa.gds build/layout/pga_foa_pex.spice
 
 build/layout/pga_foa.gds: layout/pga_foa.tcl cells/pga_foa.spice scripts/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga_foa.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	grep -q "^pga_foa: " build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) scripts/extblock.py $@
+
+# the stage's benches simulate this extraction (signoff/pga.toml, extracted key): Magic's, with parallel fingers merged
+build/layout/pga_foa_pex.spice: build/layout/pga_foa.gds scripts/pex_merged.tcl
+	cd build/layout && GDS=pga_foa.gds CELL=pga_foa OUT=pga_foa_pex.spice \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/pex_merged.tcl < /dev/null > pex.log 2>&1 || { tail -20 pex.log; exit 1; }
+	grep -q "^pex_merged: wrote" build/layout/pex.log || { grep -i error build/layout/pex.log; exit 1; }
+	grep -q "^.subckt pga_foa " $@ || { echo "no subckt pga_foa in $@"; exit 1; }
 
 sim: all
 	signoff sim $(CONFIG) sweep --corner tt

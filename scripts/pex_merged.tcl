@@ -1,0 +1,23 @@
+# Extract a drawn block's GDS with its parallel fingers merged (Magic's ext2spice merge conservative:
+# only devices alike in every terminal and size become one instance with M=n), so that the stage's
+# transient benches simulate one model instance per device rather than one per finger.
+# Nets, capacitance and port order are Magic's, as signoff's own extraction reads them.
+# Run: GDS=... CELL=... OUT=... magic -dnull -noconsole -rcfile $MAGICRC scripts/pex_merged.tcl
+crashbackups stop
+drc off
+gds read $env(GDS)
+load $env(CELL)
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice merge conservative
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o $env(OUT)
+puts "pex_merged: wrote $env(OUT)"
+quit -noprompt
