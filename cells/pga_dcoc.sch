@@ -715,7 +715,7 @@ C {lab_pin.sym} 3320 4270 0 0 {name=l495 lab=wcn}
 C {lab_pin.sym} 3280 4300 0 0 {name=l496 lab=tb5}
 C {lab_pin.sym} 3320 4330 0 0 {name=l497 lab=wn5}
 C {lab_pin.sym} 3320 4300 0 0 {name=l498 lab=vdd}
-T {glide: wg clamped at vcm + vsg while dc_wide, stepped down 0.13 V at the hand-over, then ramped at about 100 mV/us, so that the wide path has faded (its in-band gain at 1 MHz with it) about 3 us after the hand-over} 0 4520 0 0 0.2 0.2 {}
+T {glide: wg clamped at vcm + vsg while dc_wide, stepped down 0.13 V at the hand-over, then ramped at about 55 mV/us (78 at ff_cold), so that the wide path has faded (its in-band gain at 1 MHz with it) about 5 us after the hand-over} 0 4520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4600 0 0 {name=MWIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {dc_wide inverters} 40 4620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 4570 0 0 {name=l499 lab=vdd}
@@ -759,8 +759,8 @@ C {lab_pin.sym} 1520 4570 0 0 {name=l527 lab=wcl}
 C {lab_pin.sym} 1480 4600 0 0 {name=l528 lab=dc_wide}
 C {lab_pin.sym} 1520 4630 0 0 {name=l529 lab=vss}
 C {lab_pin.sym} 1520 4600 0 0 {name=l530 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4600 0 0 {name=MWR l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ramp, about 140 nA} 1840 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4600 0 0 {name=MWR l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ramp, about 70 nA: slow enough that no tone phase leaves 10 mV at the hand-over (settle_tone ff_cold)} 1840 4620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 4570 0 0 {name=l531 lab=wg}
 C {lab_pin.sym} 1780 4600 0 0 {name=l532 lab=ib}
 C {lab_pin.sym} 1820 4630 0 0 {name=l533 lab=vss}

@@ -74,6 +74,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | Ra/Rb of 0.96 at code 0 | entry switch resistance against a 1.17 kOhm Ra | entry switches twice as wide on codes 0 to 3 (rnet_ra) |
 | MOS resistors in moderate inversion | units too wide for the current | 1/2 um units, weak inversion |
 | function 1.12 dB at tt (func): the sequenced stage read 21.1 dB where a stage never powered down read 20.0 | the glide ramped the wide-path switch off at 25 mV/us, so the wide path faded over about 25 us; the wide loop's gain at 1 MHz (about -0.12, past -180 deg through the path's filter) raised the in-band gain by 1.1 dB until then, and both of func's windows fell inside a glide | ramp current 4 times larger (MWR 0.15/7.5 um, about 100 mV/us); func's wide_cnt 96 so that each glide ends before its window: 0.14 dB at tt, settle_tone 4.60 us at tt (schematic) |
+| settle_tone 10.88 us at ff_cold (CI run of 3504434, extracted core; limit 10 us); the other four corners read between 4.83 and 10 us | at the hand-over each tone phase left a burst of 11 to 30 mV in the output's period means (signoff sim settle_tone at ff_cold: wg ramped at 146 mV/us there, where 100 was meant at tt), which took about 2 us to come back within 10 mV: the faster the wide path fades, the more of the integrator's ripple it freezes | attempt 1, MWR 0.15/10 um (ramp x0.75): 11.1 mV after the hand-over, 10.94 us at ff_cold; attempt 2, MWR 0.15/15 um (ramp x0.5, 78 mV/us at ff_cold): 6.7 mV, 4.43 us at ff_cold, and func at most 0.50 dB (ss_hot; tt 0.47, ff_hot 0.40, ss_cold 0.24, ff_cold 0.23), all from signoff sim with the merged extracted core |
 
 ## Stage, logic and benches
 
