@@ -138,7 +138,7 @@ rcpn0_15 cpn0_15 vdd 1k
 xdut15 sp sn outp15 outn15 en dc_rst dc_wide att tap5 tap4 tap3 tap2 tap1 tap0 sec3 sec2 sec1 sec0
 + cc3 cc2 cc1 cc0 cpn3_15 cpn2_15 cpn1_15 cpn0_15 vdd 0 pga_tb
 
-* the first run of the list below (0 for the whole table; 31 for tap 5 alone, `--at first_run=31`)
+* the first run of the list below (0 for the whole table; 28 for tap 5 alone, `--at first_run=28`)
 .param first_run=0
 vfirst first_run_n 0 {first_run}
 
@@ -148,13 +148,13 @@ vfirst first_run_n 0 {first_run}
 save outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8 outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 set num_threads=1
 set appendwrite
-* each tap at both ends of each section group that pga_ctrl allows it (at least 4, 3, 3, 2, 2, 1 units),
+* each tap at both ends of each section group that pga_ctrl allows it (at least 4, 8, 3, 2, 2, 1 units),
 * with the Miller code at units + 6 (at most 15), as pga_ctrl sets it (rtl/pga_ctrl_pkg.sv, miller_for)
-compose taps values 0 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 3 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5
-compose counts values 4 7 8 14 15 3 4 7 8 14 15 3 4 7 8 14 15 2 3 4 7 8 14 15 2 3 4 7 8 14 15 1 2 3 4 7 8 14 15
+compose taps values 0 0 0 0 0 1 1 1 2 2 2 2 2 2 3 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5
+compose counts values 4 7 8 14 15 8 14 15 3 4 7 8 14 15 2 3 4 7 8 14 15 2 3 4 7 8 14 15 1 2 3 4 7 8 14 15
 let supply = @vdd[dc]
 let run = @vfirst[dc]
-while run < 39
+while run < 36
   let tap = taps[run]
   let units = counts[run]
   let miller = units + 6

@@ -13,11 +13,16 @@ package pga_ctrl_pkg;
   // least FOA units for each tap: each unit sinks 13 uA per side (class A),
   // and 0.8 Vpp differential out needs 0.2 V / Rb(tap) into the feedback plus
   // about 3 uA for the load and the common-mode sense, with 20% margin; tap 5
-  // keeps a single unit, at the limit, so that the smallest setting exists
+  // keeps a single unit, at the limit, so that the smallest setting exists.
+  // Tap 1 (codes 0 and 6) takes the 8-unit section: at 1 MHz the FOA's input
+  // error is vout * 2 pi f Cc / gm1, and 3 units against their 10 Miller units
+  // left 175 mVpp at X and -33 dBc of HD3 at code 0 (tt); 8 units with 15
+  // Miller units read -49.7 dBc at ss_hot, and fewer Miller units than that
+  // cost the main loop its margin at tap 1 (hd3, stab; docs/failures.md)
   function automatic logic [3:0] min_sections(input logic [2:0] tap);
     case (tap)
       3'd0:    return 4'd4;
-      3'd1:    return 4'd3;
+      3'd1:    return 4'd8;
       3'd2:    return 4'd3;
       3'd3:    return 4'd2;
       3'd4:    return 4'd2;
@@ -55,15 +60,15 @@ package pga_ctrl_pkg;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
     // {cc, cpn}; cc is replaced by miller_for below. Tap 5 at 8 to 15 units: from the cpn_search
-    // bench on the extracted core at every corner (make cpn, run from its run 36; docs/cpn_table.md).
-    // The other entries are the first cut's, picked at tt with the Miller code at units - 1, and
-    // are not yet searched at every corner (signoff/pending, cpn_table)
+    // bench on the extracted core at every corner (make cpn, from run 36 of the list it then
+    // had; docs/cpn_table.md). The other entries are the first cut's, picked at tt with the
+    // Miller code at units - 1, and are not yet searched at every corner (signoff/pending,
+    // cpn_table). Tap 1 at 8 units keeps its Cpn 6: against 15 it reads 3 dB less HD3 at ss_hot
+    // and ss_cold at about the same main-loop margin (47.9 and 48.6 deg at ff_cold and ff_hot)
     case ({tap, group})
       {3'd0, 3'd2}: tune = {4'd10, 4'd0};
       {3'd0, 3'd3}: tune = {4'd7, 4'd9};
       {3'd0, 3'd4}: tune = {4'd14, 4'd4};
-      {3'd1, 3'd1}: tune = {4'd2, 4'd15};
-      {3'd1, 3'd2}: tune = {4'd3, 4'd12};
       {3'd1, 3'd3}: tune = {4'd7, 4'd6};
       {3'd1, 3'd4}: tune = {4'd14, 4'd3};
       {3'd2, 3'd1}: tune = {4'd2, 4'd11};

@@ -1,0 +1,54 @@
+"""The static control words (benches/ctrl_words.spice) against pga_ctrl, and the words that the rows rely on."""
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+SOURCES = ["rtl/pga_ctrl_pkg.sv", "rtl/pga_ctrl.sv", "scripts/ctrl_words.sv"]
+WORD = re.compile(r"^\* gain code (\d+), bw (\d+): att (\d), tap (\d{6}), sec (\d{4}), cc (\d{4}), cpn (\d{4})$")
+
+
+def words(text):
+    """{(code, bw): (att, tap, sec, cc, cpn)} from the words file's comment lines, as integers."""
+    table = {}
+    for line in text.splitlines():
+        match = WORD.match(line)
+        if match:
+            code, bw, *bits = match.groups()
+            table[(int(code), int(bw))] = tuple(int(b, 2) for b in bits)
+    return table
+
+
+@pytest.fixture(scope="module")
+def committed():
+    with open(os.path.join(ROOT, "benches", "ctrl_words.spice")) as handle:
+        return handle.read()
+
+
+def test_committed_words_are_those_of_the_rtl(committed, tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.skip("no iverilog")
+    (tmp_path / "benches").mkdir()
+    vvp = tmp_path / "words.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [os.path.join(ROOT, s) for s in SOURCES], check=True)
+    subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, check=True, capture_output=True)
+    assert (tmp_path / "benches" / "ctrl_words.spice").read_text() == committed, "run make words"
+
+
+def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):
+    table = words(committed)
+    assert len(table) == 55
+    for code, att in ((0, 1), (6, 0)):
+        for bw in (1, 2, 4, 8):
+            a, tap, sec, cc, cpn = table[(code, bw)]
+            # one 8-unit section, Miller code units + 6 = 14 (15 Miller units), Cpn 6 of tap 1's 8 to 14 units
+            assert (a, tap, sec, cc, cpn) == (att, 0b000010, 0b1000, 14, 6)
+
+
+def test_miller_code_is_units_plus_six_at_most_fifteen(committed):
+    for (code, bw), (_, _, sec, cc, _) in words(committed).items():
+        assert cc == min(sec + 6, 15), (code, bw)
