@@ -90,7 +90,10 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the Cpn search died at run 15 of 39 at three corners | ngspice kept every node of every run's sixteen stages ("approaching max data size: 6346 MB") | the deck keeps only the outputs and drops each run's plot after writing it; it can start at a later run (`--at first_run=N`) |
 | the search on the extracted core took about 7 minutes a run, 25 minutes for one run at tt | the operating point of sixteen extracted stages needs gmin stepping, slower with the helpers' runs sharing the cores | this session searched tap 5 at 8 to 15 units only (runs 36 to 38); the whole table stays a make target, pending |
 | stability 40.1 deg at ff_cold (the OTA's common-mode loop, code 10, one unit, extracted core; 45.4 at ff_hot) | not separated yet: the same loop read 65 to 93 deg on the schematic core before the Miller code rose, so the FOA's slower single unit or the core's wiring at P is the suspect | open (signoff/pending) |
-| hd3's stage d (code 0, bw 1: 3 units, 10 Miller units) stopped at 0.78 Vpp at ss_hot and ss_cold, and read -36.8 dBc at tt (extracted core) | not separated yet: it read -52.1 dBc at tt on the schematic core with the Miller code at 2 | open (signoff/pending) |
+| hd3's stage d (code 0, bw 1: 3 units, 10 Miller units) stopped at 0.78 Vpp at ss_hot and ss_cold, and read -36.8 dBc at tt (extracted core) | the FOA's input error at 1 MHz, vout * 2 pi f Cc / gm1: with Cc at 10 units against 3 units of gm1, X carried 175 mVpp at tt and the pairs compressed; the same 3 units read -55.0 dBc (X 59 mVpp) with the old Miller code 2, so the class-A sinks were not the limit (scratch stage-d bench, extracted core) | tap 1 takes the 8-unit section at its smallest setting (pga_ctrl_pkg::min_sections), Miller code 14, Cpn 6: hd3_code0_bw1 -54.0 dBc at tt, -49.7 ss_hot, -47.0 ss_cold, -58.2 ff_cold, -59.2 ff_hot; main loop at g0_bw1 49.9, 47.9 and 48.6 deg at tt, ff_cold, ff_hot (hd3, stab) |
+| attempt: a lower Miller code at tap 1's 3 units (codes 2 to 6) | HD3 -48.7, -43.7, -38.2 dBc at ss_hot for codes 2, 4, 6, but the main loop at g0_bw1 fell to 32.4 to 41.3 deg at ff_hot and 33.1 to 41.1 at ff_cold (scratch copy of stab at one word): tap 1's higher feedback factor needs the Miller units | not taken |
+| attempt: more units at tap 1 with the Miller code held at 9 (5, 7, 8 units) | HD3 -44.7, -49.2, -50.1 dBc at ss_hot, main loop 43.8, 43.8, 45.0 deg at ff_hot (44.0, 44.7, 46.1 at ff_cold): more units raise the crossover as fast as gm1, so the margin stays short | not taken; with 8 units the rule's code 14 holds 48.6 deg |
+| attempt: 8 units at tap 1 with fewer Miller units (code 6) and with Cpn 15 | code 6: -51.2 dBc at ss_hot but 43.8 deg at ff_hot; Cpn 15 with code 14: 48.3 to 48.6 deg but -46.5 dBc at ss_hot and -43.9 at ss_cold, against -49.7 and -47.0 with Cpn 6 | not taken; codes 11 and 13 (Cpn 15) read -49.0 and -47.5 dBc at ss_hot with 46.5 and 47.6 deg at ff_hot; code 14 is the rule's own |
 
 ## Drawn core (layout/pga_foa.tcl)
 
