@@ -40,12 +40,16 @@ build/layout/pga_foa.gds: layout/pga_foa.tcl cells/pga_foa.spice scripts/extbloc
 	grep -q "^pga_foa: " build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) scripts/extblock.py $@
 
-# the stage's benches simulate this extraction (signoff/pga.toml, extracted key): Magic's, with parallel fingers merged
+# the stage's benches simulate this extraction (signoff/pga.toml, extracted key): Magic's, with parallel fingers merged;
+# pre_layout=0 on every MOS, since the kit's models otherwise add their own estimate of the overlap capacitance that the
+# extraction already holds (sg13g2_moslv_parm.lib: lov, dlq)
 build/layout/pga_foa_pex.spice: build/layout/pga_foa.gds scripts/pex_merged.tcl
 	cd build/layout && GDS=pga_foa.gds CELL=pga_foa OUT=pga_foa_pex.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/pex_merged.tcl < /dev/null > pex.log 2>&1 || { tail -20 pex.log; exit 1; }
 	grep -q "^pex_merged: wrote" build/layout/pex.log || { grep -i error build/layout/pex.log; exit 1; }
 	grep -q "^.subckt pga_foa " $@ || { echo "no subckt pga_foa in $@"; exit 1; }
+	sed -i '/ sg13_lv_[np]mos /s/$$/ pre_layout=0/' $@
+	grep -q "pre_layout=0" $@ || { echo "no MOS marked post-layout in $@"; exit 1; }
 
 sim: all
 	signoff sim $(CONFIG) sweep --corner tt
