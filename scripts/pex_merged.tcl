@@ -1,7 +1,9 @@
 # Extract a drawn block's GDS with its parallel fingers merged (Magic's ext2spice merge conservative:
 # only devices alike in every terminal and size become one instance with M=n), so that the stage's
 # transient benches simulate one model instance per device rather than one per finger.
-# Nets, capacitance and port order are Magic's, as signoff's own extraction reads them.
+# Nets, capacitance and port order are Magic's, as signoff's own extraction reads them. -d spreads each
+# node's junction area and perimeter over the devices on it: without it Magic gives a shared drain's whole
+# area to one finger, and a merged instance multiplies that by M (the main loop lost 6 deg at ff_hot).
 # Run: GDS=... CELL=... OUT=... magic -dnull -noconsole -rcfile $MAGICRC scripts/pex_merged.tcl
 crashbackups stop
 drc off
@@ -18,6 +20,6 @@ ext2spice cthresh 0
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o $env(OUT)
+ext2spice -d -o $env(OUT)
 puts "pex_merged: wrote $env(OUT)"
 quit -noprompt

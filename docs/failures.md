@@ -95,6 +95,8 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: a lower Miller code at tap 1's 3 units (codes 2 to 6) | HD3 -48.7, -43.7, -38.2 dBc at ss_hot for codes 2, 4, 6, but the main loop at g0_bw1 fell to 32.4 to 41.3 deg at ff_hot and 33.1 to 41.1 at ff_cold (scratch copy of stab at one word): tap 1's higher feedback factor needs the Miller units | not taken |
 | attempt: more units at tap 1 with the Miller code held at 9 (5, 7, 8 units) | HD3 -44.7, -49.2, -50.1 dBc at ss_hot, main loop 43.8, 43.8, 45.0 deg at ff_hot (44.0, 44.7, 46.1 at ff_cold): more units raise the crossover as fast as gm1, so the margin stays short | not taken; with 8 units the rule's code 14 holds 48.6 deg |
 | attempt: 8 units at tap 1 with fewer Miller units (code 6) and with Cpn 15 | code 6: -51.2 dBc at ss_hot but 43.8 deg at ff_hot; Cpn 15 with code 14: 48.3 to 48.6 deg but -46.5 dBc at ss_hot and -43.9 at ss_cold, against -49.7 and -47.0 with Cpn 6 | not taken; codes 11 and 13 (Cpn 15) read -49.0 and -47.5 dBc at ss_hot with 46.5 and 47.6 deg at ff_hot; code 14 is the rule's own |
+| CI took 6085 s (CI run of 3504434): each stage transient on the extracted core took four to five times its schematic time | Magic extracts one device per finger, 779 transistors for the schematic's 162 | the stage simulates Magic's extraction with parallel fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key): startup at tt in 1 min 45 s against 4 min 49 s, the same 1.434 us |
+| on the first merged extraction stab's main loop at code 10, one unit, read 42.8 deg at ff_hot against 48.7 finger by finger | Magic gives the whole junction area of a shared drain or source to one finger, and the merged instance multiplied that by its M (the kit's models also add their pre-layout overlap estimate unless pre_layout=0) | ext2spice -d spreads each node's junction area over its devices, and every MOS carries pre_layout=0: 49.1 deg |
 
 ## Drawn core (layout/pga_foa.tcl)
 
