@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module pga_ctrl #(
-  // 62 cycles of the 26 MHz reference = 2.38 us: the startup bench's slowest corner took
-  // 1.57 us (ss_cold, schematic, signoff sim startup at the five corners), so 1.5 times that
-  parameter int POWERUP_CYCLES = 62
+  // 69 cycles of the 26 MHz reference = 2.65 us: the startup bench's slowest corner took
+  // 1.75 us (ss_cold, extracted core, CI run of 1ee9c29), so 1.5 times that
+  parameter int POWERUP_CYCLES = 69
 ) (
   input  logic        clk,
   input  logic        rst_n,

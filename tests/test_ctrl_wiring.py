@@ -42,8 +42,8 @@ def test_enable_follows_rx_en_after_the_synchroniser(figures):
 
 
 def test_integrator_reset_spans_the_power_up_count(figures):
-    # POWERUP_CYCLES = 62, and the clock that leaves OFF
-    assert figures["rst_clocks"] == pytest.approx(63, abs=0.2)
+    # POWERUP_CYCLES = 69, and the clock that leaves OFF
+    assert figures["rst_clocks"] == pytest.approx(70, abs=0.2)
 
 
 def test_wide_phase_lasts_wide_cnt_clocks_and_restarts_on_a_gain_step(figures):

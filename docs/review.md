@@ -31,7 +31,7 @@ when this was written (its settle runs hit the 30-minute time-out, and the rest 
 |---|---|---|---|
 | DR11: the stage stays dead after enable at low codes | pga_foa's start-up path MU1 to MU4 pulls the first-stage node down while the output common mode is below about 0.35 V, off in normal operation; hold switches MTH keep an off Cc unit's plates at its output | startup (codes 0 and 10, bw 1 and 15, from the en = 0 operating point, en with a 1 kOhm source) | 1.43 us at tt, 1.65 ss_hot, 1.75 ss_cold, 1.24 ff_cold and ff_hot (CI run, extracted core); 1.32 to 1.56 us on the schematic core (signoff sim startup, commit 6990475) |
 | DR12: the settle bench cannot fail on a dead or warm stage | each of four stages starts from a cold power-down; the settled window also needs the output common mode within 50 mV of vdd/2; codes 10, 5, 2 and 0 with +20, -20, -20 and +20 mV | settle | no figure on this tree: the CI run's settle hit the 30-minute time-out on the extracted core (the bench now allows 120 minutes) |
-| DR13: start-up outlasts the power-up count | the OTA's bias starts from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 62 (2.38 us), 1.5 times the slowest start-up of 1.57 us (ss_cold, `signoff sim signoff/pga.toml startup` at the five corners on the reworked OTA, schematic) | startup; tests/test_ctrl_wiring.py (63 clocks of dc_rst) | the extracted core's 1.75 us at ss_cold (CI run) leaves the count 1.36 times, not 1.5: the count is to be raised with func's windows |
+| DR13: start-up outlasts the power-up count | the OTA's bias starts from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the slowest start-up on the extracted core, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | RESULT_DR13 |
 | DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.51 dB (ss_hot; tt 0.15), sequence loss -0.27 to 0.00 dB against the reference stage (CI run, extracted core); 1.12 dB at tt before the glide was shortened (docs/failures.md) |
 | DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | amplitude within 2% at tt (0.800 Vpp), ff_cold and ff_hot; at ss_hot and ss_cold stage d (code 0, bw 1) stopped at 0.78 Vpp and the post refused it (CI run): rows hd3, hd3_loop and hd3_code0_bw1 pending |
 | DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.15 kOhm (ss_cold; signoff sim wide_ron at every corner, schematic core, on the offset-loop branch before its merge) |
