@@ -115,12 +115,13 @@ C {lab_pin.sym} 920 -280 0 1 {name=l65 lab=vcx}
 C {lab_pin.sym} 880 -250 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 920 -220 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 920 -250 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPB l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPB l=2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1180 -250 0 0 {name=l70 lab=vpc}
 C {lab_pin.sym} 1220 -220 0 1 {name=l71 lab=vpc}
 C {lab_pin.sym} 1220 -250 0 1 {name=l72 lab=vdd}
-T {vsd ps 0.21, pc 0.20 at ss_cold} 1245 -210 0 0 0.2 0.2 {}
+T {vsd ps 0.26, pc 0.28 at ss_hot;
+ps 0.20, pc 0.34 at ss_cold} 1245 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=MPR l=3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -280 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1480 -250 0 0 {name=l74 lab=vpb}
@@ -151,13 +152,14 @@ C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
 C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fn}
 C {lab_pin.sym} 320 0 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l93 lab=fp}
 C {lab_pin.sym} 580 0 0 0 {name=l94 lab=vpc}
 C {lab_pin.sym} 620 30 0 1 {name=l95 lab=pp}
 C {lab_pin.sym} 620 0 0 1 {name=l96 lab=vdd}
-T {w/l=40: vdss 0.18 v, low c at p} 645 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w/l=100: vdss 0.18 v at ss_hot, fp 0.82 v:
+the source keeps 0.07 v over its vdss (r_p)} 645 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=fn}
 C {lab_pin.sym} 880 0 0 0 {name=l98 lab=vpc}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=pn}
@@ -173,13 +175,14 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l105 lab=fn}
 C {lab_pin.sym} 1480 0 0 0 {name=l106 lab=gk}
 C {lab_pin.sym} 1520 30 0 1 {name=l107 lab=kb}
 C {lab_pin.sym} 1520 0 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNC1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNC1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l109 lab=pp}
 C {lab_pin.sym} -20 250 0 0 {name=l110 lab=gna}
 C {lab_pin.sym} 20 280 0 1 {name=l111 lab=na}
 C {lab_pin.sym} 20 250 0 1 {name=l112 lab=vss}
-T {boosted ncasc, vdss 0.15 v} 45 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNC2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boosted ncasc 40/1: vgs 0.34 v at ss_hot,
+so the booster pair stays saturated} 45 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNC2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
 C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
 C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
@@ -212,13 +215,14 @@ C {lab_pin.sym} -20 500 0 0 {name=l134 lab=vpb}
 C {lab_pin.sym} 20 530 0 1 {name=l135 lab=tba}
 C {lab_pin.sym} 20 500 0 1 {name=l136 lab=vdd}
 T {boost amp: na held at vrn} 45 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MXA1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MXA1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l137 lab=tba}
 C {lab_pin.sym} 280 500 0 0 {name=l138 lab=na}
 C {lab_pin.sym} 320 530 0 1 {name=l139 lab=gna}
 C {lab_pin.sym} 320 500 0 1 {name=l140 lab=vdd}
-T {pmos pair: input near vss} 345 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MXB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos pair: input near vss;
+8/4: vsd 0.22, vdss 0.19 at ss_hot} 345 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MXB1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l141 lab=tba}
 C {lab_pin.sym} 580 500 0 0 {name=l142 lab=vrn}
 C {lab_pin.sym} 620 530 0 1 {name=l143 lab=bda}
@@ -238,12 +242,12 @@ C {lab_pin.sym} 1520 470 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1480 500 0 0 {name=l154 lab=vpb}
 C {lab_pin.sym} 1520 530 0 1 {name=l155 lab=tbb}
 C {lab_pin.sym} 1520 500 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MXA2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MXA2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l157 lab=tbb}
 C {lab_pin.sym} 1780 500 0 0 {name=l158 lab=nb}
 C {lab_pin.sym} 1820 530 0 1 {name=l159 lab=gnb}
 C {lab_pin.sym} 1820 500 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MXB2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MXB2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l161 lab=tbb}
 C {lab_pin.sym} 2080 500 0 0 {name=l162 lab=vrn}
 C {lab_pin.sym} 2120 530 0 1 {name=l163 lab=bdb}
@@ -395,18 +399,20 @@ C {lab_pin.sym} 2980 1250 0 0 {name=l1034 lab=atb}
 C {lab_pin.sym} 3020 1280 0 1 {name=l1035 lab=gn}
 C {lab_pin.sym} 3020 1250 0 1 {name=l1036 lab=vss}
 T {slow path: integrates the sense's imbalance on w} 3000 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MCW1 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MCW1 l=3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l2001 lab=vdd}
 C {lab_pin.sym} 2980 1000 0 0 {name=l2002 lab=d1}
 C {lab_pin.sym} 3020 1030 0 1 {name=l2003 lab=w}
 C {lab_pin.sym} 3020 1000 0 1 {name=l2004 lab=vdd}
-T {1:10 of the dummy side} 3045 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MCW2 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:24 of the dummy side (l=3u): the slow
+path's gain-bandwidth a third, so it hands
+over below the fast path's pole at P} 3045 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MCW2 l=3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 970 0 1 {name=l2005 lab=vdd}
 C {lab_pin.sym} 3280 1000 0 0 {name=l2006 lab=vgc}
 C {lab_pin.sym} 3320 1030 0 1 {name=l2007 lab=wn}
 C {lab_pin.sym} 3320 1000 0 1 {name=l2008 lab=vdd}
-T {1:10 of the sense side} 3345 1040 0 0 0.2 0.2 {}
+T {1:24 of the sense side} 3345 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MNWD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 970 0 1 {name=l2009 lab=wn}
 C {lab_pin.sym} 3580 1000 0 0 {name=l2010 lab=wn}
