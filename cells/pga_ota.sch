@@ -187,13 +187,14 @@ C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
 C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
 C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 320 250 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=84.375u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l117 lab=na}
 C {lab_pin.sym} 580 250 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l120 lab=vss}
-T {37 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {33 ua fixed, tracks the tails; the cm loop's
+slow path keeps 7 ua of range at ss_hot} 645 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=84.375u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l121 lab=nb}
 C {lab_pin.sym} 880 250 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 920 280 0 1 {name=l123 lab=vss}
@@ -203,7 +204,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l125 lab=na}
 C {lab_pin.sym} 1180 250 0 0 {name=l126 lab=vns}
 C {lab_pin.sym} 1220 280 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 250 0 1 {name=l128 lab=vss}
-T {10 to 28 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
+T {15 to 34 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l129 lab=nb}
 C {lab_pin.sym} 1480 250 0 0 {name=l130 lab=vns}
@@ -332,7 +333,7 @@ C {lab_pin.sym} 2080 1000 0 0 {name=l220 lab=d1}
 C {lab_pin.sym} 2120 1030 0 1 {name=l221 lab=d1}
 C {lab_pin.sym} 2120 1000 0 1 {name=l222 lab=vdd}
 T {dummy load} 2145 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l224 lab=vgc}
 C {lab_pin.sym} 2420 1030 0 1 {name=l225 lab=vns}
@@ -342,7 +343,8 @@ C {lab_pin.sym} 2720 970 0 1 {name=l227 lab=vns}
 C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
 C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
-T {fast path, 5 ua: crossover below the cm resonance at P} 2745 1040 0 0 0.2 0.2 {}
+T {fast path 8/1, 10 ua: twice the gain, so it
+takes over from the slow path below P's cm pole} 2745 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -530 0 1 {name=l1001 lab=vdd}
 C {lab_pin.sym} 3880 -500 0 0 {name=l1002 lab=att}
@@ -399,20 +401,18 @@ C {lab_pin.sym} 2980 1250 0 0 {name=l1034 lab=atb}
 C {lab_pin.sym} 3020 1280 0 1 {name=l1035 lab=gn}
 C {lab_pin.sym} 3020 1250 0 1 {name=l1036 lab=vss}
 T {slow path: integrates the sense's imbalance on w} 3000 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MCW1 l=3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=MCW1 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l2001 lab=vdd}
 C {lab_pin.sym} 2980 1000 0 0 {name=l2002 lab=d1}
 C {lab_pin.sym} 3020 1030 0 1 {name=l2003 lab=w}
 C {lab_pin.sym} 3020 1000 0 1 {name=l2004 lab=vdd}
-T {1:24 of the dummy side (l=3u): the slow
-path's gain-bandwidth a third, so it hands
-over below the fast path's pole at P} 3045 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MCW2 l=3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:10 of the dummy side} 3045 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1000 0 0 {name=MCW2 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 970 0 1 {name=l2005 lab=vdd}
 C {lab_pin.sym} 3280 1000 0 0 {name=l2006 lab=vgc}
 C {lab_pin.sym} 3320 1030 0 1 {name=l2007 lab=wn}
 C {lab_pin.sym} 3320 1000 0 1 {name=l2008 lab=vdd}
-T {1:24 of the sense side} 3345 1040 0 0 0.2 0.2 {}
+T {1:10 of the sense side} 3345 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1000 0 0 {name=MNWD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 970 0 1 {name=l2009 lab=wn}
 C {lab_pin.sym} 3580 1000 0 0 {name=l2010 lab=wn}
