@@ -274,10 +274,11 @@ C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
 C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
 C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
-T {2.9k: Gm 0.5 mS half-circuit with body effect} 645 790 0 0 0.2 0.2 {}
+T {2.97k: Gm 0.5 mS half-circuit with body effect; 2.4%
+longer since the wider cascodes lose less at the fold} 645 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
 C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
