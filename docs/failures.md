@@ -38,7 +38,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | OTA common-mode loop 58.0 deg at ff_cold, code 10, one unit, with the slow path's capacitor doubled to 1 pF (stab, narrowed to that loop) | a half of the slow path's gain-bandwidth moves the hand-over from about 11 MHz only to about 6 MHz; three times the capacitor (1.5 pF) gave 65.6 deg for three times the area | not taken; the slow path's mirrors at l = 3 um give the same third for no area (last row) |
 | startup 2.04 us at ss_cold (limit 2; 1.75 before) with the slow path's mirrors MCW1/2 at 0.8/3 um, which had lifted the OTA's common-mode loop to 65.6 deg at ff_cold (stab over every setting) | the slow path integrates on w, which starts at vdd after power-down and must fall about 0.7 V before its output device conducts; at 1:24 it fell 2.4 times slower, and its output device's current is part of idd, which settled last | not taken; the fast path's gain doubled instead (last row) |
 | with the fast path doubled alone (MCM 8/1 um, slow path back at 1:10), the slow path's output carried only 1.4 uA at ss_hot (stage operating point): 67 deg at ff_cold, startup 1.61 us at ss_cold, but no range left below | the fast path's current doubles with its gain, and at ss_hot the fold needs only 11 uA from the loop, which the fast path alone nearly gave | the fixed sinks cut from 37 to 33 uA, so the loop's share rises by 4 uA at every corner (last row) |
-| gain_error 0.59 dB at ff_cold (limit 0.5; 0.29 at ss_hot) after R_P rose (gain) | the wider PMOS cascode (gm 2.5 times that of the source's output conductance before, about 40 times after) lost less of the signal current at the fold: Gm rose 2.6% at tt (ota_gm), the same +0.18 dB at every corner, so the gain spread (0.89 dB over the corners) sat off centre | Rs between the pair's sources 2.4% longer (rppd l = 11.55 um): gain_error 0.44 dB at ss_hot and ff_cold, 0.07 at tt, 0.04 at ss_cold |
+| gain_error 0.59 dB at ff_cold (limit 0.5; 0.29 at ss_hot) after R_P rose (gain) | the fold lost less of the signal current into the PMOS source's output conductance: the cascode's gm was 17 times the source's gds at tt before (about 6% lost), 36 times after (about 3%): Gm rose 2.6% at tt (ota_gm), the same +0.18 dB at every corner, so the gain spread (0.89 dB over the corners) sat off centre | Rs between the pair's sources 2.4% longer (rppd l = 11.55 um): gain_error 0.44 dB at ss_hot and ff_cold, 0.07 at tt, 0.04 at ss_cold |
 | R_P 1.10 MOhm at ss_hot and the OTA's common-mode loop at 40.5 deg at ff_cold (code 10, one unit, extracted core) | (1) at ss_hot the PMOS source and cascode held only 0.04 and 0.08 V over their vdss and the booster's pair was in triode; (2) the loop's slow (integrating) path handed over to the fast one only at about 11 MHz: with the extracted core the fast path reads a gain of 2.1 with P's common-mode pole at 2 MHz, so the crossover at 8.7 MHz carried the slow path's pole and P's (phase -139 deg) | PMOS cascodes 100/1 um (vdss 0.18 V) with the cascode-bias diode at 3.2/2 um, so fp falls to 0.82 V and the source keeps 0.07 V; NMOS cascodes 40/1 um (vgs 0.34 V) and booster pairs 8/4 um, in saturation at every corner (ota_sat >= 0.030 V): ota_rout 2.40 MOhm at ss_hot (tt 2.86, ss_cold 2.92, ff_cold 2.83, ff_hot 2.63), C at P 198 fF against 133 at ss_hot; the fast path's mirror MCM at 8/1 um (twice the gain, so it takes over from the slow path at about 5 MHz instead of 11) and the fixed sinks at 33 uA (84.375/1.8 um) so that the slow path keeps 7 uA of range at ss_hot: the loop reads 61.1 deg at ff_cold and 66.2 at ff_hot over every setting of stab, startup 1.71 us at ss_cold |
 
 ## pga_bias
