@@ -30,16 +30,16 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | a constant-gm reference for the tails spread the gain further (-0.66 to +0.56 dB at code 5) | its current moved from 5.8 to 11.5 uA over the corners, since at L = 0.5 um in moderate inversion gm*R is not constant, and at ff_hot the doubled tail current left the pair with too little drain voltage | half of ib from the reference, half from the bias block's current (ota_gm) |
 | widening the pair four times narrowed the gain spread only from 0.86 to 0.78 dB | 1/gm is a third of 1/Gm, but the body effect and the pair's output conductance scale the degeneration by 1.14 to 1.19, and the tails' 15 kOhm output resistance sits beside the 1.45 kOhm half of Rs | kept together with the blended bias and 0.08 V more drain voltage for the pair (gk) |
 | hd3 -21 dBc at gain code 5 at ss_hot (-38.6 at tt), every other code below -41 | tap 0 (Rb 6.3 kOhm) needs 32 uA peak per side at 0.8 Vpp, and the fold current was 28 to 33 uA, so each folded branch cut off on one half-cycle (hd3_codes) | PMOS sources 600/3 um and fixed sinks 37 uA: fold 40 to 76 uA over the corners |
-| ota_rout 1.10 MOhm at ss_hot against at least 2 (CI run of 1ee9c29; 2.33 before) | the folded branches were widened to 40 to 76 uA so that code 5 (32 uA peak) no longer cuts them off; more current through the PMOS sources and the sinks lowers their output resistance at P | see the next five rows; mended by wider cascodes and booster pair (last of them) |
+| ota_rout 1.10 MOhm at ss_hot against at least 2 (CI run of 1ee9c29; 2.33 before) | the folded branches were widened to 40 to 76 uA so that code 5 (32 uA peak) no longer cuts them off; more current through the PMOS sources and the sinks lowers their output resistance at P | see the rows below; mended in the last of them |
 | ota_rout 1.48 MOhm at ss_hot with the PMOS cascode at 80/2 um (tt 2.27, ff_hot 1.77; OTA alone, scratch run of ota_rout) | R_P split by side: 1.40 MOhm above P and 5.0 below it at ss_hot; the PMOS source sat only 0.04 V over its vdss (0.185 V), so its output resistance at the fold, not the cascode's gm*ro, held the upper side | not taken; the fold's headroom had to be split anew (below) |
 | ota_rout 1.45 MOhm at ss_hot with longer PMOS sources, 800/4 um and their mirror scaled, on top of the 80/2 um cascode (scratch run) | the same: a longer source at 0.04 V over vdss gains no output resistance; 1.5 to 2 times the width at L = 3 um gave 1.28 to 1.36 MOhm for twice the gate area | not taken |
 | ota_rout 0.96 MOhm at ss_hot with the NMOS booster's pair at 16/4 um (8/4 um: 1.05; scratch run) | the booster's PMOS pair sat in triode (vsd 0.23 V, vdss 0.23 V at ss_hot; ota_sat read -0.004 V there on the first cut): its drain is the cascode's gate, vgs(MNC) = 0.40 V above na, higher than the pair's own threshold allows; a wider pair lowers its vsg and its drain room with it | the cascode's vgs lowered instead (last row) |
-| the OTA's common-mode loop lost its integrator with the slow path's output device at 1/4 um instead of 4/2 um (aim: a third of the slow path's gain; stab, ota_cm at ff_cold) | at 28 uA that device needs more gate voltage than w has: w fell to ground, the loop gain fell to 0.47 and never crossed unity | not taken; the gain comes down at the slow path's input (last row) |
-| OTA common-mode loop 58.0 deg at ff_cold, code 10, one unit, with the slow path's capacitor doubled to 1 pF (stab, narrowed to that loop) | a half of the slow path's gain-bandwidth moves the hand-over from about 11 MHz only to about 6 MHz; three times the capacitor (1.5 pF) gave 65.6 deg for three times the area | not taken; the slow path's mirrors at l = 3 um give the same third for no area (last row) |
+| the OTA's common-mode loop lost its integrator with the slow path's output device at 1/4 um instead of 4/2 um (aim: a third of the slow path's gain; stab, ota_cm at ff_cold) | at 28 uA that device needs more gate voltage than w has: w fell to ground, the loop gain fell to 0.47 and never crossed unity | not taken (next rows) |
+| OTA common-mode loop 58.0 deg at ff_cold, code 10, one unit, with the slow path's capacitor doubled to 1 pF (stab, narrowed to that loop) | a half of the slow path's gain-bandwidth moves the hand-over from about 11 MHz only to about 6 MHz; three times the capacitor (1.5 pF) gave 65.6 deg for three times the area | not taken; the slow path's mirrors at l = 3 um gave the same third for no area (next row) |
 | startup 2.04 us at ss_cold (limit 2; 1.75 before) with the slow path's mirrors MCW1/2 at 0.8/3 um, which had lifted the OTA's common-mode loop to 65.6 deg at ff_cold (stab over every setting) | the slow path integrates on w, which starts at vdd after power-down and must fall about 0.7 V before its output device conducts; at 1:24 it fell 2.4 times slower, and its output device's current is part of idd, which settled last | not taken; the fast path's gain doubled instead (last row) |
 | with the fast path doubled alone (MCM 8/1 um, slow path back at 1:10), the slow path's output carried only 1.4 uA at ss_hot (stage operating point): 67 deg at ff_cold, startup 1.61 us at ss_cold, but no range left below | the fast path's current doubles with its gain, and at ss_hot the fold needs only 11 uA from the loop, which the fast path alone nearly gave | the fixed sinks cut from 37 to 33 uA, so the loop's share rises by 4 uA at every corner (last row) |
 | gain_error 0.59 dB at ff_cold (limit 0.5; 0.29 at ss_hot) after R_P rose (gain) | the fold lost less of the signal current into the PMOS source's output conductance: the cascode's gm was 17 times the source's gds at tt before (about 6% lost), 36 times after (about 3%): Gm rose 2.6% at tt (ota_gm), the same +0.18 dB at every corner, so the gain spread (0.89 dB over the corners) sat off centre | Rs between the pair's sources 2.4% longer (rppd l = 11.55 um): gain_error 0.44 dB at ss_hot and ff_cold, 0.07 at tt, 0.04 at ss_cold |
-| R_P 1.10 MOhm at ss_hot and the OTA's common-mode loop at 40.5 deg at ff_cold (code 10, one unit, extracted core) | (1) at ss_hot the PMOS source and cascode held only 0.04 and 0.08 V over their vdss and the booster's pair was in triode; (2) the loop's slow (integrating) path handed over to the fast one only at about 11 MHz: with the extracted core the fast path reads a gain of 2.1 with P's common-mode pole at 2 MHz, so the crossover at 8.7 MHz carried the slow path's pole and P's (phase -139 deg) | PMOS cascodes 100/1 um (vdss 0.18 V) with the cascode-bias diode at 3.2/2 um, so fp falls to 0.82 V and the source keeps 0.07 V; NMOS cascodes 40/1 um (vgs 0.34 V) and booster pairs 8/4 um, in saturation at every corner (ota_sat >= 0.030 V): ota_rout 2.40 MOhm at ss_hot (tt 2.86, ss_cold 2.92, ff_cold 2.83, ff_hot 2.63), C at P 198 fF against 133 at ss_hot; the fast path's mirror MCM at 8/1 um (twice the gain, so it takes over from the slow path at about 5 MHz instead of 11) and the fixed sinks at 33 uA (84.375/1.8 um) so that the slow path keeps 7 uA of range at ss_hot: the loop reads 61.1 deg at ff_cold and 66.2 at ff_hot over every setting of stab, startup 1.71 us at ss_cold |
+| R_P 1.10 MOhm at ss_hot and the OTA's common-mode loop at 40.5 deg at ff_cold (code 10, one unit, extracted core) | (1) at ss_hot the PMOS source and cascode held only 0.04 and 0.08 V over their vdss and the booster's pair was in triode; (2) the loop's slow (integrating) path handed over to the fast one only at about 11 MHz: with the extracted core the fast path reads a gain of 2.1 with P's common-mode pole at 2 MHz, so the crossover at 8.7 MHz carried the slow path's pole and P's (phase -139 deg) | PMOS cascodes 100/1 um (vdss 0.18 V) with the cascode-bias diode at 3.2/2 um, so fp falls to 0.82 V and the source keeps 0.07 V; NMOS cascodes 40/1 um (vgs 0.34 V) and booster pairs 8/4 um, in saturation at every corner (ota_sat >= 0.030 V): ota_rout 2.39 MOhm at ss_hot (tt 2.87, ss_cold 2.93, ff_cold 2.84, ff_hot 2.63), C at P 198 fF against 133 at ss_hot; the fast path's mirror MCM at 8/1 um (twice the gain, so it takes over from the slow path at about 6 MHz instead of 11) and the fixed sinks at 33 uA (84.375/1.8 um) so that the slow path keeps 7 uA of range at ss_hot: the loop reads 61.1 deg at ff_cold and 66.2 at ff_hot over every setting of stab, startup 1.71 us at ss_cold |
 
 ## pga_bias
 
