@@ -115,12 +115,13 @@ C {lab_pin.sym} 920 -280 0 1 {name=l65 lab=vcx}
 C {lab_pin.sym} 880 -250 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 920 -220 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 920 -250 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPB l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MPB l=2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1180 -250 0 0 {name=l70 lab=vpc}
 C {lab_pin.sym} 1220 -220 0 1 {name=l71 lab=vpc}
 C {lab_pin.sym} 1220 -250 0 1 {name=l72 lab=vdd}
-T {vsd ps 0.21, pc 0.20 at ss_cold} 1245 -210 0 0 0.2 0.2 {}
+T {vsd ps 0.26, pc 0.28 at ss_hot;
+ps 0.20, pc 0.34 at ss_cold} 1245 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=MPR l=3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -280 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1480 -250 0 0 {name=l74 lab=vpb}
@@ -151,13 +152,14 @@ C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
 C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fn}
 C {lab_pin.sym} 320 0 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l93 lab=fp}
 C {lab_pin.sym} 580 0 0 0 {name=l94 lab=vpc}
 C {lab_pin.sym} 620 30 0 1 {name=l95 lab=pp}
 C {lab_pin.sym} 620 0 0 1 {name=l96 lab=vdd}
-T {w/l=40: vdss 0.18 v, low c at p} 645 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w/l=100: vdss 0.18 v at ss_hot, fp 0.82 v:
+the source keeps 0.07 v over its vdss (r_p)} 645 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=fn}
 C {lab_pin.sym} 880 0 0 0 {name=l98 lab=vpc}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=pn}
@@ -173,24 +175,26 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l105 lab=fn}
 C {lab_pin.sym} 1480 0 0 0 {name=l106 lab=gk}
 C {lab_pin.sym} 1520 30 0 1 {name=l107 lab=kb}
 C {lab_pin.sym} 1520 0 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNC1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNC1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l109 lab=pp}
 C {lab_pin.sym} -20 250 0 0 {name=l110 lab=gna}
 C {lab_pin.sym} 20 280 0 1 {name=l111 lab=na}
 C {lab_pin.sym} 20 250 0 1 {name=l112 lab=vss}
-T {boosted ncasc, vdss 0.15 v} 45 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNC2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boosted ncasc 40/1: vgs 0.34 v at ss_hot,
+so the booster pair stays saturated} 45 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNC2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l113 lab=pn}
 C {lab_pin.sym} 280 250 0 0 {name=l114 lab=gnb}
 C {lab_pin.sym} 320 280 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 320 250 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNS1 l=1.8u w=84.375u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l117 lab=na}
 C {lab_pin.sym} 580 250 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l120 lab=vss}
-T {37 ua fixed, tracks the tails} 645 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=93.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {33 ua fixed, tracks the tails; the cm loop's
+slow path keeps 7 ua of range at ss_hot} 645 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNS2 l=1.8u w=84.375u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 220 0 1 {name=l121 lab=nb}
 C {lab_pin.sym} 880 250 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 920 280 0 1 {name=l123 lab=vss}
@@ -200,7 +204,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l125 lab=na}
 C {lab_pin.sym} 1180 250 0 0 {name=l126 lab=vns}
 C {lab_pin.sym} 1220 280 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 250 0 1 {name=l128 lab=vss}
-T {10 to 28 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
+T {15 to 34 ua from the cm loop} 1245 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNF2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l129 lab=nb}
 C {lab_pin.sym} 1480 250 0 0 {name=l130 lab=vns}
@@ -212,13 +216,14 @@ C {lab_pin.sym} -20 500 0 0 {name=l134 lab=vpb}
 C {lab_pin.sym} 20 530 0 1 {name=l135 lab=tba}
 C {lab_pin.sym} 20 500 0 1 {name=l136 lab=vdd}
 T {boost amp: na held at vrn} 45 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MXA1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MXA1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l137 lab=tba}
 C {lab_pin.sym} 280 500 0 0 {name=l138 lab=na}
 C {lab_pin.sym} 320 530 0 1 {name=l139 lab=gna}
 C {lab_pin.sym} 320 500 0 1 {name=l140 lab=vdd}
-T {pmos pair: input near vss} 345 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MXB1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos pair: input near vss;
+8/4: vsd 0.22, vdss 0.19 at ss_hot} 345 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MXB1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l141 lab=tba}
 C {lab_pin.sym} 580 500 0 0 {name=l142 lab=vrn}
 C {lab_pin.sym} 620 530 0 1 {name=l143 lab=bda}
@@ -238,12 +243,12 @@ C {lab_pin.sym} 1520 470 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1480 500 0 0 {name=l154 lab=vpb}
 C {lab_pin.sym} 1520 530 0 1 {name=l155 lab=tbb}
 C {lab_pin.sym} 1520 500 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MXA2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MXA2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l157 lab=tbb}
 C {lab_pin.sym} 1780 500 0 0 {name=l158 lab=nb}
 C {lab_pin.sym} 1820 530 0 1 {name=l159 lab=gnb}
 C {lab_pin.sym} 1820 500 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MXB2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MXB2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l161 lab=tbb}
 C {lab_pin.sym} 2080 500 0 0 {name=l162 lab=vrn}
 C {lab_pin.sym} 2120 530 0 1 {name=l163 lab=bdb}
@@ -269,10 +274,11 @@ C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
 C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
 C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
-T {2.9k: Gm 0.5 mS half-circuit with body effect} 645 790 0 0 0.2 0.2 {}
+T {2.97k: Gm 0.5 mS half-circuit with body effect; 2.4%
+longer since the wider cascodes lose less at the fold} 645 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
 C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
@@ -328,7 +334,7 @@ C {lab_pin.sym} 2080 1000 0 0 {name=l220 lab=d1}
 C {lab_pin.sym} 2120 1030 0 1 {name=l221 lab=d1}
 C {lab_pin.sym} 2120 1000 0 1 {name=l222 lab=vdd}
 T {dummy load} 2145 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MCM l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 2380 1000 0 0 {name=l224 lab=vgc}
 C {lab_pin.sym} 2420 1030 0 1 {name=l225 lab=vns}
@@ -338,7 +344,8 @@ C {lab_pin.sym} 2720 970 0 1 {name=l227 lab=vns}
 C {lab_pin.sym} 2680 1000 0 0 {name=l228 lab=vns}
 C {lab_pin.sym} 2720 1030 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l230 lab=vss}
-T {fast path, 5 ua: crossover below the cm resonance at P} 2745 1040 0 0 0.2 0.2 {}
+T {fast path 8/1, 10 ua: twice the gain, so it
+takes over from the slow path below P's cm pole} 2745 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=MIA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -530 0 1 {name=l1001 lab=vdd}
 C {lab_pin.sym} 3880 -500 0 0 {name=l1002 lab=att}
