@@ -78,34 +78,33 @@ docs/cpn_table.md says which entries that search has set and which are still the
 
 ## Results
 
-Figures on this tree come from two kinds of run, each named. "CI run" is `.ci/run` on a clean clone of
-commit 1ee9c29 (pga_foa extracted from layout/pga_foa.tcl, every other block from its schematic), which
-had finished gain, ac_full, ac_min, idd, offset, hd3, noise, hpf, func, startup and (at tt, ss_hot, ss_cold)
-stab when this README was written; its settle runs hit signoff's 30-minute time-out on the extracted core (the benches of the
-stage's transients now carry `minutes = 120`), and its other benches had not finished. Rows marked
-"signoff sim" come from single benches at named corners during the work, on the circuits named.
+"CI run" is `.ci/run` on a clean clone of commit 783b027 with an empty HOME (pga_foa extracted from
+layout/pga_foa.tcl with its fingers merged, every other block from its schematic), which ended with
+SIGNOFF PASS for pga_foa and SIGNOFF OPEN for the stage, every failing row on the pending list. Each
+figure is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot unless a corner is named.
 
-| Row | Limit | Figure | Corner | Run | Status |
+| Row | Limit | Figure | Worst corner | Run | Status |
 |---|---|---|---|---|---|
-| gain_error | <= 0.5 dB | 0.48 dB (code 0 -0.47 dB, code 10 19.55 dB) | ss_hot | CI run, extracted core | met |
-| bw_full | >= 8 MHz, extracted | 9.95 MHz (tt 12.7, ss_cold 10.6, ff_hot 14.5, ff_cold 16.2) | ss_hot | CI run, extracted core | met |
-| peak_full | <= 1 dB | 0.46 dB (tt 0.34) | ff_hot | CI run, extracted core | met |
-| bw_min | >= 0.4 MHz | 2.51 MHz | ss_hot | CI run, extracted core | met |
-| idd_full | <= 2.2 mA | 1.018 mA | tt | CI run, extracted core | met |
-| offset | +-15 mV, 3 sigma of 30 | -1.81 mV | tt | CI run, extracted core | met |
-| hd3 | <= -40 dBc | -62.3 dBc at ff_hot (tt -66.3); no figure at ss_hot, ss_cold | ss_hot, ss_cold | CI run, extracted core | pending |
-| hd3_loop | <= -60 dBc | -77.1 dBc at ff_cold; no figure at ss_hot, ss_cold | ss_hot, ss_cold | CI run, extracted core | pending |
-| hd3_code0_bw1 | <= -40 dBc | -36.8 dBc; 0.78 Vpp at ss_hot, ss_cold | tt | CI run, extracted core | pending |
-| hd3_codes, hd3_code0 | <= -40 dBc | -48.4 dBc at ss_hot, -47.2 at ss_cold | ss_hot | signoff sim hd3_codes, schematic core (gain-path branch, 1cc89af) | not read on the extracted core |
-| stability | >= 45 deg | 40.1 deg (OTA common-mode loop, code 10, one unit); ff_hot 45.4, tt 47.1, ss_cold 51.2, ss_hot 53.2 | ff_cold | signoff sim stab at the fast corners, CI run at the others; extracted core | pending |
-| startup | <= 2 us | 1.75 us (tt 1.43, ss_hot 1.65, ff 1.24) | ss_cold | CI run, extracted core | met; the power-up count of 2.38 us was set from the schematic's 1.57 us and keeps 1.36 times the extracted figure, not the 1.5 intended |
-| settle_tone | <= 10 us | 4.60 us | tt | signoff sim settle_tone, schematic core (53bb210) | not read at the other corners on this tree |
-| function, function_tt | <= 1 dB | 0.51 dB (tt 0.15; sequence loss -0.27 dB against a stage never powered down) | ss_hot | CI run, extracted core | met |
-| ota_rout (own row) | >= 2 MOhm | 1.10 MOhm (tt 1.58) | ss_hot | CI run, OTA alone (schematic) | pending: the wider folded branches lowered it |
-| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.20 kOhm (ss_cold); 17.2 mV (ff_cold); 1.08 mV (ss_hot) | | CI run | met |
-| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 1.92 and -2.74 mV | tt | CI run, extracted core | met |
-| noise (stretch) | <= 15 nV/rtHz | the OTA's share alone 31.3 nV/rtHz (tt 27.9) | ss_hot | CI run | printed, not met |
-| hpf_narrow (stretch) | 4 to 20 kHz | 5.70 to 12.0 kHz | all | CI run | met |
+| gain_error | <= 0.5 dB | 0.44 dB (ss_hot 0.44, ff_hot 0.17, tt 0.07) | ff_cold | CI run, extracted core | met |
+| bw_full | >= 8 MHz, extracted | 9.57 MHz (tt 12.2, ss_cold 10.2, ff_hot 13.9, ff_cold 15.5) | ss_hot | CI run, extracted core | met |
+| peak_full | <= 1 dB | 0.40 dB (tt 0.27) | ff_hot | CI run, extracted core | met |
+| bw_min | >= 0.4 MHz | 2.45 MHz | ss_hot | CI run, extracted core | met |
+| idd_full | <= 2.2 mA | 1.025 mA | tt | CI run, extracted core | met |
+| offset | +-15 mV, 3 sigma of 30 | 1.92 mV | tt | CI run, extracted core | met |
+| hd3 | <= -40 dBc | -53.2 dBc (tt -65.8) | ss_cold | CI run, extracted core | met |
+| hd3_loop | <= -60 dBc | -76.9 dBc | ff_cold | CI run, extracted core | met |
+| hd3_code0_bw1 | <= -40 dBc | -47.1 dBc (tt -55.6) | ss_cold | CI run, extracted core | met |
+| hd3_codes, hd3_code0 | <= -40 dBc | -50.0 and -51.9 dBc (tt -56.1) | ss_cold | CI run, extracted core | met |
+| stability | >= 45 deg | 47.1 deg (the integrator's common-mode loop, code 10, one unit; ff_hot 48.6, main loop) | ff_cold | CI run, extracted core | met |
+| startup | <= 2 us | 1.70 us (tt 1.40, ff 1.23) | ss_cold | CI run, extracted core | met |
+| settle | <= 10 us | 5.66 us (tt 4.94) | ss_hot | CI run, extracted core | met |
+| settle_tone | <= 10 us | 5.89 us (tt 5.20, ff_cold 4.65) | ss_hot | CI run, extracted core | met |
+| function, function_tt | <= 1 dB | 0.65 dB (tt 0.62) | ss_hot | CI run, extracted core | met |
+| ota_rout (own row) | >= 2 MOhm | 2.39 MOhm | ss_hot | CI run, OTA alone (schematic) | met |
+| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm; 17.1 mV; 1.06 mV | | CI run | met |
+| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 2.20 and -2.00 mV | tt | CI run, extracted core | met |
+| noise (stretch) | <= 15 nV/rtHz | 32.7 nV/rtHz (25.8 at best) | ss_hot | CI run | printed, not met |
+| hpf_narrow (stretch) | 4 to 20 kHz | 5.83 to 12.3 kHz | all | CI run | met |
 | model_bw, ctrl_*, flow_* | | not built yet | | | pending |
 
 signoff/pending holds what is not met or not built; CI prints it.
@@ -132,7 +131,7 @@ the last line is signed off. signoff/*.limits.toml are equal copies of the locke
 files in signoff/ add the cells, layouts, benches and the project's own rows; signoff/pending lists every
 row that is not met and every part that is not built yet, and CI prints it. The stage ends in SIGNOFF
 OPEN at best: every row that fails stands on the pending list, and it is not signed off. The drawn core
-alone passed (`SIGNOFF PASS pga_foa` in the CI run of 1ee9c29).
+alone passed (`SIGNOFF PASS pga_foa` in the CI run of 783b027).
 
 ## Tools
 
@@ -154,10 +153,11 @@ logic's input threshold, because a pulse clock puts four breakpoints a period in
 
 `.ci/run` installs its packages, builds every view from source, checks that the committed generated files
 equal the fresh ones, runs `make test`, signs off the drawn core and then the stage, prints
-signoff/pending and exits with the sign-offs' status. CI is over its aim of 30 minutes: with the
-extracted core (Magic extracts 961 devices, one per finger, and 2944 capacitors against 194 devices in
-the schematic) every transient of the stage takes about four times as long, and settle took more than
-30 minutes a corner in the CI run of 1ee9c29. The first cut's CI took 1005 s, the last one before the
-core was drawn 2453 s. Merging the fingers in the extracted netlist (signoff's `extracted` key takes a
-netlist of the project's own that matches the schematic) is the next step for CI's time; CI prints its
-time on its last lines.
+signoff/pending and exits with the sign-offs' status. CI is over its aim of 30 minutes: the CI run of
+783b027 took 4090 s on 8 cores (the stage's spec check 4041 s of it), with another worker's simulations
+sharing the cores for its first 13 minutes. The stage simulates the drawn core with Magic's parallel
+fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key; 162 MOS instances for 779 fingers),
+which brought it down from 6085 s finger by finger (CI run of 3504434); the longest runs left are
+hd3_codes (eleven stages; 44 minutes at ff_cold, where its operating point needs gmin stepping) and
+settle_tone (four sequenced stages over 16 us). The first cut's CI took 1005 s. CI prints its time on
+its last lines.

@@ -22,25 +22,27 @@ named; "every corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot.
 
 The first cut's review (DR11 to DR21) found it weak at start-up, with large signals, at mode changes and
 at the hot, low-supply corner. Each row gives the fix and the run that shows it. "CI run" is `.ci/run` on a
-clean clone of commit 1ee9c29 (pga_foa extracted from layout/pga_foa.tcl, every other block from its
-schematic), of which gain, ac_full, ac_min, idd, offset, hd3, noise, hpf, func and startup had finished at every corner, and stab at tt, ss_hot and ss_cold,
-when this was written (its settle runs hit the 30-minute time-out, and the rest had not finished);
-"signoff sim" names a single bench at named corners on the circuits named.
+clean clone of commit 783b027 (pga_foa extracted from layout/pga_foa.tcl with its parallel fingers merged,
+every other block from its schematic), which ran every bench at every corner and ended SIGNOFF OPEN with
+only the rows of parts not built yet failing; "signoff sim" names a single bench at named corners.
 
 | Finding | Fix | Run that shows it | Result |
 |---|---|---|---|
-| DR11: the stage stays dead after enable at low codes | pga_foa's start-up path MU1 to MU4 pulls the first-stage node down while the output common mode is below about 0.35 V, off in normal operation; hold switches MTH keep an off Cc unit's plates at its output | startup (codes 0 and 10, bw 1 and 15, from the en = 0 operating point, en with a 1 kOhm source) | 1.43 us at tt, 1.65 ss_hot, 1.75 ss_cold, 1.24 ff_cold and ff_hot (CI run, extracted core); 1.32 to 1.56 us on the schematic core (signoff sim startup, commit 6990475) |
-| DR12: the settle bench cannot fail on a dead or warm stage | each of four stages starts from a cold power-down; the settled window also needs the output common mode within 50 mV of vdd/2; codes 10, 5, 2 and 0 with +20, -20, -20 and +20 mV | settle | no figure on this tree: the CI run's settle hit the 30-minute time-out on the extracted core (the bench now allows 120 minutes) |
-| DR13: start-up outlasts the power-up count | the OTA's bias starts from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the slowest start-up on the extracted core, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | RESULT_DR13 |
-| DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.51 dB (ss_hot; tt 0.15), sequence loss -0.27 to 0.00 dB against the reference stage (CI run, extracted core); 1.12 dB at tt before the glide was shortened (docs/failures.md) |
-| DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | amplitude within 2% at tt (0.800 Vpp), ff_cold and ff_hot; at ss_hot and ss_cold stage d (code 0, bw 1) stopped at 0.78 Vpp and the post refused it (CI run): rows hd3, hd3_loop and hd3_code0_bw1 pending |
-| DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.15 kOhm (ss_cold; signoff sim wide_ron at every corner, schematic core, on the offset-loop branch before its merge) |
-| DR17: hd3's operating point converges only by the transient fallback | every node held by 1 TOhm to ground (rshunt, signoff/pga.toml [spice]): an off Cpn unit's bottom plate had only its switch's junction; the posts of hd3 and hd3_codes fail on "Transient op started" | hd3, hd3_codes | hd3_codes at ff_cold, which had fallen back to the transient operating point, converged without it and read -49.2 dBc (signoff sim hd3_codes, schematic core, commit after 53bb210); no fallback in the CI run's hd3 at any corner |
-| DR18: bandwidth ceiling at P and the collapse at ss_hot | Gm_dc injects into the OTA's folding nodes; the Cpn codes of tap 5 at 8 to 15 units from the cpn_search bench on the extracted core at every corner (docs/cpn_table.md) | ac_full (rows bw_full, peak_full, extracted core) | bw_full 9.95 MHz at ss_hot (tt 12.7, ss_cold 10.6, ff_hot 14.5, ff_cold 16.2), peak_full at most 0.46 dB (ff_hot): CI run, extracted core |
-| DR19: the hand-over freezes the signal's ripple | the wide path fades out over about 3 us (the glide) instead of switching off | settle_tone (full-scale 1 MHz tone at code 10, four tone phases at the hand-over, row settle_tone at most 10 us) | 4.60 us at tt (signoff sim settle_tone, schematic core, commit 53bb210); the other corners read 3.4 to 4.7 us before the glide was shortened and the power-up count raised |
-| DR20: HD3 misses at mid codes at ss_hot | the switched rppd attenuator ahead of the OTA on codes 0 to 4, Gm_dc off P, the OTA's common-mode loop holding P within 11 mV of vcm, and 40 to 76 uA in each folded branch | hd3_codes (every code, row hd3_codes at most -40 dBc); hd3 | worst -48.4 dBc at ss_hot and -47.2 at ss_cold (signoff sim hd3_codes, schematic core, commit 1cc89af, after the folded branches were widened from -21.2 dBc at code 5); not read on the extracted core |
+| DR11: the stage stays dead after enable at low codes | pga_foa's start-up path MU1 to MU4 pulls the first-stage node down while the output common mode is below about 0.35 V, off in normal operation; hold switches MTH keep an off Cc unit's plates at its output | startup (codes 0 and 10, bw 1 and 15, from the en = 0 operating point, en with a 1 kOhm source) | 1.40 us at tt, 1.62 ss_hot, 1.70 ss_cold, 1.23 ff_cold and ff_hot (CI run); row startup met |
+| DR12: the settle bench cannot fail on a dead or warm stage | each of four stages starts from a cold power-down; the settled window also needs the output common mode within 50 mV of vdd/2; codes 10, 5, 2 and 0 with +20, -20, -20 and +20 mV | settle | 4.37 to 5.66 us (ss_hot) at every corner (CI run); row settle met |
+| DR13: start-up outlasts the power-up count | the OTA's bias starts from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the extracted core's slowest start-up, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | slowest start-up 1.70 us at ss_cold (CI run), 1.56 times under the count |
+| DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.65 dB (ss_hot; tt 0.62) against 1 (CI run); it rose from 0.15 at tt when the glide was halved for settle_tone and the power-up count raised (the wide path fades later into func's first window); 1.12 dB at tt before the glide was first shortened (docs/failures.md) |
+| DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | every stage within 2% at every corner (CI run); stage d (code 0, bw 1) stopped at 0.78 Vpp at the ss corners until tap 1 took the 8-unit section (docs/failures.md) |
+| DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.17 kOhm (ss_cold, CI run) |
+| DR17: hd3's operating point converges only by the transient fallback | every node held by 1 TOhm to ground (rshunt, signoff/pga.toml [spice]): an off Cpn unit's bottom plate had only its switch's junction; the posts of hd3 and hd3_codes fail on "Transient op started" | hd3, hd3_codes | no fallback at any corner in the CI run; hd3_codes at ff_cold still needs gmin stepping and takes 44 minutes |
+| DR18: bandwidth ceiling at P and the collapse at ss_hot | Gm_dc injects into the OTA's folding nodes; the Cpn codes of tap 5 at 8 to 15 units from the cpn_search bench on the extracted core at every corner (docs/cpn_table.md) | ac_full (rows bw_full, peak_full, extracted core) | bw_full 9.57 MHz at ss_hot (tt 12.2, ss_cold 10.2, ff_hot 13.9, ff_cold 15.5), peak_full at most 0.40 dB (ff_hot), CI run; the rest of the Cpn table is still the first cut's (signoff/pending, cpn_table) |
+| DR19: the hand-over freezes the signal's ripple | the wide path fades out over about 5 us (the glide, MWR 0.15/15 um) instead of switching off | settle_tone (full-scale 1 MHz tone at code 10, four tone phases at the hand-over, row settle_tone at most 10 us) | 4.65 to 5.89 us (ss_hot) at every corner (CI run); 10.88 us at ff_cold with the glide twice as fast (CI run of 3504434; docs/failures.md) |
+| DR20: HD3 misses at mid codes at ss_hot | the switched rppd attenuator ahead of the OTA on codes 0 to 4, Gm_dc off P, the OTA's common-mode loop holding P near vcm, 33 to 76 uA in each folded branch with wider cascodes (R_P 2.39 MOhm at ss_hot) | hd3_codes (every code, row hd3_codes at most -40 dBc); hd3 | worst -50.0 dBc at ss_cold, -53.6 at ss_hot (CI run) |
 | DR21: the project wrote tools that the field and the sign-off command provide | cells/*.sch are the sources, edited in xschem; the Cc/Cpn search is the cpn_search bench through `signoff sim`, with no cache; one docs/ folder | the tree | scripts/schematics/, scripts/ngspice_run.py and the second documentation folder are gone |
 
 Stability (issue part 7): benches/stab.py cuts each loop with Tian's probe (a 0 V source in series and
 a 0 A source into the driving side, which keeps the DC point) and prints each loop's phase margin at
-codes 0 and 10, sections 1 and 15 and each single section at code 10: on the extracted core (signoff sim stab, circuits of commit 1ee9c29) the main loop reads 48.7 to 52.0 deg at ff_cold and ff_hot after the Miller code rose to units + 6 (31 deg at one unit before), but the OTA's common-mode loop reads 40.1 deg at ff_cold and 45.4 at ff_hot at code 10 with one unit (the CI run: pm_min 47.1 at tt, 51.2 ss_cold, 53.2 ss_hot), so the row stability is pending; on the schematic core before the Miller change that loop read 65 to 93 deg at every corner (commit 6990475).
+codes 0 and 10, sections 1 and 15 and each single section at code 10. In the CI run pm_min reads 47.1 deg
+at ff_cold (the integrator's common-mode loop), 48.6 at ff_hot (the main loop, code 10, one unit), 51.7
+at tt and 53.5 at the ss corners. The OTA's common-mode loop, 40.1 deg at ff_cold before, reads at least
+61 deg since its fast path was doubled (docs/failures.md, pga_ota).
