@@ -16,9 +16,10 @@ package pga_ctrl_pkg;
   // keeps a single unit, at the limit, so that the smallest setting exists.
   // Tap 1 (codes 0 and 6) takes the 8-unit section: at 1 MHz the FOA's input
   // error is vout * 2 pi f Cc / gm1, and 3 units against their 10 Miller units
-  // left 175 mVpp at X and -33 dBc of HD3 at code 0 (tt); 8 units with 15
-  // Miller units read -49.7 dBc at ss_hot, and fewer Miller units than that
-  // cost the main loop its margin at tap 1 (hd3, stab; docs/failures.md)
+  // read -36.8 dBc of HD3 at code 0 (tt) and fell short of 0.8 Vpp at the ss
+  // corners (CI run of 1ee9c29); 8 units with 15 Miller units read -47.1 dBc
+  // at ss_cold, and the main loop 53.9 deg at ff_cold (CI run of 783b027).
+  // Fewer Miller units cost the main loop its margin (docs/failures.md)
   function automatic logic [3:0] min_sections(input logic [2:0] tap);
     case (tap)
       3'd0:    return 4'd4;
@@ -63,8 +64,8 @@ package pga_ctrl_pkg;
     // bench on the extracted core at every corner (make cpn, from run 36 of the list it then
     // had; docs/cpn_table.md). The other entries are the first cut's, picked at tt with the
     // Miller code at units - 1, and are not yet searched at every corner (signoff/pending,
-    // cpn_table). Tap 1 at 8 units keeps its Cpn 6: against 15 it reads 3 dB less HD3 at ss_hot
-    // and ss_cold at about the same main-loop margin (47.9 and 48.6 deg at ff_cold and ff_hot)
+    // cpn_table). Tap 1 at 8 units keeps its Cpn 6: against 15 it read 3 dB less HD3 at ss_hot
+    // and ss_cold at about the same main-loop margin (scratch runs, docs/failures.md)
     case ({tap, group})
       {3'd0, 3'd2}: tune = {4'd10, 4'd0};
       {3'd0, 3'd3}: tune = {4'd7, 4'd9};

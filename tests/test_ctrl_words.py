@@ -1,14 +1,12 @@
-"""The static control words (benches/ctrl_words.spice) against pga_ctrl, and the words that the rows rely on."""
+"""The words that the rows rely on, in the static control words (benches/ctrl_words.spice, written from
+pga_ctrl by make words; CI checks the committed file against a fresh one)."""
 
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-SOURCES = ["rtl/pga_ctrl_pkg.sv", "rtl/pga_ctrl.sv", "scripts/ctrl_words.sv"]
 WORD = re.compile(r"^\* gain code (\d+), bw (\d+): att (\d), tap (\d{6}), sec (\d{4}), cc (\d{4}), cpn (\d{4})$")
 
 
@@ -27,16 +25,6 @@ def words(text):
 def committed():
     with open(os.path.join(ROOT, "benches", "ctrl_words.spice")) as handle:
         return handle.read()
-
-
-def test_committed_words_are_those_of_the_rtl(committed, tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.skip("no iverilog")
-    (tmp_path / "benches").mkdir()
-    vvp = tmp_path / "words.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [os.path.join(ROOT, s) for s in SOURCES], check=True)
-    subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, check=True, capture_output=True)
-    assert (tmp_path / "benches" / "ctrl_words.spice").read_text() == committed, "run make words"
 
 
 def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):

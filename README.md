@@ -101,10 +101,10 @@ figure is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot unless a corner
 | settle_tone | <= 10 us | 5.89 us (tt 5.20, ff_cold 4.65) | ss_hot | CI run, extracted core | met |
 | function, function_tt | <= 1 dB | 0.65 dB (tt 0.62) | ss_hot | CI run, extracted core | met |
 | ota_rout (own row) | >= 2 MOhm | 2.39 MOhm | ss_hot | CI run, OTA alone (schematic) | met |
-| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm; 17.1 mV; 1.06 mV | | CI run | met |
+| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm (switches alone, schematic); 17.1 mV; 1.06 mV (stage, extracted core) | | CI run | met |
 | offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 2.20 and -2.00 mV | tt | CI run, extracted core | met |
-| noise (stretch) | <= 15 nV/rtHz | 32.7 nV/rtHz (25.8 at best) | ss_hot | CI run | printed, not met |
-| hpf_narrow (stretch) | 4 to 20 kHz | 5.83 to 12.3 kHz | all | CI run | met |
+| noise (stretch) | <= 15 nV/rtHz | 32.7 nV/rtHz (25.8 at best) | ss_hot | CI run, extracted core | printed, not met |
+| hpf_narrow (stretch) | 4 to 20 kHz | 5.83 to 12.3 kHz | all | CI run, extracted core | met |
 | model_bw, ctrl_*, flow_* | | not built yet | | | pending |
 
 signoff/pending holds what is not met or not built; CI prints it.

@@ -101,9 +101,9 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the search on the extracted core took about 7 minutes a run, 25 minutes for one run at tt | the operating point of sixteen extracted stages needs gmin stepping, slower with the helpers' runs sharing the cores | this session searched tap 5 at 8 to 15 units only (runs 36 to 38); the whole table stays a make target, pending |
 | stability 40.1 deg at ff_cold (the OTA's common-mode loop, code 10, one unit, extracted core; 45.4 at ff_hot) | the OTA's own loop: its slow path handed over to the fast one only at about 11 MHz, where P's common-mode pole (2 MHz on the extracted core) had already turned the phase (pga_ota table above) | pga_ota's fast path at twice its gain (MCM 8/1 um, fixed sinks 33 uA): 61.1 deg at ff_cold, 66.2 at ff_hot; those figures came from the first merged extraction, which overstated the junction areas (row below: the main loop then read 41.7 to 42.5 deg); in the CI run of 783b027 the OTA's loop reads 60.7 deg at ff_cold and stability is met, 47.1 deg at worst |
 | hd3's stage d (code 0, bw 1: 3 units, 10 Miller units) stopped at 0.78 Vpp at ss_hot and ss_cold, and read -36.8 dBc at tt (extracted core) | the FOA's input error at 1 MHz, vout * 2 pi f Cc / gm1: with Cc at 10 units against 3 units of gm1, X carried 175 mVpp at tt and the pairs compressed; the same 3 units read -55.0 dBc (X 59 mVpp) with the old Miller code 2, so the class-A sinks were not the limit (scratch stage-d bench, extracted core) | tap 1 takes the 8-unit section at its smallest setting (pga_ctrl_pkg::min_sections), Miller code 14, Cpn 6: hd3_code0_bw1 -54.0 dBc at tt, -49.7 ss_hot, -47.0 ss_cold, -58.2 ff_cold, -59.2 ff_hot; main loop at g0_bw1 49.9, 47.9 and 48.6 deg at tt, ff_cold, ff_hot (hd3, stab) |
-| attempt: a lower Miller code at tap 1's 3 units (codes 2 to 6) | HD3 -48.7, -43.7, -38.2 dBc at ss_hot for codes 2, 4, 6, but the main loop at g0_bw1 fell to 32.4 to 41.3 deg at ff_hot and 33.1 to 41.1 at ff_cold (scratch copy of stab at one word): tap 1's higher feedback factor needs the Miller units | not taken |
-| attempt: more units at tap 1 with the Miller code held at 9 (5, 7, 8 units) | HD3 -44.7, -49.2, -50.1 dBc at ss_hot, main loop 43.8, 43.8, 45.0 deg at ff_hot (44.0, 44.7, 46.1 at ff_cold): more units raise the crossover as fast as gm1, so the margin stays short | not taken; with 8 units the rule's code 14 holds 48.6 deg |
-| attempt: 8 units at tap 1 with fewer Miller units (code 6) and with Cpn 15 | code 6: -51.2 dBc at ss_hot but 43.8 deg at ff_hot; Cpn 15 with code 14: 48.3 to 48.6 deg but -46.5 dBc at ss_hot and -43.9 at ss_cold, against -49.7 and -47.0 with Cpn 6 | not taken; codes 11 and 13 (Cpn 15) read -49.0 and -47.5 dBc at ss_hot with 46.5 and 47.6 deg at ff_hot; code 14 is the rule's own |
+| attempt (its margins read on the first merged extraction, about 6 deg low at the fast corners; see the merged-extraction row): a lower Miller code at tap 1's 3 units (codes 2 to 6) | HD3 -48.7, -43.7, -38.2 dBc at ss_hot for codes 2, 4, 6, but the main loop at g0_bw1 fell to 32.4 to 41.3 deg at ff_hot and 33.1 to 41.1 at ff_cold (scratch copy of stab at one word): tap 1's higher feedback factor needs the Miller units | not taken |
+| attempt (its margins read on the first merged extraction, about 6 deg low at the fast corners; see the merged-extraction row): more units at tap 1 with the Miller code held at 9 (5, 7, 8 units) | HD3 -44.7, -49.2, -50.1 dBc at ss_hot, main loop 43.8, 43.8, 45.0 deg at ff_hot (44.0, 44.7, 46.1 at ff_cold): more units raise the crossover as fast as gm1, so the margin stays short | not taken; with 8 units the rule's code 14 holds 48.6 deg |
+| attempt (its margins read on the first merged extraction, about 6 deg low at the fast corners; see the merged-extraction row): 8 units at tap 1 with fewer Miller units (code 6) and with Cpn 15 | code 6: -51.2 dBc at ss_hot but 43.8 deg at ff_hot; Cpn 15 with code 14: 48.3 to 48.6 deg but -46.5 dBc at ss_hot and -43.9 at ss_cold, against -49.7 and -47.0 with Cpn 6 | not taken; codes 11 and 13 (Cpn 15) read -49.0 and -47.5 dBc at ss_hot with 46.5 and 47.6 deg at ff_hot; code 14 is the rule's own |
 | CI took 6085 s (CI run of 3504434): each stage transient on the extracted core took four to five times its schematic time | Magic extracts one device per finger, 779 transistors for the schematic's 162 | the stage simulates Magic's extraction with parallel fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key): startup at tt in 1 min 45 s against 4 min 49 s, the same 1.434 us |
 | on the first merged extraction stab's main loop at code 10, one unit, read 42.8 deg at ff_hot against 48.7 finger by finger | Magic gives the whole junction area of a shared drain or source to one finger, and the merged instance multiplied that by its M (the kit's models also add their pre-layout overlap estimate unless pre_layout=0) | ext2spice -d spreads each node's junction area over its devices, and every MOS carries pre_layout=0: 49.1 deg |
 
