@@ -1,0 +1,470 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench of pga_ctrl at the 26 MHz reference. Every expectation is written here from
+// README.md ("Control logic") and architecture.md section 2 (the pga_ctrl row), never from the
+// package's functions. Inputs change a quarter period after a rising edge and the outputs are read
+// there too, so nothing moves at an edge. Prints "checks = N" and "failures = M", and a line for each
+// failed check.
+module ctrl_tb;
+
+  localparam realtime PERIOD  = 1000.0 / 26.0;   // ns
+  localparam realtime QUARTER = PERIOD / 4.0;
+  // README: dc_rst holds the integrator for 70 clocks from enable (POWERUP_CYCLES = 69)
+  localparam int      RST_CLOCKS = 70;
+  // README: en follows rx_en through the two-flip-flop synchroniser and the output register
+  localparam int      EN_DELAY = 3;
+
+  // inputs
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       rx_en;
+  logic [3:0] gain;
+  logic [3:0] bw;
+  logic [7:0] wide_cnt;
+
+  // pga_ctrl's outputs: the control lines of the stage; the real-number model attaches here
+  wire       en;
+  wire       dc_rst;
+  wire       dc_wide;
+  wire       att;
+  wire [5:0] tap;
+  wire [3:0] sec;
+  wire [3:0] cc;
+  wire [3:0] cpn;
+
+  pga_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .rx_en(rx_en), .gain(gain), .bw(bw), .wide_cnt(wide_cnt),
+    .en(en), .dc_rst(dc_rst), .dc_wide(dc_wide), .att(att), .tap(tap), .sec(sec), .cc(cc), .cpn(cpn)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  int checks   = 0;
+  int failures = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %.3f us: %s", $realtime / 1000.0, what);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // expected decodes, from README's port table
+  // ---------------------------------------------------------------------------------------------
+
+  // codes above 10 are taken as 10
+  function automatic int clamp(input int code);
+    return code > 10 ? 10 : code;
+  endfunction
+
+  // codes 5 to 10 take taps 0 to 5; codes 0 to 4 take taps 1 to 5 behind the attenuator
+  function automatic int tap_of(input int code);
+    int c = clamp(code);
+    return c >= 5 ? c - 5 : c + 1;
+  endfunction
+
+  function automatic bit att_of(input int code);
+    return clamp(code) <= 4;
+  endfunction
+
+  // least FOA units for taps 0 to 5: 4, 8, 3, 2, 2, 1
+  int least_units [6] = '{4, 8, 3, 2, 2, 1};
+
+  // the larger of bw (0 taken as 1) and the least count for the tap
+  function automatic int sec_of(input int code, input int units);
+    int wanted = units == 0 ? 1 : units;
+    int least  = least_units[tap_of(code)];
+    return wanted > least ? wanted : least;
+  endfunction
+
+  // Miller code: units + 6, at most 15
+  function automatic int cc_of(input int code, input int units);
+    int s = sec_of(code, units);
+    return s + 6 > 15 ? 15 : s + 6;
+  endfunction
+
+  // Cpn code for each tap and section group (1, 2-3, 4-7, 8-14, 15 units), the table as reviewed:
+  // tap 5 at 8 to 15 units from the cpn_search bench (docs/cpn_table.md), the rest the first cut's;
+  // -1 marks a group that the tap's least count never reaches
+  int cpn_table [6][5] = '{
+    '{-1, -1,  0,  9,  4},   // tap 0 (code 5), 4 units at least
+    '{-1, -1, -1,  6,  3},   // tap 1 (codes 0 and 6), 8 units at least
+    '{-1, 11,  8,  4,  2},   // tap 2 (codes 1 and 7)
+    '{-1, 12,  6,  2,  1},   // tap 3 (codes 2 and 8)
+    '{-1,  8,  3,  1,  0},   // tap 4 (codes 3 and 9)
+    '{13,  5,  2,  3,  4}    // tap 5 (codes 4 and 10)
+  };
+
+  function automatic int group_of(input int units);
+    if (units <= 1)  return 0;
+    if (units <= 3)  return 1;
+    if (units <= 7)  return 2;
+    if (units <= 14) return 3;
+    return 4;
+  endfunction
+
+  function automatic int cpn_of(input int code, input int units);
+    return cpn_table[tap_of(code)][group_of(sec_of(code, units))];
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // clocking and a trace of the sequencing outputs, one entry a clock
+  // ---------------------------------------------------------------------------------------------
+
+  int cyc = 0;                 // rising edges so far
+  bit tr_en      [0:8191];
+  bit tr_rst     [0:8191];
+  bit tr_wide    [0:8191];
+  logic [5:0] tr_tap [0:8191];
+
+  // a rising edge, then a quarter period: the outputs of that edge are read and the inputs may change
+  task automatic clocks(input int n);
+    repeat (n) begin
+      @(posedge clk);
+      #(QUARTER);
+      cyc++;
+      if (cyc > 8191) $fatal(1, "ctrl_tb: trace full");
+      tr_en[cyc]   = en;
+      tr_rst[cyc]  = dc_rst;
+      tr_wide[cyc] = dc_wide;
+      tr_tap[cyc]  = tap;
+    end
+  endtask
+
+  localparam int EN = 0, RST = 1, WIDE = 2;
+
+  function automatic bit trace(input int which, input int i);
+    if (which == EN)  return tr_en[i];
+    if (which == RST) return tr_rst[i];
+    return tr_wide[i];
+  endfunction
+
+  // first clock at or after 'from' (up to 'upto') at which the signal reads 'value'; -1 if none
+  function automatic int first(input int which, input bit value, input int from, input int upto);
+    int i;
+    for (i = from; i <= upto; i++)
+      if (trace(which, i) == value) return i;
+    return -1;
+  endfunction
+
+  // clocks for which the signal stays at 'value' from 'from' on (up to 'upto')
+  function automatic int run(input int which, input bit value, input int from, input int upto);
+    int i;
+    i = from;
+    while (i <= upto && trace(which, i) == value) i++;
+    return i - from;
+  endfunction
+
+  // all of dc_rst, dc_wide stay 0 while en is 0, and never both 1, over clocks a to b
+  task automatic check_exclusive(input int a, input int b, input string where);
+    int bad = 0;
+    for (int i = a; i <= b; i++)
+      if ((tr_rst[i] && tr_wide[i]) || (!tr_en[i] && (tr_rst[i] || tr_wide[i]))) bad++;
+    check(bad == 0, $sformatf("%s: dc_rst and dc_wide both high, or high without en, on %0d clocks", where, bad));
+  endtask
+
+  task automatic check_all_zero(input string where);
+    check(en === 1'b0,      $sformatf("%s: en %b, expected 0", where, en));
+    check(dc_rst === 1'b0,  $sformatf("%s: dc_rst %b, expected 0", where, dc_rst));
+    check(dc_wide === 1'b0, $sformatf("%s: dc_wide %b, expected 0", where, dc_wide));
+    check(att === 1'b0,     $sformatf("%s: att %b, expected 0", where, att));
+    check(tap === 6'd0,     $sformatf("%s: tap %b, expected 0", where, tap));
+    check(sec === 4'd0,     $sformatf("%s: sec %b, expected 0", where, sec));
+    check(cc === 4'd0,      $sformatf("%s: cc %b, expected 0", where, cc));
+    check(cpn === 4'd0,     $sformatf("%s: cpn %b, expected 0", where, cpn));
+  endtask
+
+  task automatic check_word(input int code, input int units, input string where);
+    int t = tap_of(code);
+    check(att === att_of(code),
+          $sformatf("%s: gain %0d bw %0d: att %b, expected %0d", where, code, units, att, att_of(code)));
+    check(tap === 6'(1 << t),
+          $sformatf("%s: gain %0d bw %0d: tap %b, expected tap %0d one-hot", where, code, units, tap, t));
+    check(sec === 4'(sec_of(code, units)),
+          $sformatf("%s: gain %0d bw %0d: sec %0d, expected %0d", where, code, units, sec, sec_of(code, units)));
+    check(cc === 4'(cc_of(code, units)),
+          $sformatf("%s: gain %0d bw %0d: cc %0d, expected %0d", where, code, units, cc, cc_of(code, units)));
+    check(cpn_of(code, units) >= 0 && cpn === 4'(cpn_of(code, units)),
+          $sformatf("%s: gain %0d bw %0d: cpn %0d, expected %0d", where, code, units, cpn, cpn_of(code, units)));
+  endtask
+
+  // rx_en from low to high with wide_cnt w: en after the synchroniser, dc_rst for the power-up count,
+  // then dc_wide for w clocks (none for w = 0), then the narrow phase. Returns the clock of the last
+  // wide clock (or the last dc_rst clock when w = 0)
+  task automatic power_up(input int w, input string where, output int last);
+    int rise, en_at, rst_at, rst_len, wide_at, wide_len, span;
+    wide_cnt = 8'(w);
+    rx_en    = 1'b1;
+    rise     = cyc;                         // rx_en rose after this clock
+    span     = EN_DELAY + RST_CLOCKS + w + 12;
+    clocks(span);
+    en_at   = first(EN, 1, rise + 1, cyc);
+    check(en_at == rise + EN_DELAY,
+          $sformatf("%s: en rose %0d clocks after rx_en, expected %0d", where, en_at - rise, EN_DELAY));
+    check(run(EN, 1, en_at, cyc) == cyc - en_at + 1, $sformatf("%s: en fell with rx_en high", where));
+    rst_at  = first(RST, 1, rise + 1, cyc);
+    check(rst_at == en_at, $sformatf("%s: dc_rst rose at clock %0d, en at %0d; expected together", where, rst_at - rise, en_at - rise));
+    rst_len = run(RST, 1, rst_at, cyc);
+    check(rst_len == RST_CLOCKS, $sformatf("%s: dc_rst high for %0d clocks, expected %0d", where, rst_len, RST_CLOCKS));
+    if (w == 0) begin
+      check(first(WIDE, 1, rise + 1, cyc) == -1, $sformatf("%s: dc_wide rose with wide_cnt 0", where));
+      last = rst_at + rst_len - 1;
+    end else begin
+      wide_at  = first(WIDE, 1, rise + 1, cyc);
+      check(wide_at == rst_at + rst_len,
+            $sformatf("%s: dc_wide rose %0d clocks after dc_rst fell, expected at once", where, wide_at - (rst_at + rst_len)));
+      wide_len = run(WIDE, 1, wide_at, cyc);
+      check(wide_len == w, $sformatf("%s: dc_wide high for %0d clocks, expected wide_cnt %0d", where, wide_len, w));
+      last = wide_at + wide_len - 1;
+    end
+    // the narrow phase: en alone until the end of the span
+    check(run(RST, 0, last + 1, cyc) == cyc - last && run(WIDE, 0, last + 1, cyc) == cyc - last,
+          $sformatf("%s: dc_rst or dc_wide high in the narrow phase", where));
+    check_exclusive(rise + 1, cyc, where);
+  endtask
+
+  // rx_en low until en, dc_rst and dc_wide are all 0
+  task automatic power_down(input string where);
+    int fall, en_off;
+    rx_en = 1'b0;
+    fall  = cyc;
+    clocks(EN_DELAY + 2);
+    en_off = first(EN, 0, fall + 1, cyc);
+    check(en_off == fall + EN_DELAY,
+          $sformatf("%s: en fell %0d clocks after rx_en, expected %0d", where, en_off - fall, EN_DELAY));
+    check(tr_rst[cyc] == 0 && tr_wide[cyc] == 0, $sformatf("%s: dc_rst or dc_wide left high with en low", where));
+    check_exclusive(fall + 1, cyc, where);
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+
+  initial begin
+    int last, stp, tap_at, wide_at, wide_len, mark, en_at;
+
+    // ---- reset: every output 0 with the inputs active and the clock running
+    rst_n    = 1'b0;
+    rx_en    = 1'b1;
+    gain     = 4'd7;
+    bw       = 4'd5;
+    wide_cnt = 8'd20;
+    clocks(4);
+    check_all_zero("in reset, inputs active");
+
+    // ---- release with rx_en already high: the synchroniser starts from 0
+    rst_n = 1'b1;
+    mark = cyc;
+    clocks(EN_DELAY + 1);
+    en_at = first(EN, 1, mark + 1, cyc);
+    check(en_at == mark + EN_DELAY,
+          $sformatf("release with rx_en high: en rose %0d clocks after the release, expected %0d", en_at - mark, EN_DELAY));
+    check_word(7, 5, "after release");
+
+    // ---- asynchronous reset between edges: the outputs fall at once, before the next edge
+    rst_n = 1'b0;
+    #(1);
+    check_all_zero("reset asserted between edges");
+    clocks(2);
+    check_all_zero("reset held, two clocks");
+    rx_en = 1'b0;
+    clocks(1);
+    rst_n = 1'b1;
+    clocks(3);
+    check(en === 1'b0, "out of reset with rx_en low: en high");
+    check(dc_rst === 1'b0 && dc_wide === 1'b0, "out of reset with rx_en low: dc_rst or dc_wide high");
+    // the decodes follow the inputs while en is 0
+    check_word(7, 5, "out of reset, rx_en low");
+
+    // ---- power-up with the sequenced benches' wide_cnt, then the narrow phase
+    gain = 4'd10;
+    bw   = 4'd15;
+    clocks(1);
+    power_up(160, "power-up, wide_cnt 160", last);
+    check_word(10, 15, "narrow phase");
+
+    // ---- a gain step in the narrow phase: the tap moves at the next edge, then dc_wide for wide_cnt clocks
+    gain = 4'd7;
+    stp = cyc;
+    clocks(160 + 10);
+    tap_at = stp + 1;
+    check(tr_tap[tap_at] === 6'b000100 && tr_tap[stp] === 6'b100000,
+          $sformatf("gain step 10 to 7: tap %b then %b, expected 100000 then 000100 at the next edge", tr_tap[stp], tr_tap[tap_at]));
+    wide_at = first(WIDE, 1, stp + 1, cyc);
+    check(wide_at == tap_at + 1,
+          $sformatf("gain step 10 to 7: dc_wide rose %0d clocks after the step, expected 2", wide_at - stp));
+    wide_len = run(WIDE, 1, wide_at, cyc);
+    check(wide_len == 160, $sformatf("gain step 10 to 7: dc_wide high for %0d clocks, expected 160", wide_len));
+    check(first(RST, 1, stp + 1, cyc) == -1, "gain step 10 to 7: dc_rst rose");
+    check(run(EN, 1, stp + 1, cyc) == cyc - stp, "gain step 10 to 7: en fell");
+    check_word(7, 15, "after the gain step");
+
+    // ---- a gain step in the middle of the wide phase restarts its count
+    gain = 4'd3;
+    stp = cyc;
+    clocks(40);
+    check(tr_wide[cyc] === 1'b1, "second stp: no wide phase");
+    gain = 4'd4;                                 // 40 clocks into the wide phase
+    stp = cyc;
+    clocks(160 + 10);
+    wide_len = run(WIDE, 1, stp - 38, cyc);     // from inside the first wide phase on
+    check(first(WIDE, 0, stp - 38, cyc) == stp + 1 + 160 + 1,
+          $sformatf("step in the wide phase: dc_wide fell %0d clocks after the step, expected 162", first(WIDE, 0, stp - 38, cyc) - stp));
+    check(run(WIDE, 1, stp - 38, stp + 161) == 200,
+          "step in the wide phase: dc_wide dropped before the restarted count ended");
+    check_word(4, 15, "after a step in the wide phase");
+
+    // ---- gain codes that clamp to the same code are no stp: 10, 11, 15, 12 give no wide phase
+    gain = 4'd10;
+    clocks(170);                                  // a real step (4 to 10): its wide phase ends
+    check(tr_wide[cyc] === 1'b0, "step 4 to 10: wide phase still on after 170 clocks");
+    stp = cyc;
+    gain = 4'd11;
+    clocks(3);
+    gain = 4'd15;
+    clocks(3);
+    gain = 4'd12;
+    clocks(3);
+    check(first(WIDE, 1, stp + 1, cyc) == -1, "gain 10 to 11, 15 and 12: dc_wide rose for codes clamped to 10");
+    check_word(12, 15, "gain 12");
+
+    // ---- a bw change alone is no gain stp
+    stp = cyc;
+    bw   = 4'd2;
+    clocks(4);
+    check(first(WIDE, 1, stp + 1, cyc) == -1, "bw change: dc_wide rose");
+    check_word(12, 2, "bw 2");
+
+    // ---- rx_en dropping: from the narrow phase, then in the middle of power-up and of the wide phase
+    power_down("rx_en low in the narrow phase");
+    clocks(5);
+    check_word(12, 2, "rx_en low");
+    wide_cnt = 8'd30;
+    rx_en = 1'b1;
+    mark = cyc;
+    clocks(EN_DELAY + 30);                        // 30 clocks into power-up
+    check(tr_rst[cyc] === 1'b1, "mid power-up: dc_rst low");
+    power_down("rx_en low in power-up");
+    check(first(WIDE, 1, mark + 1, cyc) == -1, "rx_en low in power-up: dc_wide rose");
+    clocks(3);
+    power_up(30, "power-up after an interrupted one", last);
+    gain = 4'd1;                                  // into a wide phase, then rx_en low within it
+    clocks(10);
+    check(tr_wide[cyc] === 1'b1, "before dropping rx_en in the wide phase: dc_wide low");
+    power_down("rx_en low in the wide phase");
+    clocks(3);
+    power_up(30, "power-up after an interrupted wide phase", last);
+
+    // ---- rx_en glitches. High for less than a clock, between edges: not seen
+    power_down("before the glitches");
+    clocks(3);
+    mark = cyc;
+    #(2.0);
+    rx_en = 1'b1;
+    #(5.0);
+    rx_en = 1'b0;
+    clocks(EN_DELAY + 5);
+    check(first(EN, 1, mark + 1, cyc) == -1, "rx_en pulse of 5 ns between edges: en rose");
+    // high for one clock, across one edge: the synchroniser passes it as one clock of en and dc_rst,
+    // and nothing is left of the sequence
+    mark = cyc;
+    rx_en = 1'b1;
+    clocks(1);
+    rx_en = 1'b0;
+    clocks(EN_DELAY + 5);
+    en_at = first(EN, 1, mark + 1, cyc);
+    check(en_at == mark + EN_DELAY && run(EN, 1, en_at, cyc) == 1,
+          $sformatf("one-clock rx_en glitch: en from clock %0d for %0d clocks, expected clock %0d for 1",
+                    en_at - mark, run(EN, 1, en_at, cyc), EN_DELAY));
+    check(first(RST, 1, mark + 1, cyc) == en_at && run(RST, 1, en_at, cyc) == 1,
+          "one-clock rx_en glitch: dc_rst not one clock with en");
+    check(first(WIDE, 1, mark + 1, cyc) == -1, "one-clock rx_en glitch: dc_wide rose");
+    check_exclusive(mark + 1, cyc, "one-clock rx_en glitch");
+    // the next enable runs the whole power-up count
+    power_up(8, "power-up after a one-clock glitch", last);
+    // rx_en low for one clock in the narrow phase: en drops for one clock, and power-up starts again
+    mark = cyc;
+    rx_en = 1'b0;
+    clocks(1);
+    rx_en = 1'b1;
+    clocks(EN_DELAY + RST_CLOCKS + 8 + 5);
+    check(first(EN, 0, mark + 1, cyc) == mark + EN_DELAY && run(EN, 0, mark + EN_DELAY, cyc) == 1,
+          "one-clock rx_en drop: en not low for one clock after the synchroniser");
+    check(run(RST, 1, mark + EN_DELAY + 1, cyc) == RST_CLOCKS,
+          $sformatf("one-clock rx_en drop: dc_rst for %0d clocks after it, expected %0d",
+                    run(RST, 1, mark + EN_DELAY + 1, cyc), RST_CLOCKS));
+    check(run(WIDE, 1, mark + EN_DELAY + 1 + RST_CLOCKS, cyc) == 8,
+          "one-clock rx_en drop: no full wide phase after the new power-up");
+
+    // ---- wide_cnt at its ends: 0 (no wide phase, also on a gain stp), 1 and 255
+    power_down("before wide_cnt 0");
+    clocks(2);
+    power_up(0, "power-up, wide_cnt 0", last);
+    stp = cyc;
+    gain = 4'd9;
+    clocks(10);
+    check(first(WIDE, 1, stp + 1, cyc) == -1, "gain step with wide_cnt 0: dc_wide rose");
+    check(first(RST, 1, stp + 1, cyc) == -1, "gain step with wide_cnt 0: dc_rst rose");
+    power_down("before wide_cnt 1");
+    clocks(2);
+    power_up(1, "power-up, wide_cnt 1", last);
+    stp = cyc;
+    gain = 4'd8;
+    clocks(6);
+    wide_at = first(WIDE, 1, stp + 1, cyc);
+    check(wide_at == stp + 2 && run(WIDE, 1, wide_at, cyc) == 1,
+          "gain step with wide_cnt 1: dc_wide not one clock, two edges after the step");
+    power_down("before wide_cnt 255");
+    clocks(2);
+    power_up(255, "power-up, wide_cnt 255", last);
+
+    // ---- a gain step during power-up: the power-up count and the wide phase after it stand
+    power_down("before a step in power-up");
+    clocks(2);
+    wide_cnt = 8'd16;
+    rx_en    = 1'b1;
+    mark   = cyc;
+    clocks(20);
+    gain = 4'd2;
+    clocks(EN_DELAY + RST_CLOCKS + 16 + 10 - 20);
+    en_at = first(EN, 1, mark + 1, cyc);
+    check(run(RST, 1, en_at, cyc) == RST_CLOCKS,
+          $sformatf("gain step in power-up: dc_rst for %0d clocks, expected %0d", run(RST, 1, en_at, cyc), RST_CLOCKS));
+    check(run(WIDE, 1, en_at + RST_CLOCKS, cyc) == 16,
+          $sformatf("gain step in power-up: dc_wide for %0d clocks, expected 16", run(WIDE, 1, en_at + RST_CLOCKS, cyc)));
+    check_word(2, 2, "after a step in power-up");
+
+    // ---- every gain code (0 to 15) at every bw (0 to 15): att, one-hot tap, sections, Cc and Cpn
+    wide_cnt = 8'd0;
+    for (int code = 0; code < 16; code++) begin
+      for (int units = 0; units < 16; units++) begin
+        gain = 4'(code);
+        bw   = 4'(units);
+        clocks(1);
+        check_word(code, units, "decode");
+        check($onehot(tap), $sformatf("decode: gain %0d bw %0d: tap %b not one-hot", code, units, tap));
+      end
+    end
+
+    // ---- reset in the narrow phase: everything to 0 at once and while it is held
+    clocks(2);
+    check(en === 1'b1, "before the last reset: en low");
+    rst_n = 1'b0;
+    #(1);
+    check_all_zero("reset in the narrow phase");
+    clocks(3);
+    check_all_zero("reset held in the narrow phase");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // a hang stops the run without figures
+  initial begin
+    #(PERIOD * 20000);
+    $display("ctrl_tb: timed out");
+    $fatal(1);
+  end
+
+endmodule

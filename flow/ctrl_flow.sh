@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# ctrl_flow: pga_ctrl through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2)
+# to a routed design, then OpenSTA on it at the slow and fast library corners, one at a time, with a
+# 5% derate. Works in $SIGNOFF_DIR (build/ctrl_flow without it): the flow writes its objects, logs,
+# reports and results under orfs/ there and nothing in the repo. Prints violations (detailed
+# router's DRC report plus the antenna check after routing), setup_slack_ns and hold_slack_ns.
+# NUM_CORES sets the flow's threads (2 by default).
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${SIGNOFF_DIR:-$root/build/ctrl_flow}
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+export TMPDIR=/tmp
+work=$out/orfs
+results=$work/results/ihp-sg13g2/pga_ctrl/base
+reports=$work/reports/ihp-sg13g2/pga_ctrl/base
+libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
+
+# every run from the RTL: no earlier result is reused
+rm -rf "$work"
+mkdir -p "$work"
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+     NUM_CORES="${NUM_CORES:-2}" finish > "$out/flow.log" 2>&1; then
+  tail -40 "$out/flow.log"
+  echo "ctrl_flow: the flow stopped (flow.log, logs in $work/logs)" >&2
+  exit 1
+fi
+grep -E "^(Log|[0-9]_[0-9a-z_]+) " "$out/flow.log" | tail -30 || true
+
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    fast) lib=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+  esac
+  if ! LIB=$lib RESULTS=$results sta -no_splash -exit "$root/flow/final_sta.tcl" > "$out/sta_$corner.log" 2>&1; then
+    tail -20 "$out/sta_$corner.log"
+    echo "ctrl_flow: OpenSTA failed at the $corner corner (sta_$corner.log)" >&2
+    exit 1
+  fi
+  grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /"
+done
+
+python3 "$root/flow/flow_figures.py" "$reports/5_route_drc.rpt" "$reports/drt_antennas.log" \
+  "$out/sta_slow.log" "$out/sta_fast.log"

@@ -1,0 +1,107 @@
+"""Figures of the ctrl_flow bench from the flow's reports and the final OpenSTA runs.
+
+violations: the detailed router's DRC report (5_route_drc.rpt, one "violation type:" entry a
+violation; empty when clean) plus the antenna checker's report after detailed routing
+(drt_antennas.log, its net and pin violation counts). setup_slack_ns, hold_slack_ns: the worst of
+"worst slack max/min" over the OpenSTA logs given, one a corner. Any report missing, unreadable or
+without the lines expected stops it with an error.
+
+    python3 flow/flow_figures.py DRC_REPORT ANTENNA_REPORT STA_LOG...
+"""
+
+import re
+import sys
+
+
+class ReportError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}")
+
+
+def drc_violations(text, path="DRC report"):
+    """Entries of the detailed router's DRC report: each starts with "violation type:", and its
+    further lines (srcs, bbox, ...) are indented; anything else is a garbled report."""
+    count = 0
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("violation type:"):
+            count += 1
+        elif count == 0 or not line[0].isspace():
+            raise ReportError(f"{path}: unexpected line {line.strip()[:60]!r}")
+    return count
+
+
+ANTENNA = re.compile(r"\[(?:INFO|WARNING) ANT-000([12])\] Found (\d+) (net|pin) violations\.")
+
+
+def antenna_violations(text, path="antenna report"):
+    """Net plus pin violations that check_antennas reported; both counts must be there."""
+    found = {}
+    for kind_code, number, kind in ANTENNA.findall(text):
+        found[kind] = int(number)
+    if set(found) != {"net", "pin"}:
+        raise ReportError(f"{path}: no net and pin violation counts")
+    return found["net"] + found["pin"]
+
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
+
+
+def worst_slacks(text, path="STA log"):
+    """(setup, hold) worst slack in ns from one OpenSTA log."""
+    slacks = {}
+    for kind, value in SLACK.findall(text):
+        if kind in slacks:
+            raise ReportError(f"{path}: more than one worst {kind} slack")
+        try:
+            slacks[kind] = float(value)
+        except ValueError:
+            raise ReportError(f"{path}: worst {kind} slack {value!r} is not a number")
+        if slacks[kind] != slacks[kind] or abs(slacks[kind]) > 1e6:
+            raise ReportError(f"{path}: worst {kind} slack {value!r}: nothing timed")
+    if set(slacks) != {"max", "min"}:
+        raise ReportError(f"{path}: no worst max and min slack")
+    return slacks["max"], slacks["min"]
+
+
+def figures(drc_path, antenna_path, sta_paths):
+    if not sta_paths:
+        raise ReportError("no STA log given")
+    drc = drc_violations(read(drc_path), drc_path)
+    antenna = antenna_violations(read(antenna_path), antenna_path)
+    setup, hold = zip(*(worst_slacks(read(p), p) for p in sta_paths))
+    return {
+        "drc_violations": drc,
+        "antenna_violations": antenna,
+        "violations": drc + antenna,
+        "setup_slack_ns": min(setup),
+        "hold_slack_ns": min(hold),
+    }
+
+
+def main(argv):
+    if len(argv) < 4:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    try:
+        values = figures(argv[1], argv[2], argv[3:])
+    except ReportError as error:
+        print(f"flow_figures: {error}", file=sys.stderr)
+        return 1
+    print(f"routing DRC violations {values['drc_violations']}, antenna violations {values['antenna_violations']}")
+    print(f"violations = {values['violations']}")
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        print(f"{name} = {values[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
