@@ -39,5 +39,5 @@ for corner in slow fast; do
   grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /"
 done
 
-python3 "$root/flow/flow_figures.py" "$reports/5_route_drc.rpt" "$reports/drt_antennas.log" \
+python3 "$root/flow/flow_figures.py" "$reports/5_route_drc.rpt" "$work/logs/ihp-sg13g2/pga_ctrl/base/5_2_route.log" \
   "$out/sta_slow.log" "$out/sta_fast.log"

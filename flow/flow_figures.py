@@ -1,12 +1,14 @@
 """Figures of the ctrl_flow bench from the flow's reports and the final OpenSTA runs.
 
-violations: the detailed router's DRC report (5_route_drc.rpt, one "violation type:" entry a
-violation; empty when clean) plus the antenna checker's report after detailed routing
-(drt_antennas.log, its net and pin violation counts). setup_slack_ns, hold_slack_ns: the worst of
-"worst slack max/min" over the OpenSTA logs given, one a corner. Any report missing, unreadable or
-without the lines expected stops it with an error.
+violations: the detailed router's DRC report (5_route_drc.rpt: one "violation type:" entry a
+violation, empty when clean), which must agree with the router's last count in its log
+(5_2_route.log, "Number of violations = N"), plus the nets that the antenna check after detailed
+routing found (the last "Found N net violations" of that log; its report file, drt_antennas.log,
+lists them and is empty when clean). setup_slack_ns, hold_slack_ns: the worst of "worst slack
+max/min" over the OpenSTA logs given, one a corner. Any report missing, unreadable or without the
+lines expected stops it with an error.
 
-    python3 flow/flow_figures.py DRC_REPORT ANTENNA_REPORT STA_LOG...
+    python3 flow/flow_figures.py DRC_REPORT ROUTE_LOG STA_LOG...
 """
 
 import re
@@ -39,17 +41,21 @@ def drc_violations(text, path="DRC report"):
     return count
 
 
-ANTENNA = re.compile(r"\[(?:INFO|WARNING) ANT-000([12])\] Found (\d+) (net|pin) violations\.")
+ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.MULTILINE)
+ANTENNA = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (net|pin) violations\.?\s*$", re.MULTILINE)
 
 
-def antenna_violations(text, path="antenna report"):
-    """Net plus pin violations that check_antennas reported; both counts must be there."""
+def route_log(text, path="route log"):
+    """(router's last violation count, antenna nets, antenna pins) from the detailed routing log."""
+    counts = ROUTER_COUNT.findall(text)
+    if not counts:
+        raise ReportError(f"{path}: no violation count of the detailed router")
     found = {}
-    for kind_code, number, kind in ANTENNA.findall(text):
-        found[kind] = int(number)
+    for _, number, kind in ANTENNA.findall(text):
+        found[kind] = int(number)          # the last of each: the check after the final routing
     if set(found) != {"net", "pin"}:
-        raise ReportError(f"{path}: no net and pin violation counts")
-    return found["net"] + found["pin"]
+        raise ReportError(f"{path}: no antenna net and pin violation counts")
+    return int(counts[-1]), found["net"], found["pin"]
 
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
@@ -72,16 +78,19 @@ def worst_slacks(text, path="STA log"):
     return slacks["max"], slacks["min"]
 
 
-def figures(drc_path, antenna_path, sta_paths):
+def figures(drc_path, log_path, sta_paths):
     if not sta_paths:
         raise ReportError("no STA log given")
     drc = drc_violations(read(drc_path), drc_path)
-    antenna = antenna_violations(read(antenna_path), antenna_path)
+    router, antenna_nets, antenna_pins = route_log(read(log_path), log_path)
+    if router != drc:
+        raise ReportError(f"{drc_path} lists {drc} violations, the router's log {router}")
     setup, hold = zip(*(worst_slacks(read(p), p) for p in sta_paths))
     return {
         "drc_violations": drc,
-        "antenna_violations": antenna,
-        "violations": drc + antenna,
+        "antenna_nets": antenna_nets,
+        "antenna_pins": antenna_pins,
+        "violations": drc + antenna_nets,
         "setup_slack_ns": min(setup),
         "hold_slack_ns": min(hold),
     }
@@ -96,7 +105,8 @@ def main(argv):
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
-    print(f"routing DRC violations {values['drc_violations']}, antenna violations {values['antenna_violations']}")
+    print(f"routing DRC violations {values['drc_violations']} (5_route_drc.rpt), antenna violations "
+          f"{values['antenna_nets']} nets, {values['antenna_pins']} pins (check after detailed routing)")
     print(f"violations = {values['violations']}")
     for name in ("setup_slack_ns", "hold_slack_ns"):
         print(f"{name} = {values[name]:.3f}")
