@@ -106,6 +106,8 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt (its margins read on the first merged extraction, about 6 deg low at the fast corners; see the merged-extraction row): 8 units at tap 1 with fewer Miller units (code 6) and with Cpn 15 | code 6: -51.2 dBc at ss_hot but 43.8 deg at ff_hot; Cpn 15 with code 14: 48.3 to 48.6 deg but -46.5 dBc at ss_hot and -43.9 at ss_cold, against -49.7 and -47.0 with Cpn 6 | not taken; codes 11 and 13 (Cpn 15) read -49.0 and -47.5 dBc at ss_hot with 46.5 and 47.6 deg at ff_hot; code 14 is the rule's own |
 | CI took 6085 s (CI run of 3504434): each stage transient on the extracted core took four to five times its schematic time | Magic extracts one device per finger, 779 transistors for the schematic's 162 | the stage simulates Magic's extraction with parallel fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key): startup at tt in 1 min 45 s against 4 min 49 s, the same 1.434 us |
 | on the first merged extraction stab's main loop at code 10, one unit, read 42.8 deg at ff_hot against 48.7 finger by finger | Magic gives the whole junction area of a shared drain or source to one finger, and the merged instance multiplied that by its M (the kit's models also add their pre-layout overlap estimate unless pre_layout=0) | ext2spice -d spreads each node's junction area over its devices, and every MOS carries pre_layout=0: 49.1 deg |
+| ctrl_flow: the detailed router kept one Metal3 spacing violation (clk against VDD at the die's right edge) through 16 iterations and more, and was stopped | the pin placer had put Metal3 pins on the left and right edges, beside the via stacks that join each row's Metal1 rail to the TopMetal ring, which the platform's 17.5 um margin leaves about 1 um inside the die edge | pins on the top and bottom edges only (flow/config.mk, PLACE_PINS_ARGS): no violation left, detailed routing in 48 s |
+| ctrl_tb stopped Icarus 13 with a segmentation fault at its first trace look-up | a return from inside a begin-end block that declares its own variable, in a for loop of an automatic function (a five-line reproducer crashes the same way; without the return, or without the block's variable, it runs) | the trace is read through a small function and the loop body declares nothing (benches/ctrl/ctrl_tb.sv) |
 
 ## Drawn core (layout/pga_foa.tcl)
 
