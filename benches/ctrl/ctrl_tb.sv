@@ -241,7 +241,7 @@ module ctrl_tb;
   // ---------------------------------------------------------------------------------------------
 
   initial begin
-    int last, stp, tap_at, wide_at, wide_len, mark, en_at;
+    int last, step_at, tap_at, wide_at, wide_len, since, en_at;
 
     // ---- reset: every output 0 with the inputs active and the clock running
     rst_n    = 1'b0;
@@ -254,11 +254,11 @@ module ctrl_tb;
 
     // ---- release with rx_en already high: the synchroniser starts from 0
     rst_n = 1'b1;
-    mark = cyc;
+    since = cyc;
     clocks(EN_DELAY + 1);
-    en_at = first(EN, 1, mark + 1, cyc);
-    check(en_at == mark + EN_DELAY,
-          $sformatf("release with rx_en high: en rose %0d clocks after the release, expected %0d", en_at - mark, EN_DELAY));
+    en_at = first(EN, 1, since + 1, cyc);
+    check(en_at == since + EN_DELAY,
+          $sformatf("release with rx_en high: en rose %0d clocks after the release, expected %0d", en_at - since, EN_DELAY));
     check_word(7, 5, "after release");
 
     // ---- asynchronous reset between edges: the outputs fall at once, before the next edge
@@ -285,54 +285,54 @@ module ctrl_tb;
 
     // ---- a gain step in the narrow phase: the tap moves at the next edge, then dc_wide for wide_cnt clocks
     gain = 4'd7;
-    stp = cyc;
+    step_at = cyc;
     clocks(160 + 10);
-    tap_at = stp + 1;
-    check(tr_tap[tap_at] === 6'b000100 && tr_tap[stp] === 6'b100000,
-          $sformatf("gain step 10 to 7: tap %b then %b, expected 100000 then 000100 at the next edge", tr_tap[stp], tr_tap[tap_at]));
-    wide_at = first(WIDE, 1, stp + 1, cyc);
+    tap_at = step_at + 1;
+    check(tr_tap[tap_at] === 6'b000100 && tr_tap[step_at] === 6'b100000,
+          $sformatf("gain step 10 to 7: tap %b then %b, expected 100000 then 000100 at the next edge", tr_tap[step_at], tr_tap[tap_at]));
+    wide_at = first(WIDE, 1, step_at + 1, cyc);
     check(wide_at == tap_at + 1,
-          $sformatf("gain step 10 to 7: dc_wide rose %0d clocks after the step, expected 2", wide_at - stp));
+          $sformatf("gain step 10 to 7: dc_wide rose %0d clocks after the step, expected 2", wide_at - step_at));
     wide_len = run(WIDE, 1, wide_at, cyc);
     check(wide_len == 160, $sformatf("gain step 10 to 7: dc_wide high for %0d clocks, expected 160", wide_len));
-    check(first(RST, 1, stp + 1, cyc) == -1, "gain step 10 to 7: dc_rst rose");
-    check(run(EN, 1, stp + 1, cyc) == cyc - stp, "gain step 10 to 7: en fell");
+    check(first(RST, 1, step_at + 1, cyc) == -1, "gain step 10 to 7: dc_rst rose");
+    check(run(EN, 1, step_at + 1, cyc) == cyc - step_at, "gain step 10 to 7: en fell");
     check_word(7, 15, "after the gain step");
 
     // ---- a gain step in the middle of the wide phase restarts its count
     gain = 4'd3;
-    stp = cyc;
+    step_at = cyc;
     clocks(40);
-    check(tr_wide[cyc] === 1'b1, "second stp: no wide phase");
+    check(tr_wide[cyc] === 1'b1, "second step: no wide phase");
     gain = 4'd4;                                 // 40 clocks into the wide phase
-    stp = cyc;
+    step_at = cyc;
     clocks(160 + 10);
-    wide_len = run(WIDE, 1, stp - 38, cyc);     // from inside the first wide phase on
-    check(first(WIDE, 0, stp - 38, cyc) == stp + 1 + 160 + 1,
-          $sformatf("step in the wide phase: dc_wide fell %0d clocks after the step, expected 162", first(WIDE, 0, stp - 38, cyc) - stp));
-    check(run(WIDE, 1, stp - 38, stp + 161) == 200,
+    // dc_wide has been high since 38 clocks before this step; it now runs wide_cnt clocks from the restart
+    check(first(WIDE, 0, step_at - 38, cyc) == step_at + 1 + 160 + 1,
+          $sformatf("step in the wide phase: dc_wide fell %0d clocks after the step, expected 162", first(WIDE, 0, step_at - 38, cyc) - step_at));
+    check(run(WIDE, 1, step_at - 38, step_at + 161) == 200,
           "step in the wide phase: dc_wide dropped before the restarted count ended");
     check_word(4, 15, "after a step in the wide phase");
 
-    // ---- gain codes that clamp to the same code are no stp: 10, 11, 15, 12 give no wide phase
+    // ---- gain codes that clamp to the same code are no step: 10, 11, 15, 12 give no wide phase
     gain = 4'd10;
     clocks(170);                                  // a real step (4 to 10): its wide phase ends
     check(tr_wide[cyc] === 1'b0, "step 4 to 10: wide phase still on after 170 clocks");
-    stp = cyc;
+    step_at = cyc;
     gain = 4'd11;
     clocks(3);
     gain = 4'd15;
     clocks(3);
     gain = 4'd12;
     clocks(3);
-    check(first(WIDE, 1, stp + 1, cyc) == -1, "gain 10 to 11, 15 and 12: dc_wide rose for codes clamped to 10");
+    check(first(WIDE, 1, step_at + 1, cyc) == -1, "gain 10 to 11, 15 and 12: dc_wide rose for codes clamped to 10");
     check_word(12, 15, "gain 12");
 
-    // ---- a bw change alone is no gain stp
-    stp = cyc;
+    // ---- a bw change alone is no gain step
+    step_at = cyc;
     bw   = 4'd2;
     clocks(4);
-    check(first(WIDE, 1, stp + 1, cyc) == -1, "bw change: dc_wide rose");
+    check(first(WIDE, 1, step_at + 1, cyc) == -1, "bw change: dc_wide rose");
     check_word(12, 2, "bw 2");
 
     // ---- rx_en dropping: from the narrow phase, then in the middle of power-up and of the wide phase
@@ -341,11 +341,11 @@ module ctrl_tb;
     check_word(12, 2, "rx_en low");
     wide_cnt = 8'd30;
     rx_en = 1'b1;
-    mark = cyc;
+    since = cyc;
     clocks(EN_DELAY + 30);                        // 30 clocks into power-up
     check(tr_rst[cyc] === 1'b1, "mid power-up: dc_rst low");
     power_down("rx_en low in power-up");
-    check(first(WIDE, 1, mark + 1, cyc) == -1, "rx_en low in power-up: dc_wide rose");
+    check(first(WIDE, 1, since + 1, cyc) == -1, "rx_en low in power-up: dc_wide rose");
     clocks(3);
     power_up(30, "power-up after an interrupted one", last);
     gain = 4'd1;                                  // into a wide phase, then rx_en low within it
@@ -358,61 +358,61 @@ module ctrl_tb;
     // ---- rx_en glitches. High for less than a clock, between edges: not seen
     power_down("before the glitches");
     clocks(3);
-    mark = cyc;
+    since = cyc;
     #(2.0);
     rx_en = 1'b1;
     #(5.0);
     rx_en = 1'b0;
     clocks(EN_DELAY + 5);
-    check(first(EN, 1, mark + 1, cyc) == -1, "rx_en pulse of 5 ns between edges: en rose");
+    check(first(EN, 1, since + 1, cyc) == -1, "rx_en pulse of 5 ns between edges: en rose");
     // high for one clock, across one edge: the synchroniser passes it as one clock of en and dc_rst,
     // and nothing is left of the sequence
-    mark = cyc;
+    since = cyc;
     rx_en = 1'b1;
     clocks(1);
     rx_en = 1'b0;
     clocks(EN_DELAY + 5);
-    en_at = first(EN, 1, mark + 1, cyc);
-    check(en_at == mark + EN_DELAY && run(EN, 1, en_at, cyc) == 1,
+    en_at = first(EN, 1, since + 1, cyc);
+    check(en_at == since + EN_DELAY && run(EN, 1, en_at, cyc) == 1,
           $sformatf("one-clock rx_en glitch: en from clock %0d for %0d clocks, expected clock %0d for 1",
-                    en_at - mark, run(EN, 1, en_at, cyc), EN_DELAY));
-    check(first(RST, 1, mark + 1, cyc) == en_at && run(RST, 1, en_at, cyc) == 1,
+                    en_at - since, run(EN, 1, en_at, cyc), EN_DELAY));
+    check(first(RST, 1, since + 1, cyc) == en_at && run(RST, 1, en_at, cyc) == 1,
           "one-clock rx_en glitch: dc_rst not one clock with en");
-    check(first(WIDE, 1, mark + 1, cyc) == -1, "one-clock rx_en glitch: dc_wide rose");
-    check_exclusive(mark + 1, cyc, "one-clock rx_en glitch");
+    check(first(WIDE, 1, since + 1, cyc) == -1, "one-clock rx_en glitch: dc_wide rose");
+    check_exclusive(since + 1, cyc, "one-clock rx_en glitch");
     // the next enable runs the whole power-up count
     power_up(8, "power-up after a one-clock glitch", last);
     // rx_en low for one clock in the narrow phase: en drops for one clock, and power-up starts again
-    mark = cyc;
+    since = cyc;
     rx_en = 1'b0;
     clocks(1);
     rx_en = 1'b1;
     clocks(EN_DELAY + RST_CLOCKS + 8 + 5);
-    check(first(EN, 0, mark + 1, cyc) == mark + EN_DELAY && run(EN, 0, mark + EN_DELAY, cyc) == 1,
+    check(first(EN, 0, since + 1, cyc) == since + EN_DELAY && run(EN, 0, since + EN_DELAY, cyc) == 1,
           "one-clock rx_en drop: en not low for one clock after the synchroniser");
-    check(run(RST, 1, mark + EN_DELAY + 1, cyc) == RST_CLOCKS,
+    check(run(RST, 1, since + EN_DELAY + 1, cyc) == RST_CLOCKS,
           $sformatf("one-clock rx_en drop: dc_rst for %0d clocks after it, expected %0d",
-                    run(RST, 1, mark + EN_DELAY + 1, cyc), RST_CLOCKS));
-    check(run(WIDE, 1, mark + EN_DELAY + 1 + RST_CLOCKS, cyc) == 8,
+                    run(RST, 1, since + EN_DELAY + 1, cyc), RST_CLOCKS));
+    check(run(WIDE, 1, since + EN_DELAY + 1 + RST_CLOCKS, cyc) == 8,
           "one-clock rx_en drop: no full wide phase after the new power-up");
 
-    // ---- wide_cnt at its ends: 0 (no wide phase, also on a gain stp), 1 and 255
+    // ---- wide_cnt at its ends: 0 (no wide phase, also on a gain step), 1 and 255
     power_down("before wide_cnt 0");
     clocks(2);
     power_up(0, "power-up, wide_cnt 0", last);
-    stp = cyc;
+    step_at = cyc;
     gain = 4'd9;
     clocks(10);
-    check(first(WIDE, 1, stp + 1, cyc) == -1, "gain step with wide_cnt 0: dc_wide rose");
-    check(first(RST, 1, stp + 1, cyc) == -1, "gain step with wide_cnt 0: dc_rst rose");
+    check(first(WIDE, 1, step_at + 1, cyc) == -1, "gain step with wide_cnt 0: dc_wide rose");
+    check(first(RST, 1, step_at + 1, cyc) == -1, "gain step with wide_cnt 0: dc_rst rose");
     power_down("before wide_cnt 1");
     clocks(2);
     power_up(1, "power-up, wide_cnt 1", last);
-    stp = cyc;
+    step_at = cyc;
     gain = 4'd8;
     clocks(6);
-    wide_at = first(WIDE, 1, stp + 1, cyc);
-    check(wide_at == stp + 2 && run(WIDE, 1, wide_at, cyc) == 1,
+    wide_at = first(WIDE, 1, step_at + 1, cyc);
+    check(wide_at == step_at + 2 && run(WIDE, 1, wide_at, cyc) == 1,
           "gain step with wide_cnt 1: dc_wide not one clock, two edges after the step");
     power_down("before wide_cnt 255");
     clocks(2);
@@ -423,11 +423,11 @@ module ctrl_tb;
     clocks(2);
     wide_cnt = 8'd16;
     rx_en    = 1'b1;
-    mark   = cyc;
+    since   = cyc;
     clocks(20);
     gain = 4'd2;
     clocks(EN_DELAY + RST_CLOCKS + 16 + 10 - 20);
-    en_at = first(EN, 1, mark + 1, cyc);
+    en_at = first(EN, 1, since + 1, cyc);
     check(run(RST, 1, en_at, cyc) == RST_CLOCKS,
           $sformatf("gain step in power-up: dc_rst for %0d clocks, expected %0d", run(RST, 1, en_at, cyc), RST_CLOCKS));
     check(run(WIDE, 1, en_at + RST_CLOCKS, cyc) == 16,
