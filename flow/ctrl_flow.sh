@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # ctrl_flow: pga_ctrl through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2)
 # to a routed design, then OpenSTA on it at the slow and fast library corners, one at a time, with a
-# 5% derate. Works in $SIGNOFF_DIR (build/ctrl_flow without it): the flow writes its objects, logs,
+# 5% derate. The routed netlist must also print in ctrl_tb and ctrl_reset what the RTL prints. Works in $SIGNOFF_DIR (build/ctrl_flow without it): the flow writes its objects, logs,
 # reports and results under orfs/ there and nothing in the repo. Prints violations (detailed
 # router's DRC report plus the antenna check after routing), setup_slack_ns and hold_slack_ns.
 # NUM_CORES sets the flow's threads (2 by default).
@@ -37,6 +37,26 @@ for corner in slow fast; do
     exit 1
   fi
   grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /"
+done
+
+# the routed netlist (the platform's cell models, zero delay) against the RTL in the logic's benches:
+# any difference in their output, a failed check or an unknown bit of one and not the other, stops it
+cells=$FLOW_HOME/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
+for bench in ctrl_tb ctrl_reset; do
+  iverilog -g2012 -o "$out/rtl_$bench.vvp" "$root/rtl/pga_ctrl_pkg.sv" "$root/rtl/pga_ctrl.sv" "$root/benches/ctrl/$bench.sv"
+  # Icarus warns of every timing check and edge-sensitive ifnone path that it leaves out
+  iverilog -g2012 -o "$out/routed_$bench.vvp" "$cells" "$results/6_final.v" "$root/benches/ctrl/$bench.sv" \
+    > "$out/routed_$bench.compile.log" 2>&1 || { tail -20 "$out/routed_$bench.compile.log"; exit 1; }
+  for view in rtl routed; do
+    (cd "$out" && vvp -n "${view}_$bench.vvp") > "$out/${view}_$bench.raw" 2>&1 || { tail -20 "$out/${view}_$bench.raw"; exit 1; }
+    grep -v 'finish called at' "$out/${view}_$bench.raw" > "$out/${view}_$bench.log"
+  done
+  if ! cmp -s "$out/rtl_$bench.log" "$out/routed_$bench.log"; then
+    diff "$out/rtl_$bench.log" "$out/routed_$bench.log" | head -20
+    echo "ctrl_flow: the routed netlist and the RTL differ in $bench" >&2
+    exit 1
+  fi
+  echo "routed netlist in $bench: as on the RTL ($(grep -E '^(checks|failures|unknown) = ' "$out/routed_$bench.log" | sed 's/ = / /' | paste -sd, | sed 's/,/, /g'))"
 done
 
 python3 "$root/flow/flow_figures.py" "$reports/5_route_drc.rpt" "$work/logs/ihp-sg13g2/pga_ctrl/base/5_2_route.log" \
