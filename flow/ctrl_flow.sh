@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
 # ctrl_flow: pga_ctrl through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2)
-# to a routed design, then OpenSTA on it at the slow and fast library corners, one at a time, with a
-# 5% derate. The routed netlist must also print in ctrl_tb and ctrl_reset what the RTL prints. Works in $SIGNOFF_DIR (build/ctrl_flow without it): the flow writes its objects, logs,
-# reports and results under orfs/ there and nothing in the repo. Prints violations (detailed
-# router's DRC report plus the antenna check after routing), setup_slack_ns and hold_slack_ns.
+# to a routed design; then OpenSTA on it at the slow and fast library corners, one at a time, with a
+# 5% derate, and the kit's minimal KLayout deck on the final GDS (the flow's drc target). The routed
+# netlist must also print in ctrl_tb and ctrl_reset what the RTL prints.
+# Works in $SIGNOFF_DIR (build/ctrl_flow without it): the flow writes its objects, logs, reports and
+# results under orfs/ there and nothing in the repo. Prints violations (the detailed router's DRC
+# report, the antenna check after routing, and the KLayout items outside the chip-level density
+# rules: flow/flow_figures.py), setup_slack_ns and hold_slack_ns.
 # NUM_CORES sets the flow's threads (2 by default).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -19,7 +22,7 @@ libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
 rm -rf "$work"
 mkdir -p "$work"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     NUM_CORES="${NUM_CORES:-2}" finish > "$out/flow.log" 2>&1; then
+     NUM_CORES="${NUM_CORES:-2}" finish drc > "$out/flow.log" 2>&1; then
   tail -40 "$out/flow.log"
   echo "ctrl_flow: the flow stopped (flow.log, logs in $work/logs)" >&2
   exit 1
@@ -60,4 +63,4 @@ for bench in ctrl_tb ctrl_reset; do
 done
 
 python3 "$root/flow/flow_figures.py" "$reports/5_route_drc.rpt" "$work/logs/ihp-sg13g2/pga_ctrl/base/5_2_route.log" \
-  "$out/sta_slow.log" "$out/sta_fast.log"
+  "$reports/6_drc.lyrdb" "$out/sta_slow.log" "$out/sta_fast.log"

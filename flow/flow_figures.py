@@ -4,15 +4,18 @@ violations: the detailed router's DRC report (5_route_drc.rpt: one "violation ty
 violation, empty when clean), which must agree with the router's last count in its log
 (5_2_route.log, "Number of violations = N"), plus the nets that the antenna check after detailed
 routing found (the last "Found N net violations" of that log; its report file, drt_antennas.log,
-lists them and is empty when clean). setup_slack_ns, hold_slack_ns: the worst of "worst slack
+lists them and is empty when clean), plus the items of the kit's minimal KLayout deck on the final
+GDS (the flow's `make drc`, 6_drc.lyrdb) outside its density and coverage rules, which a block meets
+only with the fill of the chip around it. setup_slack_ns, hold_slack_ns: the worst of "worst slack
 max/min" over the OpenSTA logs given, one a corner. Any report missing, unreadable or without the
 lines expected stops it with an error.
 
-    python3 flow/flow_figures.py DRC_REPORT ROUTE_LOG STA_LOG...
+    python3 flow/flow_figures.py DRC_REPORT ROUTE_LOG KLAYOUT_LYRDB STA_LOG...
 """
 
 import re
 import sys
+import xml.etree.ElementTree as ET
 
 
 class ReportError(Exception):
@@ -58,6 +61,39 @@ def route_log(text, path="route log"):
     return int(counts[-1]), found["net"], found["pin"]
 
 
+def density_rule(description):
+    """A chip-level rule: global density or the coverage of a window of the chip."""
+    text = description.lower()
+    return "density" in text or "coverage ratio" in text
+
+
+def klayout_items(text, path="KLayout report"):
+    """(items outside the density rules, density items) of a KLayout report database."""
+    try:
+        root = ET.fromstring(text)
+    except ET.ParseError as error:
+        raise ReportError(f"{path}: not a report database ({error})")
+    categories = root.find("categories")
+    items = root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise ReportError(f"{path}: no categories or items")
+    rules = {}
+    for category in categories.iter("category"):
+        rules[(category.findtext("name") or "").strip()] = category.findtext("description") or ""
+    if not rules:
+        raise ReportError(f"{path}: no rules")
+    real = density = 0
+    for item in items.findall("item"):
+        name = (item.findtext("category") or "").strip().strip("'")
+        if name not in rules:
+            raise ReportError(f"{path}: an item of unknown rule {name!r}")
+        if density_rule(rules[name]):
+            density += 1
+        else:
+            real += 1
+    return real, density
+
+
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
 
 
@@ -78,35 +114,40 @@ def worst_slacks(text, path="STA log"):
     return slacks["max"], slacks["min"]
 
 
-def figures(drc_path, log_path, sta_paths):
+def figures(drc_path, log_path, lyrdb_path, sta_paths):
     if not sta_paths:
         raise ReportError("no STA log given")
     drc = drc_violations(read(drc_path), drc_path)
     router, antenna_nets, antenna_pins = route_log(read(log_path), log_path)
     if router != drc:
         raise ReportError(f"{drc_path} lists {drc} violations, the router's log {router}")
+    klayout, density = klayout_items(read(lyrdb_path), lyrdb_path)
     setup, hold = zip(*(worst_slacks(read(p), p) for p in sta_paths))
     return {
         "drc_violations": drc,
         "antenna_nets": antenna_nets,
         "antenna_pins": antenna_pins,
-        "violations": drc + antenna_nets,
+        "klayout_items": klayout,
+        "density_items": density,
+        "violations": drc + antenna_nets + klayout,
         "setup_slack_ns": min(setup),
         "hold_slack_ns": min(hold),
     }
 
 
 def main(argv):
-    if len(argv) < 4:
+    if len(argv) < 5:
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     try:
-        values = figures(argv[1], argv[2], argv[3:])
+        values = figures(argv[1], argv[2], argv[3], argv[4:])
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
     print(f"routing DRC violations {values['drc_violations']} (5_route_drc.rpt), antenna violations "
-          f"{values['antenna_nets']} nets, {values['antenna_pins']} pins (check after detailed routing)")
+          f"{values['antenna_nets']} nets, {values['antenna_pins']} pins (check after detailed routing), "
+          f"KLayout minimal deck {values['klayout_items']} (6_drc.lyrdb; {values['density_items']} more "
+          f"under the chip-level density rules, left out)")
     print(f"violations = {values['violations']}")
     for name in ("setup_slack_ns", "hold_slack_ns"):
         print(f"{name} = {values[name]:.3f}")
