@@ -20,7 +20,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.25
 export SETUP_SLACK_MARGIN = 0.1
 
-# about 350 cells (354 placed and routed, 40 of them flip-flops): a small core inside the platform's TopMetal rings (CORE_MARGIN 17.5 um)
+# 354 cells placed and routed, 40 of them flip-flops: a small core inside the platform's TopMetal
+# rings (CORE_MARGIN 17.5 um), 157 um square with them
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
@@ -37,7 +38,8 @@ export CTS_BUF_DISTANCE  = 100
 export MAKE_TRACKS   = $(PGA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PGA_ROOT)/flow/fastroute.tcl
 
-# fillers only: the platform's list adds decap cells, which the fill step places after detailed routing
+# fillers only: the platform's list adds decap cells, which the stock fill step places after detailed
+# routing (a trap of the stock flow on this kit, 'signoff help closing')
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # let the router mend antennas that it leaves

@@ -39,7 +39,7 @@ for corner in slow fast; do
     echo "ctrl_flow: OpenSTA failed at the $corner corner (sta_$corner.log)" >&2
     exit 1
   fi
-  grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /"
+  grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /" || true
 done
 
 # the routed netlist (the platform's cell models, zero delay) against the RTL in the logic's benches:

@@ -11,7 +11,8 @@ module ctrl_tb;
   localparam realtime QUARTER = PERIOD / 4.0;
   // README: dc_rst holds the integrator for 70 clocks from enable (POWERUP_CYCLES = 69)
   localparam int      RST_CLOCKS = 70;
-  // README: en follows rx_en through the two-flip-flop synchroniser and the output register
+  // README: rx_en is synchronised by two flip-flops, and en is registered after them, so en follows
+  // rx_en on the third edge
   localparam int      EN_DELAY = 3;
 
   // inputs
