@@ -76,6 +76,22 @@ section group of each tap, at every corner) through scripts/cpn_pick.py: for eac
 widest worst-corner bandwidth whose peaking stays under 0.6 dB (tap 5, 15 units) or 0.8 dB elsewhere.
 docs/cpn_table.md says which entries that search has set and which are still the first cut's.
 
+### Verification of the logic
+
+- `ctrl_tb` (benches/ctrl/ctrl_tb.sv, run by benches/ctrl/run.sh in Icarus): a self-checking bench at
+  the 26 MHz reference, with its expected values written from this table and the architecture, not from
+  the package's functions: the synchroniser and an rx_en glitch, the power-up and wide counts, a gain
+  step restarting the wide phase, the clamp of codes 11 to 15, bw = 0, wide_cnt = 0, and the decode of
+  all 16 gain codes against all 16 bw values (att, tap, sec, cc, cpn). It prints checks and failures.
+- `ctrl_reset` (benches/ctrl/ctrl_reset.sv): rst_n low from power-on with the inputs active and no
+  clock edge, then counts every output bit that is x or z in reset and on the first 8 clocks after it.
+- `ctrl_flow` (flow/ctrl_flow.sh, flow/config.mk, flow/pga_ctrl.sdc): pga_ctrl through the stock
+  OpenROAD-flow-scripts for ihp-sg13g2 ($FLOW_HOME) to a routed design and the kit's minimal KLayout
+  deck, then OpenSTA on the routed design at the slow and fast library corners, one at a time, with a
+  5% derate (flow/final_sta.tcl); the routed netlist must print in ctrl_tb and ctrl_reset what the RTL
+  prints. flow/flow_figures.py reads the router's DRC report, the antenna check after routing, the
+  KLayout items outside the chip-level density rules, and the two timing reports.
+
 ## Results
 
 "CI run" is `.ci/run` on a clean clone of commit 783b027 with an empty HOME (pga_foa extracted from
@@ -108,6 +124,17 @@ figure is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot unless a corner
 | model_bw, ctrl_*, flow_* | | not built yet | | | pending |
 
 signoff/pending holds what is not met or not built; CI prints it.
+
+## Planted faults
+
+Each is a patch in tests/cases/faults/ that signoff applies to a copy of the project, whose first lines
+say that it is a deliberate test bug; the check named must fail on the copy.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| crossed_gm_dc | the offset loop's Gm_dc drains labelled crosswise in cells/pga_dcoc.sch: the loop's feedback turns positive | offset_range (signoff/pga.toml) |
+| crossed_pair_gates | the drawn core's input array draws each pair element with its two gates crossed (layout/pga_foa.tcl) | LVS of pga_foa (signoff/pga_foa.toml) |
+| wide_count_off_by_one | pga_ctrl loads the wide count with wide_cnt instead of wide_cnt - 1 | ctrl_bench (signoff/pga.toml) |
 
 ## Use
 
@@ -142,7 +169,8 @@ alone passed (`SIGNOFF PASS pga_foa` in the CI run of 783b027).
 | xschem | netlists of the leaf cells |
 | Magic 8.3 with the kit's rc file | the drawn core, layout/pga_foa.tcl |
 | KLayout's Python module (klayout) | EXTBlock over the rppd resistors of Magic's GDS (scripts/extblock.py), the layout picture (scripts/layout_png.py) |
-| Icarus Verilog 13 | pga_ctrl in d_cosim, and the control words |
+| Icarus Verilog 13 | pga_ctrl in d_cosim, the control words, ctrl_tb and ctrl_reset |
+| OpenROAD-flow-scripts ($FLOW_HOME, default /opt/orfs/flow) with Yosys (read_slang built in), OpenROAD, OpenSTA and KLayout | ctrl_flow: pga_ctrl routed on the kit's standard cells, timed at its slow and fast corners |
 | Python 3 with numpy, matplotlib, pytest and klayout (requirements.txt) | bench figures, the Cpn pick, the sweep plot, tests |
 | IHP SG13G2 kit under $PDK_ROOT | models, device generators, stdcells (sg13g2_buf_2 drives the control lines), xschem symbols |
 
