@@ -19,6 +19,7 @@ def ac_response(folder, name):
 
 
 def gain(folder):
+    converged_directly(os.path.join(folder, "run.log"))
     table = read_columns(os.path.join(folder, "gain.txt"), 2 * CODES, min_rows=1)
     gains = {code: 20 * math.log10(table[0, 2 * code + 1]) for code in range(CODES)}
     worst, code = gain_error(gains)
@@ -29,6 +30,7 @@ def gain(folder):
 
 
 def sweep(folder):
+    converged_directly(os.path.join(folder, "run.log"))
     table = read_columns(os.path.join(folder, "sweep.txt"), 2 * CODES)
     freq = table[:, 0]
     for code in range(CODES):
@@ -219,6 +221,7 @@ def foa_swing(folder):
 
 def cpn_search(folder):
     """Bandwidth and peaking of each Cpn code for each run of the search, in the order the deck ran them."""
+    converged_directly(os.path.join(folder, "run.log"))
     runs = []
     with open(os.path.join(folder, "run.log"), errors="replace") as handle:
         for line in handle:
