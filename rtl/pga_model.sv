@@ -10,7 +10,7 @@
 //
 //   OTA:        i_in = -Gm * k_att * vod           k_att = att_gain when att = 1, else 1;
 //               (with tgm > 0 the OTA's current lags: tgm * di/dt = -Gm * k_att * vod - i)
-//   node P:     Cp dvP/dt = i_in + i_dc - vP/Rp - (vP - vX)/Ra          Cp = cp0 + cpn * cpn_unit
+//   node P:     Cp dvP/dt = i_in + i_dc - vP/Rp - (vP - vX)/Ra          Cp = cp0 + sum of cpn_bitK over the bits on
 //   node X:     (Cx + Cb) dvX/dt = (vP - vX)/Ra - (vX - vout)/Rb + Cb dvout/dt
 //   FOA:        A(s) = A0 / ((1 + s/wa)(1 + s/p2)), wa = wu/A0:
 //               du/dt = wa (-A0 vX - u),   dvout/dt = p2 (u - vout)      (p2 = 0: none, vout = u)
@@ -65,7 +65,7 @@ module pga_model (
   real tgm_ns = 0.0;          // OTA current's time constant (0: none)
   real rp_mohm = 2.4;         // OTA output resistance at P, per side
   real cp0_ff = 700.0;        // whole capacitance at P with cpn = 0 (OTA, string, Cpn base, wires)
-  real cpn_unit_ff = 100.0;   // capacitance at P of one Cpn code step
+  real cpn_bit_ff [0:3];      // capacitance at P that each Cpn bit adds (binary units, 100 fF each)
   real ra_kohm [0:5];         // string from P to X, entry switch included, per tap
   real rb_kohm [0:5];         // string from X to the output, per tap
   real cx_ff = 150.0;         // capacitance at X to ground (FOA inputs, string, sense switch, wires)
@@ -114,7 +114,10 @@ module pga_model (
     else if (name == "tgm_ns") tgm_ns = v;
     else if (name == "rp_mohm") rp_mohm = v;
     else if (name == "cp0_ff") cp0_ff = v;
-    else if (name == "cpn_unit_ff") cpn_unit_ff = v;
+    else if (name == "cpn_bit0_ff") cpn_bit_ff[0] = v;
+    else if (name == "cpn_bit1_ff") cpn_bit_ff[1] = v;
+    else if (name == "cpn_bit2_ff") cpn_bit_ff[2] = v;
+    else if (name == "cpn_bit3_ff") cpn_bit_ff[3] = v;
     else if (name == "ra0_kohm") ra_kohm[0] = v;
     else if (name == "ra1_kohm") ra_kohm[1] = v;
     else if (name == "ra2_kohm") ra_kohm[2] = v;
@@ -177,7 +180,7 @@ module pga_model (
   task automatic check_params();
     for (int k = 0; k < 6; k++)
       if (ra_kohm[k] <= 0 || rb_kohm[k] <= 0) $fatal(1, "pga_model: ra and rb must be positive (tap %0d)", k);
-    if (gm_ms <= 0 || att_gain <= 0 || rp_mohm <= 0 || cp0_ff <= 0 || cpn_unit_ff < 0 || cx_ff < 0 || cb_ff < 0
+    if (gm_ms <= 0 || att_gain <= 0 || rp_mohm <= 0 || cp0_ff <= 0 || cpn_bit_ff[0] < 0 || cpn_bit_ff[1] < 0 || cpn_bit_ff[2] < 0 || cpn_bit_ff[3] < 0 || cx_ff < 0 || cb_ff < 0
         || fu_mhz <= 0 || fp2_mhz < 0 || gmdc_us < 0 || ri_narrow_mohm <= 0 || ri_wide0_kohm <= 0
         || ri_wide5_kohm <= 0 || ci_pf <= 0 || vsw_v <= 0 || dt_ps <= 0 || tgm_ns < 0)
       $fatal(1, "pga_model: a parameter is out of its range (a resistance, capacitance, frequency or step <= 0)");
@@ -194,7 +197,9 @@ module pga_model (
     n = (units > 0) ? units : 1;
     ra = ra_kohm[tap_index] * 1e3;
     rb = rb_kohm[tap_index] * 1e3;
-    cp = (cp0_ff + cpn * cpn_unit_ff) * 1e-15;
+    cp = cp0_ff;
+    for (int k = 0; k < 4; k++) if (cpn[k]) cp += cpn_bit_ff[k];
+    cp = cp * 1e-15;
     cx = cx_ff * 1e-15;
     cb = cb_ff * 1e-15;
     rp = rp_mohm * 1e6;
@@ -331,6 +336,7 @@ module pga_model (
   // ---- simulation ----
   real vout;
   initial begin
+    for (int k = 0; k < 4; k++) cpn_bit_ff[k] = 100.0 * (1 << k);
     for (int k = 0; k < 6; k++) begin
       rb_kohm[k] = 6.325 * $pow(10.0, k / 10.0);
       ra_kohm[k] = 0.585 * rb_kohm[k];
