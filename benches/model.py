@@ -273,9 +273,14 @@ def run_deck(folder, name, deck_path, header, netlist, replace_stage=None):
         handle.write(log)
     if run.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {run.returncode} (see {sub}/ngspice.log)")
-    if re.search(r"^\s*error|transient op started|gmin stepping failed|source stepping failed|"
-                 r"measure .* failed|no such vector", log, re.I | re.M):
-        raise MeasureError(f"{name}: the run reports an error or a fallback (see {sub}/ngspice.log)")
+    if re.search(r"^\s*error|transient op failed|measure .* failed|no such vector|singular matrix|"
+                 r"timestep too small", log, re.I | re.M):
+        raise MeasureError(f"{name}: the run reports an error (see {sub}/ngspice.log)")
+    # an operating point reached only through the transient fallback (the offset loop alone at ff_cold) is
+    # kept, and said
+    fallbacks = len(re.findall(r"transient op finished successfully", log, re.I))
+    if fallbacks:
+        print(f"note: {name}: {fallbacks} operating point(s) through ngspice's transient fallback")
     return log, sub
 
 

@@ -11,7 +11,7 @@
 // Modes (+mode=):
 //   bw     the -3 dB frequency above 200 kHz (as benches/post/measure.py takes it from the stage's sweep):
 //          gain_db, bw_mhz, peak_db
-//   hp     the -3 dB frequency below 200 kHz: hp_khz
+//   hp     the -3 dB frequency below 200 kHz (or +fref): hp_khz
 //   resp   gain and phase at +fmin=HZ to +fmax=HZ, +npts=N points a decade: f_hz, gain_db, phase_deg
 //   clip   a tone of +amp=V (differential peak) at +f=HZ: vout_max_v, vout_min_v
 //   burst  a tone of +amp at +f for +burst_us, then silence; the output's mean over each tone period: t_us, mean_mv
@@ -29,7 +29,7 @@ module tb_model;
                  .dc_wide(dc_wide), .att(att), .tap(tap), .sec(sec), .cc(cc), .cpn(cpn));
 
   localparam real PI = 3.14159265358979323846;
-  localparam real F_REF = 200e3;
+  real F_REF = 200e3;          // reference of the -3 dB points (+fref=HZ)
   real amp = 1e-3;            // small-signal tone, differential peak
   int  ramp = 4;              // periods of the envelope
   int  window = 4;            // periods correlated
@@ -177,6 +177,7 @@ module tb_model;
     if ($value$plusargs("ramp=%d", value)) ramp = value;
     if ($value$plusargs("window=%d", value)) window = value;
     void'($value$plusargs("amp=%f", amp));
+    void'($value$plusargs("fref=%f", F_REF));
     #0.001;
     wait (dut.ready);
     dt_ns = dut.dt * 1e9;
