@@ -72,3 +72,54 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Records on the real-number model (too long for CI): its parameters from the model bench at MODEL_CORNER,
+# then gain and phase over every code and section, the offset loop after a long burst and the recovery
+# from clipping, each a short table in docs/model_records.md (figures from the model, not the transistors)
+MODEL_CORNER ?= tt
+MODEL_RUN := build/model_records/bench_$(MODEL_CORNER)
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.txt
+MODEL_TB := build/model_records/tb_model.vvp
+MODEL_VVP = vvp -n $(MODEL_TB) +params=$(MODEL_PARAMS) +run=model_$(MODEL_CORNER)_$(shell git rev-parse --short HEAD)
+
+.PHONY: model_params model_codes model_burst model_recover model_records model_doc
+
+$(MODEL_TB): rtl/pga_ctrl_pkg.sv rtl/pga_model.sv benches/model/tb_model.sv
+	mkdir -p build/model_records
+	iverilog -g2012 -o $@ $^
+
+model_params: all
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN)
+	test -s $(MODEL_PARAMS)
+
+model_codes: $(MODEL_TB)
+	test -s $(MODEL_PARAMS) || $(MAKE) model_params
+	rm -f build/model_records/codes.md
+	$(MODEL_VVP) +mode=codes +dt_ps=1000 +ramp=2 +window=2 +md=build/model_records/codes.md
+	$(MAKE) model_doc
+
+# 1 MHz at 0.8 Vpp differential out (40 mV peak in at 20 dB) for 100 us, then 100 us of silence
+model_burst: $(MODEL_TB)
+	test -s $(MODEL_PARAMS) || $(MAKE) model_params
+	rm -f build/model_records/burst.md
+	$(MODEL_VVP) +mode=burst +amp=0.04 +f=1e6 +burst_us=100 +tail_us=100 +md=build/model_records/burst.md
+	$(MODEL_VVP) +mode=burst +amp=0.04 +f=1e6 +burst_us=100 +tail_us=100 +wide=1 +nohead +md=build/model_records/burst.md
+	$(MAKE) model_doc
+
+# ten times full scale (0.4 V peak in at 20 dB) for 20 us, then a hundredth of it
+model_recover: $(MODEL_TB)
+	test -s $(MODEL_PARAMS) || $(MAKE) model_params
+	rm -f build/model_records/recover.md
+	$(MODEL_VVP) +mode=recover +amp=0.4 +f=1e6 +burst_us=20 +tail_us=40 +md=build/model_records/recover.md
+	$(MAKE) model_doc
+
+model_doc:
+	{ echo "# Model records"; echo; \
+	  echo "Runs of the real-number model rtl/pga_model.sv (make model_codes, model_burst, model_recover), with the"; \
+	  echo "parameters the model bench (benches/model.py) took from block runs at corner $(MODEL_CORNER). Every figure"; \
+	  echo "here comes from the model, not from the transistors."; \
+	  for part in codes burst recover; do test -s build/model_records/$$part.md && cat build/model_records/$$part.md; done; \
+	  true; } > docs/model_records.md
+
+model_records: model_params
+	$(MAKE) model_codes model_burst model_recover

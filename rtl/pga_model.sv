@@ -38,7 +38,8 @@
 //
 // Parameters: "name value" lines (value in the unit its name ends with, '#' starts a comment) from the
 // file named by +params=FILE; names not given keep the defaults below (the worked point of architecture.md
-// section 1). An unknown name, a line that is not "name number", or a file that cannot be read is fatal.
+// section 1); +dt_ps=PS overrides the step. An unknown name, a line that is not "name number", or a file
+// that cannot be read is fatal.
 
 module pga_model (
   input  real        vinp,
@@ -342,6 +343,8 @@ module pga_model (
       ra_kohm[k] = 0.585 * rb_kohm[k];
     end
     read_params();
+    // the step alone may also come from +dt_ps=PS (records at a coarser step)
+    void'($value$plusargs("dt_ps=%f", dt_ps));
     check_params();
     s0 = 0.0; s1 = 0.0; s2 = 0.0; s3 = 0.0; s4 = 0.0; s5 = 0.0;
     voutp = 0.0;

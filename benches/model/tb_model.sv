@@ -14,8 +14,12 @@
 //   hp     the -3 dB frequency below 200 kHz (or +fref): hp_khz
 //   resp   gain and phase at +fmin=HZ to +fmax=HZ, +npts=N points a decade: f_hz, gain_db, phase_deg
 //   clip   a tone of +amp=V (differential peak) at +f=HZ: vout_max_v, vout_min_v
-//   burst  a tone of +amp at +f for +burst_us, then silence; the output's mean over each tone period: t_us, mean_mv
+//   burst  a tone of +amp at +f for +burst_us, then silence for +tail_us; the output's mean over each tone period
 //   recover  +amp for +burst_us then a small tone of amp/100: the settling of the small tone's envelope
+// Records (make model_records; +md=FILE appends a markdown table, +run=NAME names the run in it):
+//   codes    every gain code with every section count pga_ctrl gives it (bw 1 to 15): gain at 200 kHz,
+//            phase at 1 MHz, -3 dB bandwidth and peaking, their ranges over the sections
+//   burst / recover with +md: the offset and the recovery figures as a table
 
 module tb_model;
 
@@ -145,7 +149,8 @@ module tb_model;
     hp = $sqrt(f_lo * f_hi);
   endtask
 
-  string mode;
+  string mode, md_path, run_name;
+  int md;
   int gain_code, bw_code, value, npts;
   real f, fmin, fmax, mag, ph, ref_mag, bw, peak, hp, burst_us, vout, vmax, vmin, t, mean, tail;
   logic [2:0] tap_i;
@@ -154,6 +159,12 @@ module tb_model;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "bw";
+    if (!$value$plusargs("run=%s", run_name)) run_name = "unnamed";
+    md = 0;
+    if ($value$plusargs("md=%s", md_path)) begin
+      md = $fopen(md_path, "a");
+      if (md == 0) $fatal(1, "tb_model: cannot write %s", md_path);
+    end
     if ($value$plusargs("gain=%d", gain_code)) begin
       if (!$value$plusargs("bw=%d", bw_code)) bw_code = 15;
       if (gain_code > 10) gain_code = 10;
@@ -207,14 +218,25 @@ module tb_model;
           $display("resp %g %.6f %.4f", f, db(mag), ph);
         end
     end else if (mode == "clip" || mode == "burst" || mode == "recover") begin
+        int per, n_period;
+        real peak_p, in_max, out_max, t_settle, final_peak, t_end;
+        real peaks [0:99999];
+        real times [0:99999];
         if (!$value$plusargs("f=%f", f)) f = 1e6;
         if (!$value$plusargs("burst_us=%f", burst_us)) burst_us = 10.0;
+        if (!$value$plusargs("tail_us=%f", tail)) tail = burst_us + 40.0;
         vmax = -1e9;
         vmin = 1e9;
-        // the tone for burst_us, then silence (burst) or a tone of amp/100 (recover) for as long again
-        // and 40 us more; the output's mean over each tone period, and its extremes in the tone
+        // the tone for burst_us, then silence (burst) or a tone of amp/100 (recover) for tail_us; the
+        // output's mean and peak over each tone period, and its extremes in the tone
+        n_period = $rtoi(1e9 / f / dt_ns + 0.5);
         mean = 0;
-        for (int k = 0; k * dt_ns * 1e-3 < 2 * burst_us + 40.0; k++) begin
+        peak_p = 0;
+        per = 0;
+        in_max = 0;
+        out_max = 0;
+        t_settle = 0;
+        for (int k = 0; k * dt_ns * 1e-3 < burst_us + tail; k++) begin
           t = k * dt_ns * 1e-9;
           if (t * 1e6 < burst_us) step(amp * $sin(2.0 * PI * f * t), vout);
           else if (mode == "recover") step(amp / 100.0 * $sin(2.0 * PI * f * t), vout);
@@ -224,14 +246,105 @@ module tb_model;
             if (vout < vmin) vmin = vout;
           end
           mean += vout;
-          if ((k + 1) % $rtoi(1e9 / f / dt_ns + 0.5) == 0) begin
-            if (mode != "clip") $display("period %.4f %.6f", (t + dt_ns * 1e-9) * 1e6, mean / $rtoi(1e9 / f / dt_ns + 0.5) * 1e3);
+          if ((vout < 0 ? -vout : vout) > peak_p) peak_p = vout < 0 ? -vout : vout;
+          if ((k + 1) % n_period == 0) begin
+            t_end = (t + dt_ns * 1e-9) * 1e6;
+            mean = mean / n_period * 1e3;
+            if (mode != "clip") $display("period %.4f %.6f %.6f", t_end, mean, peak_p);
+            if (t_end <= burst_us) begin
+              if ((mean < 0 ? -mean : mean) > in_max) in_max = mean < 0 ? -mean : mean;
+            end else begin
+              if ((mean < 0 ? -mean : mean) > out_max) out_max = mean < 0 ? -mean : mean;
+              if (mode == "burst" && (mean < 0 ? -mean : mean) > 1.0) t_settle = t_end - burst_us;
+              if (per < 100000) begin
+                peaks[per] = peak_p;
+                times[per] = t_end - burst_us;
+                per++;
+              end
+            end
             mean = 0;
+            peak_p = 0;
           end
           if (mode == "clip" && t * 1e6 >= burst_us) break;
         end
         $display("vout_max_v = %.6f", vmax);
         $display("vout_min_v = %.6f", vmin);
+        if (mode == "recover" && per > 0) begin
+          // recovered: the small tone's peak within 1% of its last period's from then on
+          final_peak = peaks[per - 1];
+          t_settle = 0;
+          for (int i = 0; i < per; i++)
+            if (peaks[i] > 1.01 * final_peak || peaks[i] < 0.99 * final_peak) t_settle = times[i];
+        end
+        if (mode != "clip") begin
+          $display("offset_in_burst_mv = %.4f", in_max);
+          $display("offset_after_mv = %.4f", out_max);
+          $display("settle_us = %.4f", t_settle);
+        end
+        if (md != 0 && mode == "burst" && !$test$plusargs("nohead")) begin
+          $fwrite(md, "\n### The offset loop after a long burst (model)\n\n");
+          $fwrite(md, "Figures from rtl/pga_model.sv, not from the transistors: run %s. A %.3g MHz tone of %.3g V\n", run_name, f / 1e6, amp);
+          $fwrite(md, "differential peak in (%.3g V out) for %.0f us, then silence for %.0f us; 20 dB, full setting. The\n",
+                  vmax, burst_us, tail);
+          $fwrite(md, "output's offset is its mean over each tone period.\n\n");
+          $fwrite(md, "| Loop | Largest offset in the burst (mV) | Largest offset after it (mV) | Last above 1 mV after it (us) |\n");
+          $fwrite(md, "|---|---|---|---|\n");
+        end
+        if (md != 0 && mode == "burst")
+          $fwrite(md, "| %s | %.3f | %.3f | %.2f |\n", dc_wide ? "wide" : "narrow", in_max, out_max, t_settle);
+        if (md != 0 && mode == "recover") begin
+          $fwrite(md, "\n### Recovery from clipping (model)\n\n");
+          $fwrite(md, "Figures from rtl/pga_model.sv, not from the transistors: run %s. A %.3g MHz tone of %.3g V\n", run_name, f / 1e6, amp);
+          $fwrite(md, "differential peak in for %.0f us, the output clipped at %.3f V (the swing from the bench), then the same tone at\n", burst_us, vmax);
+          $fwrite(md, "a hundredth of it; 20 dB, full setting, narrow loop. Recovered: the small tone's peak within 1%% of its\n");
+          $fwrite(md, "final one for every period from then on.\n\n");
+          $fwrite(md, "| Overdrive (V in) | Clipped at (V) | Small tone's final peak (mV) | Recovered after (us) | Largest offset after (mV) |\n");
+          $fwrite(md, "|---|---|---|---|---|\n");
+          $fwrite(md, "| %.3g | %.3f | %.3f | %.3f | %.3f |\n", amp, vmax, final_peak * 1e3, t_settle, out_max);
+        end
+    end else if (mode == "codes") begin
+      if (md == 0) $fatal(1, "tb_model: mode codes needs +md=FILE");
+      $fwrite(md, "\n### Gain and phase over every code and section (model)\n\n");
+      $fwrite(md, "Figures from rtl/pga_model.sv, not from the transistors: run %s. Each gain code with every\n", run_name);
+      $fwrite(md, "section count pga_ctrl gives it for bw 1 to 15 (its Miller and Cpn codes), narrow offset loop on.\n\n");
+      $fwrite(md, "| Code | Units | Gain at 200 kHz (dB) | Phase at 1 MHz (deg) | -3 dB (MHz) | Peaking (dB) |\n");
+      $fwrite(md, "|---|---|---|---|---|---|\n");
+      for (int g = 0; g <= 10; g++) begin
+        real gmin, gmax, pmin, pmax, bmin, bmax, kmax;
+        int umin, umax;
+        logic [3:0] last;
+        gmin = 1e9; gmax = -1e9; pmin = 1e9; pmax = -1e9; bmin = 1e18; bmax = 0; kmax = 0;
+        umin = 99; umax = 0;
+        last = 0;
+        for (int b = 1; b <= 15; b++) begin
+          tap_i = pga_ctrl_pkg::tap_for(4'(g));
+          units = pga_ctrl_pkg::sections_for(tap_i, 4'(b));
+          if (units == last) continue;
+          last = units;
+          tuning = pga_ctrl_pkg::tuning_for(tap_i, units);
+          att = pga_ctrl_pkg::att_for(4'(g));
+          tap = 6'b1 << tap_i;
+          sec = units;
+          cc = tuning[7:4];
+          cpn = tuning[3:0];
+          #(dt_ns);
+          measure(1e6, mag, ph);
+          find_bw(ref_mag, bw, peak);
+          if (db(ref_mag) < gmin) gmin = db(ref_mag);
+          if (db(ref_mag) > gmax) gmax = db(ref_mag);
+          if (ph < pmin) pmin = ph;
+          if (ph > pmax) pmax = ph;
+          if (bw < bmin) bmin = bw;
+          if (bw > bmax) bmax = bw;
+          if (peak > kmax) kmax = peak;
+          if (units < umin) umin = units;
+          if (units > umax) umax = units;
+          $display("code %0d units %0d: gain %.3f dB, phase %.2f deg, bw %.3f MHz, peak %.3f dB", g, units,
+                   db(ref_mag), ph, bw / 1e6, peak);
+        end
+        $fwrite(md, "| %0d | %0d to %0d | %.2f to %.2f | %.1f to %.1f | %.2f to %.2f | %.2f |\n", g, umin, umax,
+                gmin, gmax, pmin, pmax, bmin / 1e6, bmax / 1e6, kmax);
+      end
     end else if (mode == "off") begin
         vmax = 0;
         for (int k = 0; k < 10000; k++) begin
