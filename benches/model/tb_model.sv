@@ -286,12 +286,16 @@ module tb_model;
           $fwrite(md, "Figures from rtl/pga_model.sv, not from the transistors: run %s. A %.3g MHz tone of %.3g V\n", run_name, f / 1e6, amp);
           $fwrite(md, "differential peak in (%.3g V out) for %.0f us, then silence for %.0f us; 20 dB, full setting. The\n",
                   vmax, burst_us, tail);
-          $fwrite(md, "output's offset is its mean over each tone period.\n\n");
+          $fwrite(md, "tone starts and stops at a zero crossing, so the loop's integrator takes a step of the tone's\n");
+          $fwrite(md, "integral at each end; the output's offset is its mean over each tone period.\n\n");
           $fwrite(md, "| Loop | Largest offset in the burst (mV) | Largest offset after it (mV) | Last above 1 mV after it (us) |\n");
           $fwrite(md, "|---|---|---|---|\n");
         end
-        if (md != 0 && mode == "burst")
-          $fwrite(md, "| %s | %.3f | %.3f | %.2f |\n", dc_wide ? "wide" : "narrow", in_max, out_max, t_settle);
+        if (md != 0 && mode == "burst") begin
+          if (dc_wide) $fwrite(md, "| wide |");
+          else $fwrite(md, "| narrow |");
+          $fwrite(md, " %.3f | %.3f | %.2f |\n", in_max, out_max, t_settle);
+        end
         if (md != 0 && mode == "recover") begin
           $fwrite(md, "\n### Recovery from clipping (model)\n\n");
           $fwrite(md, "Figures from rtl/pga_model.sv, not from the transistors: run %s. A %.3g MHz tone of %.3g V\n", run_name, f / 1e6, amp);

@@ -118,3 +118,13 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | Metal3 pads and one-point spines below the 0.144 um2 minimum area (M3.d) | 0.3 x 0.2 um pads, 0.6 um spines | 0.72 um pads, spines 0.4 um past their last via |
 | X coupled 8.5 fF to its mirror, P carried 100 fF inside the core | X's two tracks ran side by side in the input array's gate channel; a TopMetal1 sheet over the whole Cpn array coupled to the switched plates and Metal4 tracks under it | vss runs between xsp and xsn (2.5 fF left); TopMetal1 straps join the Cpn tops and pp leaves at the inner end (47 fF) |
 | the stage lost 8% of its bandwidth on the extracted core (tt 16.5 against 17.9 MHz) | Miller nodes coupled 17 to 27 fF to each other and to n1p through neighbouring tracks and spines at 0.22 um; n1p carried 166 fF | 0.6 um beside X, n1p/n1n and the Miller nodes: n1p 119 fF, tt 16.9 MHz (still 5% under the schematic; the Cc/Cpn table was chosen on the schematic) |
+
+## pga_model and the model bench (rtl/pga_model.sv, benches/model.py)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the model read 62 dB of gain with a parameter file | Icarus 13 matched a `case` on a string wrongly, so the parameters landed in the wrong variables | an if-else chain on the names (tests: the bench's file is read whole) |
+| the model's -3 dB point 2.2% above the stage's at tt | Cp taken as linear in the Cpn code: code 4 read 778 fF at the FOA's P pins against 727 fF from the step 0 to 15, since the off units' bottom plates do not scale with their weight | each Cpn bit's share from pga_foa alone (benches/model/cpn.sp; 777.6 against 778.3 fF in place): -0.47% at tt |
+| the one-unit FOA fit gave p2 at 3.8 THz and a section exponent of -8.9 | the fit band was 1 to 100 MHz for both settings, almost all above the one unit's 3 MHz unity-gain frequency | fit from a tenth to five times each setting's unity-gain frequency: p2 8.9 MHz, exponent 1.02 |
+| the model bench stopped at ff_cold | the offset loop alone reached its operating point only through ngspice's transient fallback, which the bench refused | kept, with a note in the bench's output; its figures sit where tt's and the other corners' do |
+| planted fault not caught: tap 5's sense switches ten times too narrow (or too long) | the stage's bandwidth moved 2.6% (peaking 0.27 to 0.89 dB) while the model's moved 1.9% the other way: 4.2 to 7.0% apart, under the row's 10% | fault moved to the offset loop's Gm_dc tails drawn three times too wide (26% at tt; tests/faults/dcoc_tail_wide.patch) |
