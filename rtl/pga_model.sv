@@ -6,7 +6,8 @@
 // The signal is a real differential pair: vod = vinp - vinn in, voutp/voutn = vocm +- vout/2 out, where
 // vout is the differential output (volts). The input common mode is not modelled.
 //
-// Signal path, as a differential half-circuit with the differential voltages (architecture.md, section 1):
+// Signal path, as a differential half-circuit with the differential voltages (the architecture document,
+// section 1, "Signal path and the technique"):
 //
 //   OTA:        i_in = -Gm * k_att * vod           k_att = att_gain when att = 1, else 1;
 //               (with tgm > 0 the OTA's current lags: tgm * di/dt = -Gm * k_att * vod - i)
@@ -19,8 +20,8 @@
 //
 // With one pole (p2 = 0), Cx = Cb = 0, Rp and A0 infinite and no offset loop this is
 //   H(s) = vout/vod = Gm Rb / (1 + s (1/wu + Cp Ra) + s^2 Cp (Ra + Rb)/wu)
-// and with Cx and p2 the fourth-order denominator of architecture.md section 1; boost peaking comes out
-// of the resonance of Cp with the inductive input of the FOA's feedback network.
+// and with Cx and p2 the fourth-order denominator of the architecture document, section 1; boost peaking
+// comes out of the resonance of Cp with the inductive input of the FOA's feedback network.
 //
 // Settings, from the block-run parameters at the full setting (15 units, Miller code 15):
 //   Ra, Rb:  measured per tap (ra0..ra5, rb0..rb5)
@@ -37,9 +38,9 @@
 // tests/test_model.py shows the step is small enough (dt and dt/4 give the same bandwidth).
 //
 // Parameters: "name value" lines (value in the unit its name ends with, '#' starts a comment) from the
-// file named by +params=FILE; names not given keep the defaults below (the worked point of architecture.md
-// section 1); +dt_ps=PS overrides the step. An unknown name, a line that is not "name number", or a file
-// that cannot be read is fatal.
+// file named by +params=FILE; names not given keep the defaults below (the worked point of the
+// architecture document, section 1); +dt_ps=PS overrides the step. An unknown name, a line that is not
+// "name number", or a file that cannot be read is fatal.
 
 module pga_model (
   input  real        vinp,

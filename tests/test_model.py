@@ -21,7 +21,7 @@ from measure import MeasureError  # noqa: E402
 SOURCES = [os.path.join(ROOT, "rtl", "pga_ctrl_pkg.sv"), os.path.join(ROOT, "rtl", "pga_model.sv"),
            os.path.join(ROOT, "benches", "model", "tb_model.sv")]
 
-# the worked point of architecture.md section 1, one-pole FOA, nothing at X, no offset loop
+# the worked point of the architecture document, section 1, one-pole FOA, nothing at X, no offset loop
 SECOND_ORDER = {"gm_ms": 0.5, "rb5_kohm": 20.0, "ra5_kohm": 11.7, "cp0_ff": 1100.0, "cpn_bit0_ff": 0,
                 "cpn_bit1_ff": 0, "cpn_bit2_ff": 0, "cpn_bit3_ff": 0, "cx_ff": 0, "cb_ff": 0, "fp2_mhz": 0,
                 "a0_db": 300, "fu_mhz": 25.0, "rp_mohm": 1e12, "gmdc_us": 0, "tgm_ns": 0}

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Self-checking bench of pga_ctrl at the 26 MHz reference. Every expectation is written here from
-// README.md ("Control logic") and architecture.md section 2 (the pga_ctrl row), never from the
+// README.md ("Control logic") and the architecture document, section 2 (the pga_ctrl row of "Blocks and ports"), never from the
 // package's functions. Inputs change a quarter period after a rising edge and the outputs are read
 // there too, so nothing moves at an edge. Prints "checks = N" and "failures = M", and a line for each
 // failed check.
