@@ -92,6 +92,27 @@ docs/cpn_table.md says which entries that search has set and which are still the
   prints. flow/flow_figures.py reads the router's DRC report, the antenna check after routing, the
   KLayout items outside the chip-level density rules, and the two timing reports.
 
+## Model
+
+rtl/pga_model.sv is a real-number SystemVerilog model of the stage (Icarus 13), with the control inputs
+named as pga_ctrl's outputs. It writes the stage as a differential half-circuit: the OTA's current into
+node P (Gm, the attenuator, R_P), Cp with each Cpn bit, the string's Ra and Rb for the tap, Cx and the lead
+capacitor Cb at X, the FOA as A0/((1 + s/wa)(1 + s/p2)) with wu, p2 and A0 following the section count and
+Miller code, the offset loop's integrator and Gm_dc with its narrow or wide Ri following dc_wide and held
+while dc_rst, and clipping at the FOA's swing. That is the fourth-order denominator of the architecture
+document (section 1), so boost peaking comes out of it. It is discretised by an exact zero-order hold at a
+fixed 500 ps step; tests/test_model.py shows that a quarter of the step gives the same bandwidth, and that
+with p2 removed and Cx = Cb = 0 the model meets the second-order formula within 0.5%.
+
+The model bench (benches/model.py, a command bench at every corner) takes every parameter from block runs
+through signoff's header and netlist (benches/model/*.sp: the OTA's Gm, R and C at P, the string, the FOA
+read in place in the stage, the Cpn bits, the offset loop, the MIM units, the swing), writes them to
+model_params.txt, runs the model in Icarus for its -3 dB bandwidth at 20 dB, full setting, and the extracted
+stage's (benches/ac_full.sp) at the same corner, and prints bw_err_pct and every parameter (row model_bw).
+Records too long for CI run on the model as make targets (`make model_records`: gain and phase over every
+code and section, the offset loop after a long burst, recovery from clipping) and are kept in
+docs/model_records.md, whose figures come from the model, not from the transistors.
+
 ## Results
 
 "CI run" is `.ci/run` on a clean clone of commit 783b027 with an empty HOME (pga_foa extracted from
