@@ -1,10 +1,24 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of pga_ctrl at the 26 MHz reference. Every expectation is written here from
-// README.md ("Control logic") and the architecture document, section 2 (the pga_ctrl row of "Blocks and ports"), never from the
-// package's functions. Inputs change a quarter period after a rising edge and the outputs are read
-// there too, so nothing moves at an edge. Prints "checks = N" and "failures = M", and a line for each
-// failed check.
+// Self-checking bench of pga_ctrl at the 26 MHz reference, with the stage's real-number model
+// (rtl/pga_model.sv, its default parameters and step) on pga_ctrl's outputs. Every expectation is written
+// here from README.md ("Control logic") and the architecture document, section 2 (the pga_ctrl row of
+// "Blocks and ports"), never from the package's functions. Inputs change a quarter period after a
+// rising edge and the outputs are read there too, so nothing moves at an edge.
+//
+// The model takes a differential tone computed here (1 MHz, 26 clocks a period, with a dc part), set
+// half a model step before each step of the model, so that the input never changes at the instant the
+// model reads it; the model's step is even in ps, so its steps never meet a rising edge (k x 19.231 ns,
+// k odd). The output is read between the model's steps, and a window of it is fitted by least squares
+// with P sin + Q cos + R of the tone (gain = sqrt(P^2 + Q^2) / amplitude, offset = R). The pair's checks:
+// the output exactly 0 at every read with en low (in reset and after rx_en falls), within the model's
+// swing at every read; the tone through the signal path during the power-up count; the gain at codes
+// 10, 5, 0 and 12 (clamped to 10) in the narrow phase; a gain step's new gain within a period, inside
+// the wide phase it restarts; a dc input offset passed while dc_rst holds the integrator and removed by
+// the wide phase; the output clipped at the swing for an oversized tone.
+//
+// Prints "checks = N" and "failures = M", a line for each failed check, and the model's figures as
+// "model_... = value".
 module ctrl_tb;
 
   localparam realtime PERIOD  = 1000.0 / 26.0;   // ns
@@ -39,6 +53,74 @@ module ctrl_tb;
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
+
+  // ---------------------------------------------------------------------------------------------
+  // the stage's real-number model on pga_ctrl's outputs, fed by a differential tone
+  // ---------------------------------------------------------------------------------------------
+
+  localparam real PI     = 3.14159265358979323846;
+  localparam real F_TONE = 1.0e6;     // 26 clocks a period
+  localparam real VCM    = 0.6;       // input common mode (the model does not use it)
+  // the model's defaults: differential output swing vsw_v
+  localparam real VSW    = 1.0;
+
+  real vinp = VCM, vinn = VCM;
+  wire real voutp, voutn;
+
+  pga_model model (
+    .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn),
+    .en(en), .dc_rst(dc_rst), .dc_wide(dc_wide), .att(att), .tap(tap), .sec(sec), .cc(cc), .cpn(cpn)
+  );
+
+  real tone_amp = 10.0e-3;   // differential peak (V)
+  real tone_dc  = 0.0;       // differential dc offset (V)
+  real step_ns;              // the model's step
+  real vod;                  // voutp - voutn at the last read
+  real sn = 0.0, cs = 1.0;   // the tone's sine and cosine at the input the model last took
+  real ph;
+  longint steps = 0;
+
+  // the least-squares fit's sums over a window, and the window's extremes
+  bit  fit_on = 1'b0;
+  real f_ss, f_cc, f_sc, f_s, f_c, f_n, f_ys, f_yc, f_y, f_max, f_min;
+
+  // over the whole run: reads with en low at this read and the last (the model has stepped since en
+  // fell), those of them in reset, those whose output is not exactly 0, and reads beyond the swing
+  int  low_reads = 0, reset_reads = 0, low_bad = 0, swing_bad = 0;
+  bit  en_low_before = 1'b0;
+
+  initial begin
+    wait (model.ready);
+    step_ns = model.dt * 1e9;
+    if ($rtoi(model.dt * 1e12 + 0.5) % 2 != 0 || $abs(model.dt * 1e12 - $rtoi(model.dt * 1e12 + 0.5)) > 1e-6)
+      $fatal(1, "ctrl_tb: the model's step must be a whole even number of ps (%g ps)", model.dt * 1e12);
+    #(step_ns / 2.0);
+    forever begin
+      // the model stepped half a step ago, on the input set a step ago
+      vod = voutp - voutn;
+      if (fit_on) begin
+        f_ss += sn * sn; f_cc += cs * cs; f_sc += sn * cs; f_s += sn; f_c += cs; f_n += 1.0;
+        f_ys += vod * sn; f_yc += vod * cs; f_y += vod;
+        if (vod > f_max) f_max = vod;
+        if (vod < f_min) f_min = vod;
+      end
+      if (en === 1'b0 && en_low_before) begin
+        low_reads++;
+        if (rst_n === 1'b0) reset_reads++;
+        if (voutp != 0.0 || voutn != 0.0) low_bad++;
+      end
+      en_low_before = en === 1'b0;
+      if (vod > VSW + 1e-9 || vod < -VSW - 1e-9) swing_bad++;
+      // the next input
+      steps++;
+      ph = 2.0 * PI * F_TONE * step_ns * 1e-9 * steps;
+      sn = $sin(ph);
+      cs = $cos(ph);
+      vinp = VCM + (tone_dc + tone_amp * sn) / 2.0;
+      vinn = VCM - (tone_dc + tone_amp * sn) / 2.0;
+      #(step_ns);
+    end
+  end
 
   int checks   = 0;
   int failures = 0;
@@ -239,10 +321,51 @@ module ctrl_tb;
     check_exclusive(fall + 1, cyc, where);
   endtask
 
+  // determinant of a 3 x 3 matrix, for the least-squares fit
+  function automatic real det3(input real a11, a12, a13, a21, a22, a23, a31, a32, a33);
+    return a11 * (a22 * a33 - a23 * a32) - a12 * (a21 * a33 - a23 * a31) + a13 * (a21 * a32 - a22 * a31);
+  endfunction
+
+  // the model's output over n clocks, fitted with P sin + Q cos + R of the tone: gain in dB (of the
+  // tone's amplitude; -200 with no tone), offset (R) and the extremes, in V
+  task automatic fit(input int n, output real gain_db, output real offset, output real vmax, output real vmin);
+    real d, p, q, mag;
+    f_ss = 0; f_cc = 0; f_sc = 0; f_s = 0; f_c = 0; f_n = 0; f_ys = 0; f_yc = 0; f_y = 0;
+    f_max = -1e9;
+    f_min = 1e9;
+    fit_on = 1'b1;
+    clocks(n);
+    fit_on = 1'b0;
+    d = det3(f_ss, f_sc, f_s, f_sc, f_cc, f_c, f_s, f_c, f_n);
+    p = det3(f_ys, f_sc, f_s, f_yc, f_cc, f_c, f_y, f_c, f_n) / d;
+    q = det3(f_ss, f_ys, f_s, f_sc, f_yc, f_c, f_s, f_y, f_n) / d;
+    offset = det3(f_ss, f_sc, f_ys, f_sc, f_cc, f_yc, f_s, f_c, f_y) / d;
+    mag = $sqrt(p * p + q * q);
+    gain_db = (tone_amp > 0.0 && mag > 0.0) ? 20.0 * $log10(mag / tone_amp) : -200.0;
+    vmax = f_max;
+    vmin = f_min;
+  endtask
+
+  // the model's gain of the tone in the narrow phase against 2 dB a code (codes above 10 as 10), within
+  // GAIN_TOL_DB: at the full setting (bw 15) the model's defaults give 2k dB within 0.05 dB at 1 MHz
+  // (tb_model +mode=resp: -0.01, 9.99 and 19.98 dB at codes 0, 5 and 10; Rp and A0 take 0.05 dB at dc),
+  // while a wrong tap is 2 dB off and a wrong attenuator 12 dB: +-0.5 dB holds the first and fails the others
+  localparam real GAIN_TOL_DB = 0.5;
+
+  task automatic check_gain(input real gain_db, input int code, input string where);
+    real want = 2.0 * clamp(code);
+    check(gain_db > want - GAIN_TOL_DB && gain_db < want + GAIN_TOL_DB,
+          $sformatf("model, %s: gain %.3f dB at code %0d, expected %.1f +- %.1f dB", where, gain_db, code, want, GAIN_TOL_DB));
+  endtask
+
   // ---------------------------------------------------------------------------------------------
+
+  int model_codes [3] = '{5, 0, 12};
+  int model_last = 10;
 
   initial begin
     int last, step_at, tap_at, wide_at, wide_len, since, en_at;
+    real g, off, off_rst, off_wide, vmax, vmin;
 
     // ---- reset: every output 0 with the inputs active and the clock running
     rst_n    = 1'b0;
@@ -455,6 +578,114 @@ module ctrl_tb;
     check_all_zero("reset in the narrow phase");
     clocks(3);
     check_all_zero("reset held in the narrow phase");
+
+    // =============================================================================================
+    // pga_ctrl and the model together (the tone, 10 mV at 1 MHz, has run since time 0)
+    // =============================================================================================
+    check(voutp == 0.0 && voutn == 0.0, $sformatf("model in reset: output %g, %g V, expected exactly 0", voutp, voutn));
+
+    // ---- power-up at 20 dB, full setting: the tone passes while dc_rst holds the integrator
+    gain     = 4'd10;
+    bw       = 4'd15;
+    wide_cnt = 8'd160;
+    rx_en    = 1'b1;
+    clocks(1);
+    rst_n = 1'b1;
+    since = cyc;
+    clocks(EN_DELAY);
+    en_at = cyc;
+    check(tr_en[en_at] === 1'b1 && tr_rst[en_at] === 1'b1, "model power-up: en and dc_rst not high");
+    // the signal path's own settling from the cleared states (-3 dB at 12.9 MHz at the full setting,
+    // 20 dB: about 0.1 us) is over after 14 clocks (0.54 us); then two periods inside the count
+    clocks(14);
+    fit(52, g, off, vmax, vmin);
+    check(run(RST, 1, en_at, cyc) == cyc - en_at + 1, "model power-up: dc_rst fell inside the power-up count");
+    check_gain(g, 10, "in the power-up count (dc_rst)");
+    $display("model_gain_rst_db = %.2f", g);
+    // through the wide phase into the narrow phase, one period to settle, four periods fitted
+    clocks(RST_CLOCKS + 160 - (cyc - en_at) + 26);
+    check(tr_wide[cyc] === 1'b0 && tr_rst[cyc] === 1'b0 && run(WIDE, 1, en_at + RST_CLOCKS, cyc) == 160,
+          "model power-up: not in the narrow phase after 160 wide clocks");
+    fit(104, g, off, vmax, vmin);
+    check_gain(g, 10, "narrow phase");
+    $display("model_gain10_db = %.2f", g);
+
+    // ---- gain steps 10 to 5, 5 to 0 and 0 to 12: the wide phase again, the new gain within a period
+    foreach (model_codes[i]) begin
+      int code;
+      real g_before;
+      code = model_codes[i];
+      fit(26, g_before, off, vmax, vmin);             // the last period before the step
+      gain = 4'(code);
+      step_at = cyc;
+      clocks(26);                                      // one period: the tap moves and the output follows
+      fit(26, g, off, vmax, vmin);                     // the second period after the step
+      check(tr_wide[cyc] === 1'b1 && run(WIDE, 1, step_at + 2, cyc) == cyc - step_at - 1,
+            $sformatf("model, gain step to %0d: dc_wide not high from the step on", code));
+      check_gain(g, code, $sformatf("the period after the step to code %0d, in the wide phase", code));
+      check(g - g_before > 2.0 * (clamp(code) - model_last) - 2.0 * GAIN_TOL_DB &&
+            g - g_before < 2.0 * (clamp(code) - model_last) + 2.0 * GAIN_TOL_DB,
+            $sformatf("model, gain step %0d to %0d: the gain moved %.3f dB", model_last, code, g - g_before));
+      clocks(160 + 2 - (cyc - step_at) + 26);          // out of the wide phase, one period to settle
+      check(tr_wide[cyc] === 1'b0 && run(WIDE, 1, step_at + 2, cyc) == 160,
+            $sformatf("model, gain step to %0d: the wide phase not 160 clocks", code));
+      fit(104, g, off, vmax, vmin);
+      check_gain(g, code, "narrow phase");
+      $display("model_gain%0d_db = %.2f", code, g);
+      model_last = clamp(code);
+    end
+
+    // ---- an oversized tone: 0.5 V in at 20 dB would be 5 V out; the output clips at the swing
+    tone_amp = 0.5;
+    clocks(26);
+    fit(52, g, off, vmax, vmin);
+    check(vmax > VSW - 1e-9 && vmax < VSW + 1e-9 && vmin > -VSW - 1e-9 && vmin < -VSW + 1e-9,
+          $sformatf("model, oversized tone: output from %.6f to %.6f V, expected clipped at +-%.1f V", vmin, vmax, VSW));
+    $display("model_clip_max_v = %.4f", vmax);
+    $display("model_clip_min_v = %.4f", vmin);
+    tone_amp = 10.0e-3;
+
+    // ---- rx_en low: the output exactly 0
+    power_down("model: rx_en low");
+    clocks(1);
+    check(voutp == 0.0 && voutn == 0.0, $sformatf("model with en low: output %g, %g V, expected exactly 0", voutp, voutn));
+
+    // ---- a dc input offset of 5 mV, no tone: passed at 20 dB while dc_rst holds the integrator, then
+    // removed by the wide phase. The wide loop's corner Gm_dc Rb / (2 pi Ri_wide Ci) is 196 kHz at the
+    // defaults (any tap), so 160 clocks (6.15 us, 7.6 time constants) leave 5e-4 of it; the narrow loop
+    // (10 Hz) then holds it. Limit: 1% of the held offset after the wide phase and in the narrow phase
+    tone_amp = 0.0;
+    tone_dc  = 5.0e-3;
+    clocks(2);
+    rx_en = 1'b1;
+    since = cyc;
+    clocks(EN_DELAY);
+    en_at = cyc;
+    clocks(26);
+    fit(39, g, off_rst, vmax, vmin);
+    check(run(RST, 1, en_at, cyc) == cyc - en_at + 1, "model dc offset: dc_rst fell inside the power-up count");
+    check(off_rst / tone_dc > $pow(10.0, (20.0 - GAIN_TOL_DB) / 20.0) && off_rst / tone_dc < $pow(10.0, (20.0 + GAIN_TOL_DB) / 20.0),
+          $sformatf("model dc offset, dc_rst: %.3f mV out for 5 mV in, expected 20 +- %.1f dB", off_rst * 1e3, GAIN_TOL_DB));
+    $display("model_offset_rst_mv = %.3f", off_rst * 1e3);
+    clocks(RST_CLOCKS + 160 - 1 - 26 - (cyc - en_at));
+    fit(26, g, off_wide, vmax, vmin);                  // the wide phase's last period
+    check(run(WIDE, 1, en_at + RST_CLOCKS, cyc) == cyc - en_at - RST_CLOCKS + 1, "model dc offset: not in the wide phase");
+    check(off_wide < 0.01 * off_rst && off_wide > -0.01 * off_rst,
+          $sformatf("model dc offset, end of the wide phase: %.4f mV, expected within 1%% of %.3f mV", off_wide * 1e3, off_rst * 1e3));
+    $display("model_offset_wide_mv = %.4f", off_wide * 1e3);
+    clocks(26);
+    fit(52, g, off, vmax, vmin);
+    check(tr_wide[cyc] === 1'b0 && tr_rst[cyc] === 1'b0, "model dc offset: not in the narrow phase");
+    check(off < 0.01 * off_rst && off > -0.01 * off_rst,
+          $sformatf("model dc offset, narrow phase: %.4f mV, expected within 1%% of %.3f mV", off * 1e3, off_rst * 1e3));
+    $display("model_offset_narrow_mv = %.4f", off * 1e3);
+    tone_dc  = 0.0;
+    tone_amp = 10.0e-3;
+
+    // ---- over the whole run: exactly 0 with en low (in reset and after rx_en fell), within the swing
+    check(reset_reads > 0 && low_reads > reset_reads && low_bad == 0,
+          $sformatf("model: output not exactly 0 on %0d of %0d reads with en low (%0d in reset)", low_bad, low_reads, reset_reads));
+    check(swing_bad == 0, $sformatf("model: output beyond +-%.1f V on %0d reads", VSW, swing_bad));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

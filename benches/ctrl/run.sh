@@ -10,8 +10,8 @@ shift
 out=${SIGNOFF_DIR:-$root/build/ctrl}
 mkdir -p "$out"
 
-iverilog -g2012 -o "$out/$bench.vvp" \
-  "$root/rtl/pga_ctrl_pkg.sv" "$root/rtl/pga_ctrl.sv" "$root/benches/ctrl/$bench.sv"
+iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" \
+  "$root/rtl/pga_ctrl_pkg.sv" "$root/rtl/pga_ctrl.sv" "$root/rtl/pga_model.sv" "$root/benches/ctrl/$bench.sv"
 status=0
 (cd "$out" && vvp -n "$bench.vvp") > "$out/$bench.log" 2>&1 || status=$?
 cat "$out/$bench.log"
