@@ -42,13 +42,15 @@ for corner in slow fast; do
   grep "^worst slack" "$out/sta_$corner.log" | sed "s/^/$corner: /" || true
 done
 
-# the routed netlist (the platform's cell models, zero delay) against the RTL in the logic's benches:
-# any difference in their output, a failed check or an unknown bit of one and not the other, stops it
+# the routed netlist (the platform's cell models, zero delay) against the RTL in the logic's benches,
+# ctrl_tb with the stage's model (rtl/pga_model.sv) on its outputs: any difference in their output (a
+# failed check, an unknown bit, a figure of the model) of one and not the other stops it
 cells=$FLOW_HOME/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
+model=$root/rtl/pga_model.sv
 for bench in ctrl_tb ctrl_reset; do
-  iverilog -g2012 -o "$out/rtl_$bench.vvp" "$root/rtl/pga_ctrl_pkg.sv" "$root/rtl/pga_ctrl.sv" "$root/benches/ctrl/$bench.sv"
+  iverilog -g2012 -s "$bench" -o "$out/rtl_$bench.vvp" "$root/rtl/pga_ctrl_pkg.sv" "$root/rtl/pga_ctrl.sv" "$model" "$root/benches/ctrl/$bench.sv"
   # Icarus warns of every timing check and edge-sensitive ifnone path that it leaves out
-  iverilog -g2012 -o "$out/routed_$bench.vvp" "$cells" "$results/6_final.v" "$root/benches/ctrl/$bench.sv" \
+  iverilog -g2012 -s "$bench" -o "$out/routed_$bench.vvp" "$cells" "$results/6_final.v" "$model" "$root/benches/ctrl/$bench.sv" \
     > "$out/routed_$bench.compile.log" 2>&1 || { tail -20 "$out/routed_$bench.compile.log"; exit 1; }
   for view in rtl routed; do
     (cd "$out" && vvp -n "${view}_$bench.vvp") > "$out/${view}_$bench.raw" 2>&1 || { tail -20 "$out/${view}_$bench.raw"; exit 1; }
