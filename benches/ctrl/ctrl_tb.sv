@@ -12,10 +12,11 @@
 // k odd). The output is read between the model's steps, and a window of it is fitted by least squares
 // with P sin + Q cos + R of the tone (gain = sqrt(P^2 + Q^2) / amplitude, offset = R). The pair's checks:
 // the output exactly 0 at every read with en low (in reset and after rx_en falls), within the model's
-// swing at every read; the tone through the signal path during the power-up count; the gain at codes
-// 10, 5, 0 and 12 (clamped to 10) in the narrow phase; a gain step's new gain within a period, inside
-// the wide phase it restarts; a dc input offset passed while dc_rst holds the integrator and removed by
-// the wide phase; the output clipped at the swing for an oversized tone.
+// swing at every read, and the model's integrator held at every read with dc_rst high; the tone through
+// the signal path during the power-up count; the gain at codes 10, 5, 0 and 12 (clamped to 10) in the
+// narrow phase; a gain step's new gain within a period, inside the wide phase it restarts; a dc input
+// offset passed while dc_rst holds the integrator and removed by the wide phase; the output clipped at
+// the swing for an oversized tone.
 //
 // Prints "checks = N" and "failures = M", a line for each failed check, and the model's figures as
 // "model_... = value".
@@ -88,6 +89,10 @@ module ctrl_tb;
   // fell), those of them in reset, those whose output is not exactly 0, and reads beyond the swing
   int  low_reads = 0, reset_reads = 0, low_bad = 0, swing_bad = 0;
   bit  en_low_before = 1'b0;
+  // reads with dc_rst high at this read and the last, and those of them whose integrator state (the
+  // model's y, its state s5) is not exactly 0: the hold itself, besides its effect at the output
+  int  hold_reads = 0, hold_bad = 0;
+  bit  rst_before = 1'b0;
 
   initial begin
     wait (model.ready);
@@ -110,6 +115,11 @@ module ctrl_tb;
         if (voutp != 0.0 || voutn != 0.0) low_bad++;
       end
       en_low_before = en === 1'b0;
+      if (dc_rst === 1'b1 && rst_before) begin
+        hold_reads++;
+        if (model.s5 != 0.0) hold_bad++;
+      end
+      rst_before = dc_rst === 1'b1;
       if (vod > VSW + 1e-9 || vod < -VSW - 1e-9) swing_bad++;
       // the next input
       steps++;
@@ -650,10 +660,12 @@ module ctrl_tb;
     clocks(1);
     check(voutp == 0.0 && voutn == 0.0, $sformatf("model with en low: output %g, %g V, expected exactly 0", voutp, voutn));
 
-    // ---- a dc input offset of 5 mV, no tone: passed at 20 dB while dc_rst holds the integrator, then
-    // removed by the wide phase. The wide loop's corner Gm_dc Rb / (2 pi Ri_wide Ci) is 196 kHz at the
-    // defaults (any tap), so 160 clocks (6.15 us, 7.6 time constants) leave 5e-4 of it; the narrow loop
-    // (10 Hz) then holds it. Limit: 1% of the held offset after the wide phase and in the narrow phase
+    // ---- a dc input offset of 5 mV, no tone: passed at the dc gain (19.95 dB at the defaults) while
+    // dc_rst holds the integrator, within the tone's +-0.5 dB (unheld, the narrow loop's 9.8 kHz corner
+    // would take 0.9 dB of it within the count), then removed by the wide phase. The loop's corner
+    // Gm_dc Rb / (2 pi Ri Ci) is 196 kHz wide and 9.8 kHz narrow at the defaults (any tap), so 160 wide
+    // clocks (6.15 us, 7.6 time constants) leave 5e-4 of it. Limit: 1% of the held offset at the end of
+    // the wide phase and in the narrow phase
     tone_amp = 0.0;
     tone_dc  = 5.0e-3;
     clocks(2);
@@ -686,6 +698,8 @@ module ctrl_tb;
     check(reset_reads > 0 && low_reads > reset_reads && low_bad == 0,
           $sformatf("model: output not exactly 0 on %0d of %0d reads with en low (%0d in reset)", low_bad, low_reads, reset_reads));
     check(swing_bad == 0, $sformatf("model: output beyond +-%.1f V on %0d reads", VSW, swing_bad));
+    check(hold_reads > 0 && hold_bad == 0,
+          $sformatf("model: integrator not held on %0d of %0d reads with dc_rst high", hold_bad, hold_reads));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

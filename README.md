@@ -82,7 +82,17 @@ docs/cpn_table.md says which entries that search has set and which are still the
   the 26 MHz reference, with its expected values written from this table and the architecture, not from
   the package's functions: the synchroniser and an rx_en glitch, the power-up and wide counts, a gain
   step restarting the wide phase, the clamp of codes 11 to 15, bw = 0, wide_cnt = 0, and the decode of
-  all 16 gain codes against all 16 bw values (att, tap, sec, cc, cpn). It prints checks and failures.
+  all 16 gain codes against all 16 bw values (att, tap, sec, cc, cpn). The stage's real-number model
+  (rtl/pga_model.sv, its default parameters) sits on pga_ctrl's outputs, fed by a differential 1 MHz
+  tone computed in the bench, and the pair is checked together: the output exactly 0 whenever en is
+  low (in reset and after rx_en falls) and never beyond the model's swing; the model's integrator held
+  while dc_rst is high; the tone at 20 dB during the power-up count; the tone's gain (a least-squares
+  fit over whole periods) at codes 10, 5, 0 and 12 within 2k dB +- 0.5 dB (the defaults give 2k dB
+  within 0.05 dB at 1 MHz; a wrong tap is 2 dB off), after power-up and after each gain step, whose
+  new gain stands within a period, inside the wide phase it restarts; a 5 mV dc input offset passed at
+  the dc gain while dc_rst holds the integrator and brought under 1% of that by the end of the wide
+  phase and in the narrow phase; a 0.5 V tone clipped at exactly +-1 V. It prints checks and failures,
+  and the model's figures (model_gain10_db and the like).
 - `ctrl_reset` (benches/ctrl/ctrl_reset.sv): rst_n low from power-on with the inputs active and no
   clock edge, then counts every output bit that is x or z in reset and on the first 8 clocks after it.
 - `ctrl_flow` (flow/ctrl_flow.sh, flow/config.mk, flow/pga_ctrl.sdc): pga_ctrl through the stock
