@@ -6,7 +6,7 @@ CELLS := pga_bias pga_ota pga_foa pga_rnet pga_dcoc
 RTL := rtl/pga_ctrl_pkg.sv rtl/pga_ctrl.sv
 CONFIG := signoff/pga.toml
 
-.PHONY: all netlists words ctrl layout sim wires cpn test signoff clean
+.PHONY: all netlists words ctrl layout sim datasheet plots wires cpn test signoff clean
 
 all: netlists words ctrl layout
 
@@ -51,9 +51,30 @@ build/layout/pga_foa_pex.spice: build/layout/pga_foa.gds scripts/pex_merged.tcl
 	sed -i '/ sg13_lv_[np]mos /s/$$/ pre_layout=0/' $@
 	grep -q "pre_layout=0" $@ || { echo "no MOS marked post-layout in $@"; exit 1; }
 
-sim: all
-	signoff sim $(CONFIG) sweep --corner tt
-	$(PYTHON) scripts/plot_sweep.py build/signoff/pga.sim.sweep/spec/sweep/tt docs
+# datasheet curves: each bench at tt on the extracted core (at most two at once with make -j2), then the plots;
+# every run starts afresh, and each picture names the commit that it was run on
+SHEET := build/datasheet
+SHEET_RUNS := sweep sections hd3_codes noise_sweep offset settle
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
+samples_offset := --samples 30
+
+$(addprefix run-,$(SHEET_RUNS)): run-%: layout
+	signoff sim $(CONFIG) $* --corner tt $(samples_$*) --out $(SHEET)/$*
+
+sim: run-sweep
+	$(PYTHON) scripts/plot_sweep.py $(SHEET)/sweep/spec/sweep/tt docs $(COMMIT)
+
+datasheet: $(addprefix run-,$(SHEET_RUNS))
+	$(MAKE) plots
+
+plots:
+	$(PYTHON) scripts/plot_sweep.py $(SHEET)/sweep/spec/sweep/tt docs $(COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py sections $(SHEET)/sections/spec/sections/tt docs/sections.png $(COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py hd3 $(SHEET)/hd3_codes/spec/hd3_codes/tt docs/hd3_codes.png $(COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py noise $(SHEET)/noise_sweep/spec/noise_sweep/tt docs/noise.png $(COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py offset $(SHEET)/offset/spec/offset docs/offset.png $(COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py settle $(SHEET)/settle/spec/settle/tt docs/settle.png $(COMMIT)
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pga_foa.gds docs/pga_foa_layout.png
 
 wires: all
 	signoff sim $(CONFIG) ac_full --corner tt --at wire=0.5,1,2

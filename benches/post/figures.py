@@ -295,8 +295,54 @@ def noise(folder):
     emit("rppd_4ktr_nv", expected * 1e9)
 
 
+SECTIONS = (1, 2, 4, 8, 15)
+
+
+def sections(folder):
+    """Bandwidth, peaking and supply current of code 10 at each section count."""
+    table = read_columns(os.path.join(folder, "sections.txt"), 2 * len(SECTIONS))
+    currents = read_named(os.path.join(folder, "sections_idd.txt"))
+    freq = table[:, 0]
+    for i, units in enumerate(SECTIONS):
+        bw, peak = bandwidth(freq, table[:, 2 * i + 1])
+        name = f"idd_ma_{units}"
+        if name not in currents:
+            raise MeasureError(f"sections_idd.txt has no {name}")
+        emit(f"bw_mhz_n{units}", bw / 1e6)
+        emit(f"peak_db_n{units}", peak)
+        emit(f"idd_ma_n{units}", currents[name])
+
+
+NOISE_CODES = (10, 5, 0)
+# a WCDMA channel is 3.84 MHz wide, so each zero-IF branch carries half of it
+CHANNEL_HALF_HZ = 1.92e6
+
+
+def band_rms(freq, density, f_low, f_high):
+    """RMS of a noise density (per root hertz) over [f_low, f_high], trapezoids on the power density."""
+    if np.any(np.diff(freq) <= 0) or np.any(density < 0):
+        raise MeasureError("frequencies not rising or a density below zero")
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise MeasureError(f"{f_low:g} to {f_high:g} Hz lies outside the sweep")
+    inside = (freq > f_low) & (freq < f_high)
+    f = np.concatenate(([f_low], freq[inside], [f_high]))
+    power = np.interp(f, freq, density ** 2)
+    return math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f)))
+
+
+def noise_sweep(folder):
+    table = read_columns(os.path.join(folder, "noise_sweep.txt"), 4 * len(NOISE_CODES))
+    freq = table[:, 0]
+    for i, code in enumerate(NOISE_CODES):
+        vin, vout = table[:, 4 * i + 1], table[:, 4 * i + 3]
+        emit(f"vn_nv_code{code}", 10 ** np.interp(6.0, np.log10(freq), np.log10(vin)) * 1e9)
+        emit(f"vout_uv_code{code}", band_rms(freq, vout, freq[0], CHANNEL_HALF_HZ) * 1e6)
+
+
 BENCHES = {
     "noise": noise,
+    "noise_sweep": noise_sweep,
+    "sections": sections,
     "gain": gain,
     "sweep": sweep,
     "ac_full": lambda folder: ac(folder, "ac_full"),
