@@ -4,7 +4,7 @@ FIGURE is sections, hd3, noise, offset or settle. RUN_FOLDER is the bench's fold
 (spec/BENCH/tt, or spec/offset for the mismatch samples).
 """
 
-import math
+import io
 import os
 import re
 import sys
@@ -14,6 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 from figures import CODES, NOISE_CODES, SECTIONS, SETTLE_CASES, read_named  # noqa: E402
@@ -57,11 +58,19 @@ def caption(fig, bench, commit, extra=""):
     fig.text(0.01, 0.01, text, fontsize=7, color="0.3")
 
 
+def save_png(fig, png):
+    """The figure as a 256-colour PNG, which keeps a line plot well under 100 kB."""
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=DPI)
+    plt.close(fig)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(png, optimize=True)
+
+
 def finish(fig, axis, png):
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(png, dpi=DPI)
-    plt.close(fig)
+    save_png(fig, png)
 
 
 def plot_sections(folder, png, commit):

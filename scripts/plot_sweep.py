@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 from measure import bandwidth, magnitude_at, read_columns  # noqa: E402
+from plot_datasheet import save_png  # noqa: E402
 
 CODES = 11
 
@@ -25,7 +26,8 @@ def main(run, out, commit):
         bw, peak = bandwidth(freq, mag)
         gain = 20 * math.log10(magnitude_at(freq, mag, 200e3))
         rows.append((code, 2 * code, gain, bw / 1e6, peak))
-        axis.semilogx(freq, [20 * math.log10(m) for m in mag], linewidth=1, label=f"code {code}")
+        axis.semilogx(freq, [20 * math.log10(m) for m in mag], linewidth=1, label=f"code {code}",
+                      color=plt.cm.viridis(0.9 * code / (CODES - 1)))
     axis.set_xlim(2e4, 2e8)
     axis.set_ylim(-10, 25)
     axis.set_xlabel("frequency (Hz)")
@@ -37,7 +39,7 @@ def main(run, out, commit):
              f"run: signoff sim signoff/pga.toml sweep --corner tt on commit {commit} "
              "(make sim or make datasheet, scripts/plot_sweep.py)", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(os.path.join(out, "gain_curves.png"))
+    save_png(fig, os.path.join(out, "gain_curves.png"))
     lines = ["| code | nominal (dB) | gain at 200 kHz (dB) | -3 dB bandwidth (MHz) | peaking (dB) |",
              "|---|---|---|---|---|"]
     lines += [f"| {c} | {n} | {g:.2f} | {b:.2f} | {p:.2f} |" for c, n, g, b, p in rows]

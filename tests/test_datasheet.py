@@ -94,6 +94,7 @@ def test_noise_sweep_figures_of_a_known_run(tmp_path):
     assert figures["vn_nv_code10"] == pytest.approx(20, rel=1e-4)
     assert figures["vn_nv_code0"] == pytest.approx(80, rel=1e-4)
     assert figures["vout_uv_code10"] == pytest.approx(200e-9 * math.sqrt(1.92e6 - 1e3) * 1e6, rel=1e-4)
+    assert figures["vout_uv_code5"] == pytest.approx(30e-9 * 10 ** 0.5 * math.sqrt(1.92e6 - 1e3) * 1e6, rel=1e-4)
     (tmp_path / "noise_sweep.txt").write_text("1 2 3\n")
     assert run("benches/post/figures.py", "noise_sweep", tmp_path).returncode == 1
 
