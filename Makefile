@@ -55,7 +55,7 @@ build/layout/pga_foa_pex.spice: build/layout/pga_foa.gds scripts/pex_merged.tcl
 # every run starts afresh, and each picture names the commit that it was run on
 SHEET := build/datasheet
 SHEET_RUNS := sweep sections hd3_codes noise_sweep offset settle
-COMMIT = $(shell git describe --always --dirty --abbrev=7)
+COMMIT := $(shell git describe --always --dirty --abbrev=7)
 samples_offset := --samples 30
 
 $(addprefix run-,$(SHEET_RUNS)): run-%: layout

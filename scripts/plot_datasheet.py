@@ -77,28 +77,33 @@ def plot_sections(folder, png, commit):
     names = [f"{kind}_n{units}" for units in SECTIONS for kind in ("bw_mhz", "peak_db", "idd_ma")]
     figures = read_figures(folder, names)
     bw = [figures[f"bw_mhz_n{units}"] for units in SECTIONS]
+    peak = [figures[f"peak_db_n{units}"] for units in SECTIONS]
     idd = [figures[f"idd_ma_n{units}"] for units in SECTIONS]
-    fig, axis = plt.subplots(figsize=SIZE)
-    axis.plot(SECTIONS, bw, "o-", color="tab:blue", label="-3 dB bandwidth")
-    for units, value in zip(SECTIONS, bw):
-        axis.annotate(f"{value:.2f}", (units, value), textcoords="offset points", xytext=(4, -12), fontsize=8,
-                      color="tab:blue")
-    axis.axhline(8, color="tab:blue", linestyle=":", linewidth=1)
-    axis.text(1, 8.2, "bw_full limit 8 MHz (15 units)", fontsize=7, color="tab:blue")
-    axis.set_xlabel("FOA units on (bw code; 20 dB, tap 5)")
-    axis.set_ylabel("-3 dB bandwidth (MHz)", color="tab:blue")
-    axis.set_xticks(SECTIONS)
-    axis.set_ylim(0, max(bw) * 1.2)
-    right = axis.twinx()
-    right.plot(SECTIONS, idd, "s--", color="tab:red", label="supply current")
-    for units, value in zip(SECTIONS, idd):
-        right.annotate(f"{value:.3f}", (units, value), textcoords="offset points", xytext=(4, 6), fontsize=8,
-                       color="tab:red")
-    right.set_ylabel("supply current, bias input included (mA)", color="tab:red")
-    right.set_ylim(0, max(idd) * 1.3)
-    axis.set_title("Bandwidth and supply current against section count, 20 dB", fontsize=10)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    top.plot(SECTIONS, bw, "o-", color="tab:blue")
+    for units, value, db in zip(SECTIONS, bw, peak):
+        top.annotate(f"{value:.2f} MHz, {db:.2f} dB peaking", (units, value), textcoords="offset points",
+                     xytext=(6, -12), fontsize=8)
+    top.axhline(8, color="tab:red", linestyle=":", linewidth=1)
+    top.text(9.2, 7.0, "bw_full limit 8 MHz at 15 units", fontsize=7, color="tab:red")
+    top.axhline(0.4, color="tab:red", linestyle=":", linewidth=1)
+    top.text(1.2, 0.8, "bw_min limit 0.4 MHz at 1 unit", fontsize=7, color="tab:red")
+    top.set_ylabel("-3 dB bandwidth (MHz)")
+    top.set_ylim(0, max(bw) * 1.2)
+    top.grid(True, linewidth=0.3)
+    bottom.plot(SECTIONS, idd, "s-", color="tab:green")
+    for i, (units, value) in enumerate(zip(SECTIONS, idd)):
+        bottom.annotate(f"{value:.3f} mA", (units, value), textcoords="offset points",
+                        xytext=(6, 8 if i % 2 else -14), fontsize=8)
+    bottom.set_ylabel("supply current (mA)")
+    bottom.set_ylim(0, max(idd) * 1.25)
+    bottom.set_xlabel("flexible op-amp units on (bw code at gain code 10, tap 5)")
+    bottom.set_xticks(SECTIONS)
+    bottom.set_xlim(0, 18.5)
+    top.set_title("Bandwidth and supply current (operating point, bias input included) against units, 20 dB",
+                  fontsize=10)
     caption(fig, "sections", commit)
-    finish(fig, axis, png)
+    finish(fig, bottom, png)
 
 
 def plot_hd3(folder, png, commit):

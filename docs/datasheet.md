@@ -1,0 +1,328 @@
+# pga_stage datasheet
+
+pga_stage is one differential gain stage of a zero-IF receiver baseband, a hard IP block on IHP SG13G2
+at 1.2 V (1.08 to 1.32 V, -20 to 85 C), built from sg13_lv devices only. Its gain runs from 0 to
+20 dB in 2 dB steps. A boost OTA (pga_ota) turns the input into a current at node P and drives the
+feedback network (pga_rnet) of a flexible op-amp (pga_foa, four switchable Miller sections of 1, 2, 4
+and 8 units). The op-amp's input impedance Ra + Rb/A looks inductive and resonates with a switched
+capacitor Cpn at P, so the bandwidth at 20 dB comes from that resonance and not from op-amp current.
+A continuous-time offset loop (pga_dcoc) with a wide and a narrow cut-off removes the output offset,
+pga_bias derives every bias from one 10 uA input, and the synthesisable controller pga_ctrl
+sequences power-up and the offset loop and decodes the gain and bandwidth codes. The technique follows
+"A low power flexible PGA for software defined radio systems" (Li Guofeng, Wu Nanjian), sections 2
+and 3. The flexible op-amp core is drawn (layout/pga_foa.tcl), and every figure of the stage below
+comes from the stage with that core extracted from its layout.
+
+## Pins
+
+### pga_stage
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential input; the benches drive it at vdd/2 from 100 ohm per side |
+| outp, outn | out | differential output, common mode vdd/2; the benches load each side with 1 pF |
+| ibias | in | 10 uA bias current into the pin |
+| en | in | powers every block; low is power-down |
+| dc_rst | in | holds the offset loop's integrator at vcm |
+| dc_wide | in | switches in the offset loop's wide path |
+| att | in | the OTA's input attenuator (x0.2512, -12 dB) |
+| tap[5:0] | in | one-hot tap of the feedback string, Rb = 6.325 kOhm x 10^(tap/10) |
+| sec[3:0] | in | flexible op-amp sections of 1, 2, 4 and 8 units |
+| cc[3:0] | in | Miller code: cc + 1 Miller units, one always on |
+| cpn[3:0] | in | Cpn code of the capacitor array at P |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The logic inputs are CMOS levels and are driven by pga_ctrl through sg13g2_buf_2 cells.
+
+### pga_ctrl
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 26 MHz reference |
+| rst_n | in | asynchronous reset, active low; every output is 0 in reset |
+| rx_en | in | receive enable, synchronised by two flip-flops |
+| gain[3:0] | in | gain code, 2 dB per step; codes above 10 are taken as 10 |
+| bw[3:0] | in | requested flexible op-amp units; 0 is taken as 1 |
+| wide_cnt[7:0] | in | clock cycles of the wide offset-loop phase; 0 skips the phase |
+| en | out | to pga_stage en |
+| dc_rst | out | to pga_stage dc_rst |
+| dc_wide | out | to pga_stage dc_wide |
+| att | out | to pga_stage att, high for codes 0 to 4 |
+| tap[5:0] | out | to pga_stage tap[5:0] |
+| sec[3:0] | out | to pga_stage sec[3:0] |
+| cc[3:0] | out | to pga_stage cc[3:0] |
+| cpn[3:0] | out | to pga_stage cpn[3:0] |
+
+gain, bw and wide_cnt are taken as static register-bank values on clk. Every output is registered.
+
+## Modes
+
+### Power-down
+
+With rx_en low, en, dc_rst and dc_wide are low and the stage draws 10.04 uA from vdd at tt with the
+10 uA bias input counted (10.00 to 11.97 uA over the five corners; startup bench, extracted core, CI run
+of 783b027). att, tap, sec, cc and cpn keep following gain and bw.
+
+### Power-up and reset
+
+The two synchroniser flip-flops and the output register put en and dc_rst high on the third clock
+edge after rx_en rises. dc_rst then stays high for 70 clocks (2.69 us, POWERUP_CYCLES = 69 in
+rtl/pga_ctrl.sv), which holds the integrator at vcm while the blocks start. The slowest start-up on the
+extracted core is 1.70 us (ss_cold, row startup), so the count is 1.58 times that.
+
+### Wide and narrow offset-loop phases
+
+After the reset, dc_wide is high for wide_cnt clocks (the sequenced benches use 160, which is 6.15 us),
+and the loop corrects a 20 mV input offset through the wide path. The wide path then fades out over about
+5 us (the glide in pga_dcoc) so that the hand-over does not freeze signal ripple as offset, and the
+narrow loop remains, with its high-pass corner at 5.8 to 12.3 kHz (row hpf_narrow). Every change of
+the clamped gain code restarts the wide phase for wide_cnt clocks; dc_rst is not asserted again.
+
+### Gain codes
+
+Codes 5 to 10 use taps 0 to 5 directly. Codes 0 to 4 switch in the -12 dB attenuator ahead of the OTA
+and reuse taps 1 to 5. The words below are the ones that pga_ctrl gives for bw = 1 and bw = 15
+(benches/ctrl_words.spice, written from the RTL by `make words`).
+
+| Code | Gain (dB) | att | tap | Rb (kOhm) | Least units | Units, cc, cpn at bw = 1 | Units, cc, cpn at bw = 15 |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 1 | 7.96 | 8 | 8, 14, 6 | 15, 15, 3 |
+| 1 | 2 | 1 | 2 | 10.02 | 3 | 3, 9, 11 | 15, 15, 2 |
+| 2 | 4 | 1 | 3 | 12.62 | 2 | 2, 8, 12 | 15, 15, 1 |
+| 3 | 6 | 1 | 4 | 15.89 | 2 | 2, 8, 8 | 15, 15, 0 |
+| 4 | 8 | 1 | 5 | 20.00 | 1 | 1, 7, 13 | 15, 15, 4 |
+| 5 | 10 | 0 | 0 | 6.33 | 4 | 4, 10, 0 | 15, 15, 4 |
+| 6 | 12 | 0 | 1 | 7.96 | 8 | 8, 14, 6 | 15, 15, 3 |
+| 7 | 14 | 0 | 2 | 10.02 | 3 | 3, 9, 11 | 15, 15, 2 |
+| 8 | 16 | 0 | 3 | 12.62 | 2 | 2, 8, 12 | 15, 15, 1 |
+| 9 | 18 | 0 | 4 | 15.89 | 2 | 2, 8, 8 | 15, 15, 0 |
+| 10 | 20 | 0 | 5 | 20.00 | 1 | 1, 7, 13 | 15, 15, 4 |
+
+### Section count, Cc and Cpn
+
+The number of units on is the larger of bw and the least count for the tap (4, 8, 3, 2, 2 and 1 units
+for taps 0 to 5). The least count lets the class-A output stages carry the feedback current of a
+0.8 Vpp differential output. Tap 1 takes 8 units, because 3 units with their Miller capacitance
+left too large an input error at 1 MHz for code 0's HD3. The Miller code is cc = units + 6, at most 15
+(pga_ctrl_pkg::miller_for).
+
+The Cpn code depends on the tap and on the group of the unit count:
+
+| tap | 1 unit | 2 to 3 units | 4 to 7 units | 8 to 14 units | 15 units |
+|---|---|---|---|---|---|
+| 0 | not used | not used | 0 | 9 | 4 |
+| 1 | not used | not used | not used | 6 | 3 |
+| 2 | not used | 11 | 8 | 4 | 2 |
+| 3 | not used | 12 | 6 | 2 | 1 |
+| 4 | not used | 8 | 3 | 1 | 0 |
+| 5 | 13 | 5 | 2 | 3 | 4 |
+
+Tap 5 at 8 to 14 and at 15 units comes from the cpn_search bench on the extracted core at every corner
+(docs/cpn_table.md). Every other entry is the first cut's pick at tt and has not been searched at every
+corner yet (signoff/pending, cpn_table). At tt it leaves more than 1 dB of peaking at codes 3 and 9
+(tap 4, 15 units, see the gain table under Typical curves).
+
+### Power-up sequence
+
+1. Release rst_n with clk running, and set gain, bw and wide_cnt.
+2. Raise rx_en. en and dc_rst go high on the third clock edge.
+3. After 70 clocks dc_rst falls and dc_wide rises for wide_cnt clocks.
+4. dc_wide falls, the wide path fades out, and the narrow loop holds the offset.
+
+With a 20 mV input offset of either sign the output offset is within 10 mV 4.37 to 5.66 us after
+rx_en (row settle), and within 10 mV averaged over whole periods of a full-scale 1 MHz tone after 4.65 to
+5.89 us (row settle_tone), both well inside the wide phase of 160 clocks.
+
+## Electrical characteristics
+
+Conditions unless stated: the five corners below, a 100 ohm source per input side, 1 pF load per output
+side, 10 uA bias input, full setting (15 units) and the narrow offset loop.
+
+| Corner | Process | vdd (V) | Temperature (C) | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_hot | ss | 1.08 | 85 | wcs |
+| ss_cold | ss | 1.08 | -20 | wcs |
+| ff_cold | ff | 1.32 | -20 | bcs |
+| ff_hot | ff | 1.32 | 85 | bcs |
+
+Every figure is from the CI run of 783b027: `.ci/run` on a clean clone, which ran `signoff run
+signoff/pga.toml` at every corner and ended SIGNOFF OPEN with only the rows of parts not built yet
+failing (its per-corner values are spec/values.csv of that run). "Extracted core" means the stage with
+pga_foa extracted from its layout (Magic, parallel fingers merged, 162 MOS instances) and the other four
+blocks from their schematics, as every stage bench simulates it. "Schematic" means the block alone from
+its schematic. signoff's own table labels every row of this configuration "on the schematic"; the
+netlists of the runs hold the extracted pga_foa for every stage bench. Min and max are over the five
+corners, with the corner in parentheses; typ is tt.
+
+### Rows of the specification
+
+| Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.042 (ss_cold) | 0.067 | 0.441 (ff_cold) | at most 0.5 | dB | extracted core | CI, 783b027 |
+| bw_full | -3 dB bandwidth at 20 dB | 9.57 (ss_hot) | 12.2 | 15.5 (ff_cold) | at least 8 | MHz | extracted core | CI, 783b027 |
+| peak_full | peaking above the 200 kHz gain at 20 dB | 0.054 (ss_cold) | 0.270 | 0.397 (ff_hot) | at most 1 | dB | extracted core | CI, 783b027 |
+| bw_min | -3 dB bandwidth at 20 dB, one unit on | 2.45 (ss_hot) | 3.15 | 4.09 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 783b027 |
+| idd_full | supply current, bias input included, from a transient (tt only) | | 1.025 | | at most 2.2 | mA | extracted core | CI, 783b027 |
+| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.76 | 0.08 | 1.92 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
+| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.37 (ff_cold) | 4.94 | 5.66 (ss_hot) | at most 10 | us | extracted core | CI, 783b027 |
+| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -71.0 (ff_cold) | -65.8 | -53.2 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
+| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.8 (ff_cold) | 29.0 | 32.7 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 783b027 |
+| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.83 (ss_hot) | 8.28 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 783b027 |
+| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) | | 0.620 | | at most 1 | dB | extracted core | CI, 783b027 |
+| function | the same at every corner | 0.311 (ff_cold) | 0.620 | 0.645 (ss_hot) | at most 1 | dB | extracted core | CI, 783b027 |
+| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.7 | 53.5 (ss_hot) | at least 45 | deg | extracted core | CI, 783b027 |
+| startup | from en until supply current and output common mode settle | 1.23 (ff_hot) | 1.40 | 1.70 (ss_cold) | at most 2 | us | extracted core | CI, 783b027 |
+| model_bw | model's -3 dB bandwidth at 20 dB against the transistors | | | | at most 10 | % | not built yet | |
+| ctrl_bench | failed checks of the control logic's self-checking bench | | | | 0 | | not built yet | |
+| ctrl_checks | checks made by that bench | | | | at least 100 | | not built yet | |
+| ctrl_reset | outputs unknown after reset, in Icarus | | | | 0 | | not built yet | |
+| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | | | 0 | | not built yet | |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | | | | at least 0 | ns | not built yet | |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | | | | at least 0 | ns | not built yet | |
+
+For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
+48.6 deg at ff_hot (code 10, one unit).
+
+### Rows of the design review
+
+| Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 783b027 |
+| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 783b027 |
+| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 783b027 |
+| ota_rout | boost OTA output resistance at P, per side | 2.39 (ss_hot) | 2.87 | 2.93 (ss_cold) | at least 2 | MOhm | schematic | CI, 783b027 |
+| cm_sections | output common-mode error with each single section on, 20 dB | 0.758 (ss_cold) | 3.29 | 17.1 (ff_cold) | at most 25 | mV | extracted core | CI, 783b027 |
+| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.588 (ff_cold) | 0.739 | 1.06 (ss_hot) | at most 10 | mV | extracted core | CI, 783b027 |
+| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.48 | 0.36 | 2.20 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
+| offset_in_neg | the same with -20 mV | -2.00 | -0.32 | 1.36 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
+| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -61.8 (ff_hot) | -60.1 | -51.9 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
+| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -58.9 (ff_hot) | -56.1 | -50.0 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
+| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.2 (ff_hot) | -55.6 | -47.1 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
+| hd3_loop | the offset loop's share of HD3 at 20 dB | -106.5 (ss_hot) | -93.5 | -76.9 (ff_cold) | at most -60 | dBc | extracted core | CI, 783b027 |
+| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.65 (ff_cold) | 5.20 | 5.89 (ss_hot) | at most 10 | us | extracted core | CI, 783b027 |
+
+### Other figures of the same runs
+
+| Parameter | Figure | Netlist | Run |
+|---|---|---|---|
+| gain at 200 kHz, codes 0 to 10, tt | -0.06, 1.96, 3.98, 6.01, 8.05, 9.93, 11.95, 13.96, 15.99, 18.01, 20.05 dB | extracted core | CI, 783b027 (gain bench) |
+| supply current, full setting, 20 dB, integrator held in reset | 0.872 (ss_cold), 1.043 (tt), 1.246 (ff_hot) mA | extracted core | CI, 783b027 (startup bench) |
+| supply current, 20 dB, one unit, integrator held in reset, tt | 0.647 mA | extracted core | CI, 783b027 (startup bench) |
+| noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.9, offset loop 7.07, gain network 2.87, op-amp 1.50 nV/rtHz | extracted core | CI, 783b027 (noise bench) |
+| pga_foa DRC and LVS | no violation; 194 devices and 23 ports match | layout | CI, 783b027 (signoff run signoff/pga_foa.toml) |
+| pga_foa area | 38471 um2 | layout | CI, 783b027 |
+| pga_foa open-loop unity-gain frequency, extracted, every section on | 17.6 (ss_hot), 22.6 (tt), 29.7 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 783b027 |
+
+## Typical curves
+
+Each curve below is from the stage at tt with pga_foa extracted from its layout and the other blocks from
+their schematics. `make -j2 datasheet` runs each bench with `signoff sim signoff/pga.toml BENCH --corner
+tt` into build/datasheet/ and then draws the pictures (scripts/plot_sweep.py, scripts/plot_datasheet.py,
+scripts/layout_png.py); every picture names the bench and the commit that it was run on. These are
+records of single runs at tt, not sign-off figures.
+
+### Gain against frequency
+
+![Gain against frequency of every code](gain_curves.png)
+
+Every gain code at the full setting (sweep bench). At tt the gain error is at most 0.07 dB and the
+bandwidth is 12.2 MHz at 20 dB with 0.27 dB of peaking. The mid codes peak more, up to 1.09 dB at
+code 9 and 1.06 dB at code 3 (tap 4, 15 units), whose Cpn entry is still the first cut's. No row of
+the specification covers peaking below 20 dB. docs/sweep_tt.md lists the gain, bandwidth and peaking
+of every code from the same run.
+
+### Bandwidth and supply current against section count
+
+![Bandwidth and supply current against units](sections.png)
+
+Code 10 (20 dB) at 1, 2, 4, 8 and 15 units (sections bench, five stages on separate supplies, supply
+current from the operating point with the 10 uA bias input counted). The bandwidth runs from 3.15 MHz
+at one unit to 12.2 MHz at 15 units, and the supply current from 0.629 to 1.025 mA. The 15-unit and
+one-unit points equal the bw_full, bw_min and idd_full figures of the CI run at tt.
+
+### HD3 against gain code
+
+![HD3 against gain code](hd3_codes.png)
+
+Third harmonic at 0.8 Vpp differential output and 1 MHz for every code at the full setting, offset loop
+on (hd3_codes bench). The worst code at tt is code 5 (tap 0, no attenuator) at -56.1 dBc; over the
+corners the worst is -50.0 dBc at ss_cold (row hd3_codes).
+
+### Input-referred noise
+
+![Input-referred noise against frequency](noise.png)
+
+Input-referred noise density from 1 kHz to 100 MHz at codes 10, 5 and 0, full setting (noise_sweep
+bench, .noise with the 100 ohm source resistors noiseless). At 1 MHz it reads 29.0, 29.7 and
+123 nV/rtHz. The OTA dominates (row noise above), and the stretch limit of 15 nV/rtHz is not met.
+Below the offset loop's corner the input-referred noise rises because the gain falls. The integrated
+output noise from 1 kHz to 1.92 MHz is 422 uV rms at code 10, 140 uV at code 5 and 181 uV at code 0.
+
+### Output offset over mismatch
+
+![Output offset over 30 mismatch samples](offset.png)
+
+Differential output offset at 20 dB with the narrow loop, for each of the 30 fixed-seed mismatch samples
+at tt (offset bench, `--samples 30`): mean 0.08 mV, sigma 0.61 mV, mean +- 3 sigma -1.76 to 1.92 mV
+against the limit of +-15 mV, the same as the CI run.
+
+### Settling with the sequencer
+
+![Offset settling after receive-enable](settle.png)
+
+Four stages, each from a cold power-down, with pga_ctrl in d_cosim driving code 10's lines (the other
+stages take the static words of their codes): code 10 with +20 mV, code 5 with -20 mV, code 2 with
+-20 mV and code 0 with +20 mV of input offset (settle bench, wide_cnt = 160). dc_wide rises after the
+70 reset clocks and falls 160 clocks later. Every case is within 10 mV 4.94 us after rx_en or sooner,
+during the wide phase, and the hand-over leaves at most 0.27 mV.
+
+### The drawn core
+
+![pga_foa layout](pga_foa_layout.png)
+
+pga_foa as drawn by layout/pga_foa.tcl (Magic), 38471 um2, DRC clean and LVS matched in the CI run of
+783b027; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
+
+## Note: receiver gain for WCDMA and this stage's share
+
+"A low power flexible PGA for software defined radio systems" (Li Guofeng, Wu Nanjian), section 2, sets
+the receiver's gain from the level that the ADC needs at sensitivity:
+
+    Gmax = QN + Mqn + SNRmin - Smin
+
+With an ADC full scale of 2 dBm and 50 dB of dynamic range, the quantisation noise QN is -48 dBm. A
+margin Mqn of 10 dB keeps QN negligible against the receiver's thermal noise. The minimum signal-to-noise
+ratio SNRmin is 10 dB and the WCDMA sensitivity Smin is -117 dBm (the same section, with the 3.84 MHz
+channel in its Table 1). Then
+
+    Gmax = -48 dBm + 10 dB + 10 dB - (-117 dBm) = 89 dB
+
+and the same section leaves more than 60 dB of it to the baseband, the rest to the front end (about
+29 dB). No other document on this machine gives WCDMA figures, so none of the standard's own figures is
+used beyond these.
+
+Gain. This stage gives 0 to 20 dB, one third of the baseband's 60 dB in decibels, so three such stages
+make the baseband, as in the paper's three-stage PGA (section 2, Fig. 1). The gain error is at most
+0.44 dB per stage over the corners (row gain_error, CI run of 783b027).
+
+Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38 dBm when the signal
+sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is
+2.8 mV rms and the 2 dBm full scale is 0.80 Vpp. At 20 dB this stage's output noise over one zero-IF
+branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 422 uV rms at tt (noise_sweep bench, the
+datasheet run above), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
+of the chain. With 20 dB after it the stage would be 3.5 dB over the budget, and first of three, with
+40 dB after it, 23.5 dB over. The input-referred density behind these figures is 29.0 nV/rtHz at 1 MHz
+(32.7 at ss_hot, row noise, CI run), twice the stretch limit of 15. Taken at the antenna, the budget is
+-38 dBm - 89 dB = -127 dBm in the channel, below the thermal floor of a 3.84 MHz channel
+(kTB = -174 dBm/Hz + 65.8 dB = -108.2 dBm), so SNRmin can only hold after the standard's despreading,
+whose gain no document on this machine gives. The comparison above is therefore the paper's budget
+taken literally, and it shows that this stage's noise fits the chain only as its last stage, or behind
+a lower-noise first stage.
+
+Offset. The output offset at 20 dB is within -1.76 to 1.92 mV at 3 sigma over 30 mismatch samples (row
+offset, CI run), and at most 1.06 mV with an input offset anywhere from -50 to +50 mV (row
+offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.48% of the peak,
+or -46 dB, and it costs less than 0.05 dB of headroom. The next stage's own loop removes this stage's
+output offset, since a stage corrects up to 50 mV at its input (row offset_range), so the chain's
+offset at the ADC is that of its last stage.
