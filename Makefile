@@ -65,7 +65,7 @@ sim: run-sweep
 	$(PYTHON) scripts/plot_sweep.py $(SHEET)/sweep/spec/sweep/tt docs $(COMMIT)
 
 datasheet: $(addprefix run-,$(SHEET_RUNS))
-	$(MAKE) plots
+	$(MAKE) plots COMMIT=$(COMMIT)
 
 plots:
 	$(PYTHON) scripts/plot_sweep.py $(SHEET)/sweep/spec/sweep/tt docs $(COMMIT)
