@@ -10,8 +10,8 @@ A continuous-time offset loop (pga_dcoc) with a wide and a narrow cut-off remove
 pga_bias derives every bias from one 10 uA input, and the synthesisable controller pga_ctrl
 sequences power-up and the offset loop and decodes the gain and bandwidth codes. The technique follows
 "A low power flexible PGA for software defined radio systems" (Li Guofeng, Wu Nanjian), sections 2
-and 3. The flexible op-amp core is drawn (layout/pga_foa.tcl), and every figure of the stage below
-comes from the stage with that core extracted from its layout.
+and 3. The flexible op-amp core is drawn (layout/pga_foa.tcl). Every figure of the whole stage below
+comes from the stage with that core extracted from its layout, and a figure of a block alone says so.
 
 ## Pins
 
@@ -155,7 +155,7 @@ its schematic. signoff's own table labels every row of this configuration "on th
 netlists of the runs hold the extracted pga_foa for every stage bench. Min and max are over the five
 corners, with the corner in parentheses; typ is tt.
 
-### Rows of the specification
+### Rows of the specification (signoff/pga.limits.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ corners, with the corner in parentheses; typ is tt.
 For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
 48.6 deg at ff_hot (code 10, one unit).
 
-### Rows of the design review
+### Rows of the design review (signoff/pga.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -219,7 +219,9 @@ For stability the minimum is the integrator's common-mode loop at ff_cold; the m
 Each curve below is from the stage at tt with pga_foa extracted from its layout and the other blocks from
 their schematics. `make -j2 datasheet` runs each bench with `signoff sim signoff/pga.toml BENCH --corner
 tt` into build/datasheet/ and then draws the pictures (scripts/plot_sweep.py, scripts/plot_datasheet.py,
-scripts/layout_png.py); every picture names the bench and the commit that it was run on. These are
+scripts/layout_png.py); every picture names the bench and the commit that it was run on. The pictures
+here are from `make -j2 datasheet` on commit f226f62, whose circuit is that of 783b027 (only comments
+changed between them); where a bench is also a CI bench its figures equal the CI run's at tt. These are
 records of single runs at tt, not sign-off figures.
 
 ### Gain against frequency
@@ -255,7 +257,8 @@ corners the worst is -50.0 dBc at ss_cold (row hd3_codes).
 
 Input-referred noise density from 1 kHz to 100 MHz at codes 10, 5 and 0, full setting (noise_sweep
 bench, .noise with the 100 ohm source resistors noiseless). At 1 MHz it reads 29.0, 29.7 and
-123 nV/rtHz. The OTA dominates (row noise above), and the stretch limit of 15 nV/rtHz is not met.
+123 nV/rtHz. The OTA gives 27.9 of the 29.0 nV/rtHz at code 10 (noise bench, CI run), and the
+stretch limit of 15 nV/rtHz is not met.
 Below the offset loop's corner the input-referred noise rises because the gain falls. The integrated
 output noise from 1 kHz to 1.92 MHz is 422 uV rms at code 10, 140 uV at code 5 and 181 uV at code 0.
 
@@ -310,7 +313,7 @@ Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38
 sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is
 2.8 mV rms and the 2 dBm full scale is 0.80 Vpp. At 20 dB this stage's output noise over one zero-IF
 branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 422 uV rms at tt (noise_sweep bench, the
-datasheet run above), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
+datasheet run on f226f62), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
 of the chain. With 20 dB after it the stage would be 3.5 dB over the budget, and first of three, with
 40 dB after it, 23.5 dB over. The input-referred density behind these figures is 29.0 nV/rtHz at 1 MHz
 (32.7 at ss_hot, row noise, CI run), twice the stretch limit of 15. Taken at the antenna, the budget is
@@ -324,5 +327,5 @@ Offset. The output offset at 20 dB is within -1.76 to 1.92 mV at 3 sigma over 30
 offset, CI run), and at most 1.06 mV with an input offset anywhere from -50 to +50 mV (row
 offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.48% of the peak,
 or -46 dB, and it costs less than 0.05 dB of headroom. The next stage's own loop removes this stage's
-output offset, since a stage corrects up to 50 mV at its input (row offset_range), so the chain's
-offset at the ADC is that of its last stage.
+output offset, since a stage at 20 dB corrects up to 50 mV at its input (row offset_range), so the
+chain's offset at the ADC is that of its last stage.
