@@ -169,15 +169,20 @@ say that it is a deliberate test bug; the check named must fail on the copy.
 
 ## Use
 
-    make sim     # the stage at tt: gain and bandwidth of every gain code, docs/sweep_tt.md and docs/gain_curves.png
-    make test    # builds every view from source and runs the measurement and logic tests
+    make sim            # the stage at tt: gain and bandwidth of every gain code, docs/sweep_tt.md and docs/gain_curves.png
+    make -j2 datasheet  # the datasheet's curves at tt on the extracted core (build/datasheet/, then docs/*.png)
+    make test           # builds every view from source and runs the measurement, model and logic tests
 
 Other targets: `make netlists` (cells/*.spice from cells/*.sch through xschem), `make layout`
 (build/layout/pga_foa.gds from layout/pga_foa.tcl through Magic), `make words` (the static control
 words of benches/ctrl_words.spice, from the RTL), `make wires` (ac_full with the wire loads at x0.5, x1
-and x2), `make cpn` (the Cpn search at every corner, then scripts/cpn_pick.py), `make signoff` (the
-stage's sign-off run). docs/sweep_tt.md and docs/gain_curves.png are from the first cut's `make sim`
-and were not written again on this tree.
+and x2), `make cpn` (the Cpn search at every corner, then scripts/cpn_pick.py), `make model_records`
+(records on the real-number model, docs/model_records.md), `make signoff` (the stage's sign-off run).
+
+The datasheet is docs/datasheet.md: pins, modes, the electrical characteristics over the five corners,
+the main curves (gain of every code, bandwidth and supply current against section count, HD3 against
+code, input noise, offset over the mismatch samples, settling with the sequencer, the drawn core) and a
+note on the receiver gain for WCDMA. Each curve's caption names the run that made it.
 
 ## Sign-off
 
