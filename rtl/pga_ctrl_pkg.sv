@@ -60,35 +60,34 @@ package pga_ctrl_pkg;
     else if (sections <= 4'd7)  group = 3'd2;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
-    // {cc, cpn}; cc is replaced by miller_for below. Tap 5 at 8 to 15 units: from the cpn_search
-    // bench on the extracted core at every corner (make cpn, from run 36 of the list it then
-    // had; docs/cpn_table.md). The other entries are the first cut's, picked at tt with the
-    // Miller code at units - 1, and are not yet searched at every corner (signoff/pending,
-    // cpn_table). Tap 1 at 8 units keeps its Cpn 6: against 15 it read 3 dB less HD3 at ss_hot
-    // and ss_cold at about the same main-loop margin (scratch runs, docs/failures.md)
+    // {cc, cpn}; cc is replaced by miller_for below. Cpn: from the cpn_search bench on the extracted
+    // core at all five corners (make cpn, whole, on 4e2b68a; docs/cpn_table.md): for each tap and
+    // group the widest worst-corner bandwidth whose peaking stays under 0.8 dB (0.6 dB at tap 5, 15
+    // units) at every corner and both ends of the group, or else the least peaking; every entry's
+    // worst peaking is under 1 dB (0.98 dB at most, tap 5 at 2 to 3 units, ff_cold)
     case ({tap, group})
       {3'd0, 3'd2}: tune = {4'd10, 4'd0};
-      {3'd0, 3'd3}: tune = {4'd7, 4'd9};
-      {3'd0, 3'd4}: tune = {4'd14, 4'd4};
-      {3'd1, 3'd3}: tune = {4'd7, 4'd6};
-      {3'd1, 3'd4}: tune = {4'd14, 4'd3};
-      {3'd2, 3'd1}: tune = {4'd2, 4'd11};
-      {3'd2, 3'd2}: tune = {4'd3, 4'd8};
-      {3'd2, 3'd3}: tune = {4'd7, 4'd4};
-      {3'd2, 3'd4}: tune = {4'd14, 4'd2};
-      {3'd3, 3'd1}: tune = {4'd1, 4'd12};
-      {3'd3, 3'd2}: tune = {4'd3, 4'd6};
-      {3'd3, 3'd3}: tune = {4'd7, 4'd2};
-      {3'd3, 3'd4}: tune = {4'd14, 4'd1};
-      {3'd4, 3'd1}: tune = {4'd1, 4'd8};
-      {3'd4, 3'd2}: tune = {4'd3, 4'd3};
-      {3'd4, 3'd3}: tune = {4'd7, 4'd1};
-      {3'd4, 3'd4}: tune = {4'd14, 4'd0};
-      {3'd5, 3'd0}: tune = {4'd0, 4'd13};
-      {3'd5, 3'd1}: tune = {4'd1, 4'd5};
-      {3'd5, 3'd2}: tune = {4'd3, 4'd2};
+      {3'd0, 3'd3}: tune = {4'd7, 4'd8};
+      {3'd0, 3'd4}: tune = {4'd14, 4'd8};
+      {3'd1, 3'd3}: tune = {4'd7, 4'd5};
+      {3'd1, 3'd4}: tune = {4'd14, 4'd6};
+      {3'd2, 3'd1}: tune = {4'd2, 4'd0};
+      {3'd2, 3'd2}: tune = {4'd3, 4'd0};
+      {3'd2, 3'd3}: tune = {4'd7, 4'd5};
+      {3'd2, 3'd4}: tune = {4'd14, 4'd5};
+      {3'd3, 3'd1}: tune = {4'd1, 4'd0};
+      {3'd3, 3'd2}: tune = {4'd3, 4'd14};
+      {3'd3, 3'd3}: tune = {4'd7, 4'd4};
+      {3'd3, 3'd4}: tune = {4'd14, 4'd4};
+      {3'd4, 3'd1}: tune = {4'd1, 4'd0};
+      {3'd4, 3'd2}: tune = {4'd3, 4'd12};
+      {3'd4, 3'd3}: tune = {4'd7, 4'd3};
+      {3'd4, 3'd4}: tune = {4'd14, 4'd3};
+      {3'd5, 3'd0}: tune = {4'd0, 4'd0};
+      {3'd5, 3'd1}: tune = {4'd1, 4'd0};
+      {3'd5, 3'd2}: tune = {4'd3, 4'd9};
       {3'd5, 3'd3}: tune = {4'd7, 4'd3};
-      {3'd5, 3'd4}: tune = {4'd14, 4'd4};
+      {3'd5, 3'd4}: tune = {4'd14, 4'd3};
       default: tune = 8'd0;
     endcase
     tune[7:4] = miller_for(sections);

@@ -33,8 +33,8 @@ def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):
     for code, att in ((0, 1), (6, 0)):
         for bw in (1, 2, 4, 8):
             a, tap, sec, cc, cpn = table[(code, bw)]
-            # one 8-unit section, Miller code units + 6 = 14 (15 Miller units), Cpn 6 of tap 1's 8 to 14 units
-            assert (a, tap, sec, cc, cpn) == (att, 0b000010, 0b1000, 14, 6)
+            # one 8-unit section, Miller code units + 6 = 14 (15 Miller units), Cpn 5 of tap 1's 8 to 14 units
+            assert (a, tap, sec, cc, cpn) == (att, 0b000010, 0b1000, 14, 5)
 
 
 def test_miller_code_is_units_plus_six_at_most_fifteen(committed):

@@ -178,16 +178,16 @@ module ctrl_tb;
     return s + 6 > 15 ? 15 : s + 6;
   endfunction
 
-  // Cpn code for each tap and section group (1, 2-3, 4-7, 8-14, 15 units), the table as reviewed:
-  // tap 5 at 8 to 15 units from the cpn_search bench (docs/cpn_table.md), the rest the first cut's;
+  // Cpn code for each tap and section group (1, 2-3, 4-7, 8-14, 15 units), the table as chosen from the
+  // cpn_search bench at all five corners (docs/cpn_table.md);
   // -1 marks a group that the tap's least count never reaches
   int cpn_table [6][5] = '{
-    '{-1, -1,  0,  9,  4},   // tap 0 (code 5), 4 units at least
-    '{-1, -1, -1,  6,  3},   // tap 1 (codes 0 and 6), 8 units at least
-    '{-1, 11,  8,  4,  2},   // tap 2 (codes 1 and 7)
-    '{-1, 12,  6,  2,  1},   // tap 3 (codes 2 and 8)
-    '{-1,  8,  3,  1,  0},   // tap 4 (codes 3 and 9)
-    '{13,  5,  2,  3,  4}    // tap 5 (codes 4 and 10)
+    '{-1, -1,  0,  8,  8},   // tap 0 (code 5), 4 units at least
+    '{-1, -1, -1,  5,  6},   // tap 1 (codes 0 and 6), 8 units at least
+    '{-1,  0,  0,  5,  5},   // tap 2 (codes 1 and 7)
+    '{-1,  0, 14,  4,  4},   // tap 3 (codes 2 and 8)
+    '{-1,  0, 12,  3,  3},   // tap 4 (codes 3 and 9)
+    '{ 0,  0,  9,  3,  3}    // tap 5 (codes 4 and 10)
   };
 
   function automatic int group_of(input int units);

@@ -11,8 +11,10 @@ radio systems" (Li Guofeng, Wu Nanjian), sections 2 and 3.
 
 This is the second cut: every block is transistors, the flexible op-amp core pga_foa is drawn
 (layout/pga_foa.tcl) and every stage bench simulates its extraction, and the stage is judged at all
-five corners. The real-number model, the logic's self-checking bench, reset test and flow, the planted
-faults and the datasheet come next; what is not met or not built yet stands in `signoff/pending`.
+five corners. A real-number model of the stage (rtl/pga_model.sv) takes its parameters from block runs at
+each corner; the control logic has a self-checking bench around itself and the model, a reset test and a
+run through the kit's stock OpenROAD flow; four planted faults test the checks; docs/datasheet.md is the
+datasheet. What is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -73,8 +75,10 @@ scripts/layout_png.py.
 
 The Cpn table comes from the cpn_search bench (`make cpn`: every Cpn code at both ends of each
 section group of each tap, at every corner) through scripts/cpn_pick.py: for each tap and group, the
-widest worst-corner bandwidth whose peaking stays under 0.6 dB (tap 5, 15 units) or 0.8 dB elsewhere.
-docs/cpn_table.md says which entries that search has set and which are still the first cut's.
+widest worst-corner bandwidth whose peaking stays under 0.6 dB (tap 5, 15 units) or 0.8 dB elsewhere,
+or else the least peaking. The whole search (36 runs of 16 stages at each of the five corners, 107
+minutes on 5 cores, on commit 4e2b68a) set every entry; four groups meet only the least-peaking rule,
+and every entry's worst peaking is under 1 dB (docs/cpn_table.md).
 
 ### Verification of the logic
 

@@ -86,17 +86,17 @@ and reuse taps 1 to 5. The words below are the ones that pga_ctrl gives for bw =
 
 | Code | Gain (dB) | att | tap | Rb (kOhm) | Least units | Units, cc, cpn at bw = 1 | Units, cc, cpn at bw = 15 |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 1 | 1 | 7.96 | 8 | 8, 14, 6 | 15, 15, 3 |
-| 1 | 2 | 1 | 2 | 10.02 | 3 | 3, 9, 11 | 15, 15, 2 |
-| 2 | 4 | 1 | 3 | 12.62 | 2 | 2, 8, 12 | 15, 15, 1 |
-| 3 | 6 | 1 | 4 | 15.89 | 2 | 2, 8, 8 | 15, 15, 0 |
-| 4 | 8 | 1 | 5 | 20.00 | 1 | 1, 7, 13 | 15, 15, 4 |
-| 5 | 10 | 0 | 0 | 6.33 | 4 | 4, 10, 0 | 15, 15, 4 |
-| 6 | 12 | 0 | 1 | 7.96 | 8 | 8, 14, 6 | 15, 15, 3 |
-| 7 | 14 | 0 | 2 | 10.02 | 3 | 3, 9, 11 | 15, 15, 2 |
-| 8 | 16 | 0 | 3 | 12.62 | 2 | 2, 8, 12 | 15, 15, 1 |
-| 9 | 18 | 0 | 4 | 15.89 | 2 | 2, 8, 8 | 15, 15, 0 |
-| 10 | 20 | 0 | 5 | 20.00 | 1 | 1, 7, 13 | 15, 15, 4 |
+| 0 | 0 | 1 | 1 | 7.96 | 8 | 8, 14, 5 | 15, 15, 6 |
+| 1 | 2 | 1 | 2 | 10.02 | 3 | 3, 9, 0 | 15, 15, 5 |
+| 2 | 4 | 1 | 3 | 12.62 | 2 | 2, 8, 0 | 15, 15, 4 |
+| 3 | 6 | 1 | 4 | 15.89 | 2 | 2, 8, 0 | 15, 15, 3 |
+| 4 | 8 | 1 | 5 | 20.00 | 1 | 1, 7, 0 | 15, 15, 3 |
+| 5 | 10 | 0 | 0 | 6.33 | 4 | 4, 10, 0 | 15, 15, 8 |
+| 6 | 12 | 0 | 1 | 7.96 | 8 | 8, 14, 5 | 15, 15, 6 |
+| 7 | 14 | 0 | 2 | 10.02 | 3 | 3, 9, 0 | 15, 15, 5 |
+| 8 | 16 | 0 | 3 | 12.62 | 2 | 2, 8, 0 | 15, 15, 4 |
+| 9 | 18 | 0 | 4 | 15.89 | 2 | 2, 8, 0 | 15, 15, 3 |
+| 10 | 20 | 0 | 5 | 20.00 | 1 | 1, 7, 0 | 15, 15, 3 |
 
 ### Section count, Cc and Cpn
 
@@ -110,17 +110,20 @@ The Cpn code depends on the tap and on the group of the unit count:
 
 | tap | 1 unit | 2 to 3 units | 4 to 7 units | 8 to 14 units | 15 units |
 |---|---|---|---|---|---|
-| 0 | not used | not used | 0 | 9 | 4 |
-| 1 | not used | not used | not used | 6 | 3 |
-| 2 | not used | 11 | 8 | 4 | 2 |
-| 3 | not used | 12 | 6 | 2 | 1 |
-| 4 | not used | 8 | 3 | 1 | 0 |
-| 5 | 13 | 5 | 2 | 3 | 4 |
+| 0 | not used | not used | 0 | 8 | 8 |
+| 1 | not used | not used | not used | 5 | 6 |
+| 2 | not used | 0 | 0 | 5 | 5 |
+| 3 | not used | 0 | 14 | 4 | 4 |
+| 4 | not used | 0 | 12 | 3 | 3 |
+| 5 | 0 | 0 | 9 | 3 | 3 |
 
-Tap 5 at 8 to 14 and at 15 units comes from the cpn_search bench on the extracted core at every corner
-(docs/cpn_table.md). Every other entry is the first cut's pick at tt and has not been searched at every
-corner yet (signoff/pending, cpn_table). At tt it leaves more than 1 dB of peaking at codes 3 and 9
-(tap 4, 15 units, see the gain table under Typical curves).
+Every entry comes from the cpn_search bench on the extracted core at all five corners (`make cpn`, whole,
+on commit 4e2b68a; docs/cpn_table.md, written by scripts/cpn_pick.py): for each tap and group, the widest
+worst-corner bandwidth whose peaking stays under 0.8 dB (0.6 dB at tap 5, 15 units) at every corner and
+at both ends of the group, or else the least peaking. Four groups meet only the least-peaking rule (tap 2
+at 4 to 7 units 0.80 dB, tap 3 at 4 to 7 units 0.83 dB, tap 4 at 2 to 3 units 0.82 dB, tap 5 at 2 to 3
+units 0.98 dB, each its worst corner); every entry's worst peaking is under 1 dB in that search. The
+curves below were drawn on commit f226f62, with the table before this search.
 
 ### Power-up sequence
 
@@ -155,6 +158,13 @@ its schematic. signoff's own table labels every row of this configuration "on th
 netlists of the runs hold the extracted pga_foa for every stage bench. Min and max are over the five
 corners, with the corner in parentheses; typ is tt.
 
+The rows model_bw, ctrl_* and flow_* were not in that run; their figures are from single `signoff sim`
+runs named in the row. The Cpn table changed after that run (the whole cpn_search at every corner): on the
+new table single `signoff sim` runs read bw_full 10.32 MHz at ss_hot (16.80 at most), peak_full 0.58 dB at
+ff_hot, bw_min 3.50 MHz at ss_hot, hd3 -54.2 dBc and hd3_code0_bw1 -47.7 dBc at ss_cold, hd3_codes
+-49.6 dBc at ss_cold, stability 47.1, 49.5 and 51.2 deg at ff_cold, ff_hot and tt, function 0.64 dB at
+ss_hot; the other corners of those rows were not run on the new table before this table was written.
+
 ### Rows of the specification (signoff/pga.limits.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
@@ -173,13 +183,13 @@ corners, with the corner in parentheses; typ is tt.
 | function | the same at every corner | 0.311 (ff_cold) | 0.620 | 0.645 (ss_hot) | at most 1 | dB | extracted core | CI, 783b027 |
 | stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.7 | 53.5 (ss_hot) | at least 45 | deg | extracted core | CI, 783b027 |
 | startup | from en until supply current and output common mode settle | 1.23 (ff_hot) | 1.40 | 1.70 (ss_cold) | at most 2 | us | extracted core | CI, 783b027 |
-| model_bw | model's -3 dB bandwidth at 20 dB against the transistors | | | | at most 10 | % | not built yet | |
-| ctrl_bench | failed checks of the control logic's self-checking bench | | | | 0 | | not built yet | |
-| ctrl_checks | checks made by that bench | | | | at least 100 | | not built yet | |
-| ctrl_reset | outputs unknown after reset, in Icarus | | | | 0 | | not built yet | |
-| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | | | 0 | | not built yet | |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate | | | | at least 0 | ns | not built yet | |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate | | | | at least 0 | ns | not built yet | |
+| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 0.13 (ff_hot) | 0.47 | 3.47 (ss_cold) | at most 10 | % | model against extracted core | signoff sim model at each corner, before the Cpn table of 4e2b68a's search |
+| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) | | 0 | | 0 | | RTL | signoff sim ctrl_tb |
+| ctrl_checks | checks made by that bench | | 1766 | | at least 100 | | RTL | signoff sim ctrl_tb |
+| ctrl_reset | outputs unknown after reset, in Icarus | | 0 | | 0 | | RTL | signoff sim ctrl_reset |
+| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | 0 | | 0 | | routed pga_ctrl | signoff sim ctrl_flow |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | | 28.006 (slow) | | at least 0 | ns | routed pga_ctrl | signoff sim ctrl_flow |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | | 0.235 (fast) | | at least 0 | ns | routed pga_ctrl | signoff sim ctrl_flow |
 
 For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
 48.6 deg at ff_hot (code 10, one unit).

@@ -111,6 +111,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | CI took 4090 s (CI run of 783b027): hd3_codes 43 minutes at ff_cold, gain 6 to 12 minutes a corner | each operating point of eleven stages took gmin stepping about 3 minutes at tt, and at ff_cold dynamic and true gmin stepping failed into source stepping; the stages shared one 1 kOhm for each of en, dc_rst and dc_wide, which coupled their Newton iterations (one stage alone converges in 5 to 7 s); hd3 and hd3_codes made four operating points (op, AC, and a transient after each reset) and a 3 us trim transient | each stage takes its lines through its own resistor; the AC makes the only operating point before it; hd3 and hd3_codes set the input from the 1 MHz AC gain and alter the sources without a reset (the trim had moved the output by at most 1.1%): gain at tt 2 min 14 s (0.067 dB, as before), hd3_codes at ff_cold 12 min 21 s (-57.2 dBc against -57.1), one 16-stage Cpn search run 3 min 12 s against about 8 (signoff sim, with other runs sharing the cores) |
 | attempt: source stepping alone (`.option gminsteps=0`) for the eleven-stage decks | gain's operating point at ff_cold in 136 s, but at tt source stepping failed and ngspice fell back to its transient operating point (987 s), and so did hd3_codes' transient at ff_cold (scratch op runs) | not taken |
 | attempt: the KLU solver (`.option klu`) | one stage's operating point in 5.0 s against 6.2, but for eleven stages at tt dynamic and true gmin stepping failed (scratch op run) | not taken |
+| peaking 1.09 dB at code 9 and 1.06 dB at code 3 at tt (tap 4, 15 units; make -j2 datasheet on f226f62), over the table's aim of 1 dB, with Cpn already at its least code | every entry but tap 5's at 8 to 15 units was the first cut's pick at tt, made with the Miller code at units - 1; with the Miller code at units + 6 the resonance at tap 4 wants more Cpn, not less | the whole cpn_search at all five corners (make cpn on 4e2b68a, 107 minutes on 5 cores, each stage on its own control resistors): tap 4 at 15 units takes Cpn 3, worst peaking 0.76 dB (ff_hot); every entry's worst peaking is under 1 dB |
 
 ## Drawn core (layout/pga_foa.tcl)
 
