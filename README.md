@@ -129,36 +129,44 @@ docs/model_records.md, whose figures come from the model, not from the transisto
 
 ## Results
 
-"CI run" is `.ci/run` on a clean clone of commit 783b027 with an empty HOME (pga_foa extracted from
-layout/pga_foa.tcl with its fingers merged, every other block from its schematic), which ended with
-SIGNOFF PASS for pga_foa and SIGNOFF OPEN for the stage, every failing row on the pending list. Each
+"CI run" is `.ci/run` on a clean clone of commit 39e783b with an empty HOME (pga_foa extracted from
+layout/pga_foa.tcl with its fingers merged, every other block from its schematic; the Cpn table from the
+whole search at every corner). It ended with SIGNOFF PASS for pga_foa (DRC, LVS, its row and its planted
+fault) and passed every one of the stage's 32 spec items; its faults check caught three of the four planted faults
+(see below). Each
 figure is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot unless a corner is named.
 
 | Row | Limit | Figure | Worst corner | Run | Status |
 |---|---|---|---|---|---|
 | gain_error | <= 0.5 dB | 0.44 dB (ss_hot 0.44, ff_hot 0.17, tt 0.07) | ff_cold | CI run, extracted core | met |
-| bw_full | >= 8 MHz, extracted | 9.57 MHz (tt 12.2, ss_cold 10.2, ff_hot 13.9, ff_cold 15.5) | ss_hot | CI run, extracted core | met |
-| peak_full | <= 1 dB | 0.40 dB (tt 0.27) | ff_hot | CI run, extracted core | met |
-| bw_min | >= 0.4 MHz | 2.45 MHz | ss_hot | CI run, extracted core | met |
+| bw_full | >= 8 MHz, extracted | 10.32 MHz (tt 13.17, ss_cold 11.05, ff_hot 14.94, ff_cold 16.80) | ss_hot | CI run, extracted core | met |
+| peak_full | <= 1 dB | 0.58 dB (tt 0.44) | ff_hot | CI run, extracted core | met |
+| bw_min | >= 0.4 MHz | 3.50 MHz | ss_hot | CI run, extracted core | met |
 | idd_full | <= 2.2 mA | 1.025 mA | tt | CI run, extracted core | met |
 | offset | +-15 mV, 3 sigma of 30 | 1.92 mV | tt | CI run, extracted core | met |
-| hd3 | <= -40 dBc | -53.2 dBc (tt -65.8) | ss_cold | CI run, extracted core | met |
-| hd3_loop | <= -60 dBc | -76.9 dBc | ff_cold | CI run, extracted core | met |
-| hd3_code0_bw1 | <= -40 dBc | -47.1 dBc (tt -55.6) | ss_cold | CI run, extracted core | met |
-| hd3_codes, hd3_code0 | <= -40 dBc | -50.0 and -51.9 dBc (tt -56.1) | ss_cold | CI run, extracted core | met |
-| stability | >= 45 deg | 47.1 deg (the integrator's common-mode loop, code 10, one unit; ff_hot 48.6, main loop) | ff_cold | CI run, extracted core | met |
-| startup | <= 2 us | 1.70 us (tt 1.40, ff 1.23) | ss_cold | CI run, extracted core | met |
+| hd3 | <= -40 dBc | -54.2 dBc (tt -66.4) | ss_cold | CI run, extracted core | met |
+| hd3_loop | <= -60 dBc | -76.7 dBc | ff_cold | CI run, extracted core | met |
+| hd3_code0_bw1 | <= -40 dBc | -47.7 dBc (tt -55.9) | ss_cold | CI run, extracted core | met |
+| hd3_codes, hd3_code0 | <= -40 dBc | -49.6 and -50.4 dBc (tt -56.2) | ss_cold | CI run, extracted core | met |
+| stability | >= 45 deg | 47.1 deg (ff_hot 49.5, tt 51.2) | ff_cold | CI run, extracted core | met |
+| startup | <= 2 us | 1.69 us (tt 1.41, ff 1.23) | ss_cold | CI run, extracted core | met |
 | settle | <= 10 us | 5.66 us (tt 4.94) | ss_hot | CI run, extracted core | met |
-| settle_tone | <= 10 us | 5.89 us (tt 5.20, ff_cold 4.65) | ss_hot | CI run, extracted core | met |
-| function, function_tt | <= 1 dB | 0.65 dB (tt 0.62) | ss_hot | CI run, extracted core | met |
+| settle_tone | <= 10 us | 5.90 us (tt 5.20, ff_cold 4.65) | ss_hot | CI run, extracted core | met |
+| function, function_tt | <= 1 dB | 0.64 dB (tt 0.61) | ss_hot | CI run, extracted core | met |
+| model_bw | <= 10% | 2.98% (tt 2.63, ss_cold 1.02) | ff_cold | CI run, model against extracted core | met |
+| ctrl_bench, ctrl_checks | 0 failures, >= 100 checks | 0 of 1766 | | CI run, RTL with the model | met |
+| ctrl_reset | 0 unknown | 0 | | CI run, RTL in Icarus | met |
+| flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0; 28.28 ns; 0.23 ns | | CI run, routed pga_ctrl, 5% derate | met |
 | ota_rout (own row) | >= 2 MOhm | 2.39 MOhm | ss_hot | CI run, OTA alone (schematic) | met |
 | sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm (switches alone, schematic); 17.1 mV; 1.06 mV (stage, extracted core) | | CI run | met |
 | offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | 2.20 and -2.00 mV | tt | CI run, extracted core | met |
 | noise (stretch) | <= 15 nV/rtHz | 32.7 nV/rtHz (25.8 at best) | ss_hot | CI run, extracted core | printed, not met |
 | hpf_narrow (stretch) | 4 to 20 kHz | 5.83 to 12.3 kHz | all | CI run, extracted core | met |
-| model_bw, ctrl_*, flow_* | | not built yet | | | pending |
 
-signoff/pending holds what is not met or not built; CI prints it.
+signoff/pending lists what is not met or not built: after this run, only the planted fault dcoc_tail_wide,
+which the run did not catch (Planted faults, below). That fault made the stage's run end in SIGNOFF FAIL and
+CI exit 1; the row was added after the run, and no CI ran with it. The stretch row noise is missed (it
+gates nothing) and is written down here and in the datasheet.
 
 ## Planted faults
 
@@ -170,6 +178,7 @@ say that it is a deliberate test bug; the check named must fail on the copy.
 | crossed_gm_dc | the offset loop's Gm_dc drains labelled crosswise in cells/pga_dcoc.sch: the loop's feedback turns positive | offset_range (signoff/pga.toml) |
 | crossed_pair_gates | the drawn core's input array draws each pair element with its two gates crossed (layout/pga_foa.tcl) | LVS of pga_foa (signoff/pga_foa.toml) |
 | wide_count_off_by_one | pga_ctrl loads the wide count with wide_cnt instead of wide_cnt - 1 | ctrl_bench (signoff/pga.toml) |
+| dcoc_tail_wide | the offset loop's Gm_dc tails drawn three times too wide in cells/pga_dcoc.sch, which starves the OTA's branch below P; the block runs of the model bench do not see it, the extracted stage's bandwidth does | model_bw (signoff/pga.toml); in the CI run of 39e783b not caught: 24.9% at tt, but the bench stopped at ss_hot and ss_cold, which counts as no catch (a listed miss in signoff/pending) |
 
 ## Use
 
@@ -198,7 +207,7 @@ the last line is signed off. signoff/*.limits.toml are equal copies of the locke
 files in signoff/ add the cells, layouts, benches and the project's own rows; signoff/pending lists every
 row that is not met and every part that is not built yet, and CI prints it. The stage ends in SIGNOFF
 OPEN at best: every row that fails stands on the pending list, and it is not signed off. The drawn core
-alone passed (`SIGNOFF PASS pga_foa` in the CI run of 783b027).
+alone passed (`SIGNOFF PASS pga_foa` in the CI run of 39e783b).
 
 ## Tools
 
@@ -222,10 +231,11 @@ logic's input threshold, because a pulse clock puts four breakpoints a period in
 `.ci/run` installs its packages, builds every view from source, checks that the committed generated files
 equal the fresh ones, runs `make test`, signs off the drawn core and then the stage, prints
 signoff/pending and exits with the sign-offs' status. CI is over its aim of 30 minutes: the CI run of
-783b027 took 4090 s on 8 cores (the stage's spec check 4041 s of it), with another worker's simulations
-sharing the cores for its first 13 minutes. The stage simulates the drawn core with Magic's parallel
-fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key; 162 MOS instances for 779 fingers),
-which brought it down from 6085 s finger by finger (CI run of 3504434); the longest runs left are
-hd3_codes (eleven stages; 44 minutes at ff_cold, where its operating point needs gmin stepping) and
-settle_tone (four sequenced stages over 16 us). The first cut's CI took 1005 s. CI prints its time on
-its last lines.
+39e783b took 3853 s on 8 cores (the stage's spec check 3044 s of it, its faults check 668 s), against
+4090 s for 783b027. Each multi-stage bench now gives every stage its own control resistors, so that
+gmin stepping converges stage by stage, and hd3 and hd3_codes make two operating points instead of four
+(docs/failures.md); the longest runs left are settle_tone and settle (four sequenced stages over 14 to
+16 us) and hd3_codes (eleven stages). The stage simulates the drawn core with Magic's parallel fingers
+merged (scripts/pex_merged.tcl, signoff's `extracted` key; 162 MOS instances for 779 fingers), which had
+brought CI down from 6085 s finger by finger (CI run of 3504434). The first cut's CI took 1005 s. CI
+prints its time on its last lines.

@@ -149,47 +149,41 @@ side, 10 uA bias input, full setting (15 units) and the narrow offset loop.
 | ff_cold | ff | 1.32 | -20 | bcs |
 | ff_hot | ff | 1.32 | 85 | bcs |
 
-Every figure is from the CI run of 783b027: `.ci/run` on a clean clone, which ran `signoff run
-signoff/pga.toml` at every corner and ended SIGNOFF OPEN with only the rows of parts not built yet
-failing (its per-corner values are spec/values.csv of that run). "Extracted core" means the stage with
-pga_foa extracted from its layout (Magic, parallel fingers merged, 162 MOS instances) and the other four
-blocks from their schematics, as every stage bench simulates it. "Schematic" means the block alone from
-its schematic. signoff's own table labels every row of this configuration "on the schematic"; the
-netlists of the runs hold the extracted pga_foa for every stage bench. Min and max are over the five
-corners, with the corner in parentheses; typ is tt.
-
-The rows model_bw, ctrl_* and flow_* were not in that run; their figures are from single `signoff sim`
-runs named in the row. The Cpn table changed after that run (the whole cpn_search at every corner): on the
-new table single `signoff sim` runs read bw_full 10.32 MHz at ss_hot (16.80 at most), peak_full 0.58 dB at
-ff_hot, bw_min 3.50 MHz at ss_hot, hd3 -54.2 dBc and hd3_code0_bw1 -47.7 dBc at ss_cold, hd3_codes
--49.6 dBc at ss_cold, stability 47.1, 49.5 and 51.2 deg at ff_cold, ff_hot and tt, function 0.64 dB at
-ss_hot; the other corners of those rows were not run on the new table before this table was written.
+The rows below are from the CI run of 39e783b: `.ci/run` on a clean clone, which ran `signoff run
+signoff/pga.toml` at every corner with the Cpn table from the whole search and passed every one of its
+32 spec items (its per-corner values are spec/values.csv of that run); the further figures after them
+name their own run. "Extracted core" means the stage with pga_foa extracted from its layout (Magic,
+parallel fingers merged, 162 MOS instances) and the other four blocks from their schematics, as every
+stage bench simulates it. "Schematic" means the block alone from its schematic. signoff's own table
+labels every row of this configuration "on the schematic"; the netlists of the runs hold the extracted
+pga_foa for every stage bench. Min and max are over the five corners, with the corner in parentheses;
+typ is tt.
 
 ### Rows of the specification (signoff/pga.limits.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.042 (ss_cold) | 0.067 | 0.441 (ff_cold) | at most 0.5 | dB | extracted core | CI, 783b027 |
-| bw_full | -3 dB bandwidth at 20 dB | 9.57 (ss_hot) | 12.2 | 15.5 (ff_cold) | at least 8 | MHz | extracted core | CI, 783b027 |
-| peak_full | peaking above the 200 kHz gain at 20 dB | 0.054 (ss_cold) | 0.270 | 0.397 (ff_hot) | at most 1 | dB | extracted core | CI, 783b027 |
-| bw_min | -3 dB bandwidth at 20 dB, one unit on | 2.45 (ss_hot) | 3.15 | 4.09 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 783b027 |
-| idd_full | supply current, bias input included, from a transient (tt only) | | 1.025 | | at most 2.2 | mA | extracted core | CI, 783b027 |
-| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.76 | 0.08 | 1.92 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
-| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.37 (ff_cold) | 4.94 | 5.66 (ss_hot) | at most 10 | us | extracted core | CI, 783b027 |
-| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -71.0 (ff_cold) | -65.8 | -53.2 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
-| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.8 (ff_cold) | 29.0 | 32.7 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 783b027 |
-| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.83 (ss_hot) | 8.28 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 783b027 |
-| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) | | 0.620 | | at most 1 | dB | extracted core | CI, 783b027 |
-| function | the same at every corner | 0.311 (ff_cold) | 0.620 | 0.645 (ss_hot) | at most 1 | dB | extracted core | CI, 783b027 |
-| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.7 | 53.5 (ss_hot) | at least 45 | deg | extracted core | CI, 783b027 |
-| startup | from en until supply current and output common mode settle | 1.23 (ff_hot) | 1.40 | 1.70 (ss_cold) | at most 2 | us | extracted core | CI, 783b027 |
-| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 0.13 (ff_hot) | 0.47 | 3.47 (ss_cold) | at most 10 | % | model against extracted core | signoff sim model at each corner, before the Cpn table of 4e2b68a's search |
-| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) | | 0 | | 0 | | RTL | signoff sim ctrl_tb |
-| ctrl_checks | checks made by that bench | | 1766 | | at least 100 | | RTL | signoff sim ctrl_tb |
-| ctrl_reset | outputs unknown after reset, in Icarus | | 0 | | 0 | | RTL | signoff sim ctrl_reset |
-| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | 0 | | 0 | | routed pga_ctrl | signoff sim ctrl_flow |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate | | 28.006 (slow) | | at least 0 | ns | routed pga_ctrl | signoff sim ctrl_flow |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate | | 0.235 (fast) | | at least 0 | ns | routed pga_ctrl | signoff sim ctrl_flow |
+| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.0423 (ss_cold) | 0.0673 | 0.441 (ff_cold) | at most 0.5 | dB | extracted core | CI, 39e783b |
+| bw_full | -3 dB bandwidth at 20 dB | 10.3 (ss_hot) | 13.2 | 16.8 (ff_cold) | at least 8 | MHz | extracted core | CI, 39e783b |
+| peak_full | peaking above the 200 kHz gain at 20 dB | 0.18 (ss_cold) | 0.442 | 0.582 (ff_hot) | at most 1 | dB | extracted core | CI, 39e783b |
+| bw_min | -3 dB bandwidth at 20 dB, one unit on | 3.5 (ss_hot) | 4.55 | 5.96 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 39e783b |
+| idd_full | supply current, bias input included, from a transient (tt only) | | 1.025 | | at most 2.2 | mA | extracted core | CI, 39e783b |
+| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.76 | 0.08 | 1.92 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
+| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.37 (ff_cold) | 4.94 | 5.66 (ss_hot) | at most 10 | us | extracted core | CI, 39e783b |
+| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -70.7 (ff_cold) | -66.4 | -54.2 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
+| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.8 (ff_cold) | 29 | 32.7 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 39e783b |
+| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.83 (ss_hot) | 8.28 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 39e783b |
+| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) | | 0.614 | | at most 1 | dB | extracted core | CI, 39e783b |
+| function | the same at every corner | 0.31 (ff_cold) | 0.614 | 0.636 (ss_hot) | at most 1 | dB | extracted core | CI, 39e783b |
+| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.2 | 53.5 (ss_cold) | at least 45 | deg | extracted core | CI, 39e783b |
+| startup | from en until supply current and output common mode settle | 1.23 (ff_cold) | 1.41 | 1.69 (ss_cold) | at most 2 | us | extracted core | CI, 39e783b |
+| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 1.02 (ss_cold) | 2.63 | 2.98 (ff_cold) | at most 10 | % | model against extracted core | CI, 39e783b |
+| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) | | 0 | | 0 | | RTL | CI, 39e783b |
+| ctrl_checks | checks made by that bench | | 1766 | | at least 100 | | RTL | CI, 39e783b |
+| ctrl_reset | outputs unknown after reset, in Icarus | | 0 | | 0 | | RTL | CI, 39e783b |
+| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | 0 | | 0 | | routed pga_ctrl | CI, 39e783b |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | | 28.28 | | at least 0 | ns | routed pga_ctrl | CI, 39e783b |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | | 0.23 | | at least 0 | ns | routed pga_ctrl | CI, 39e783b |
 
 For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
 48.6 deg at ff_hot (code 10, one unit).
@@ -198,19 +192,19 @@ For stability the minimum is the integrator's common-mode loop at ff_cold; the m
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 783b027 |
-| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 783b027 |
-| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 783b027 |
-| ota_rout | boost OTA output resistance at P, per side | 2.39 (ss_hot) | 2.87 | 2.93 (ss_cold) | at least 2 | MOhm | schematic | CI, 783b027 |
-| cm_sections | output common-mode error with each single section on, 20 dB | 0.758 (ss_cold) | 3.29 | 17.1 (ff_cold) | at most 25 | mV | extracted core | CI, 783b027 |
-| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.588 (ff_cold) | 0.739 | 1.06 (ss_hot) | at most 10 | mV | extracted core | CI, 783b027 |
-| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.48 | 0.36 | 2.20 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
-| offset_in_neg | the same with -20 mV | -2.00 | -0.32 | 1.36 | within +-15 at 3 sigma | mV | extracted core | CI, 783b027 |
-| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -61.8 (ff_hot) | -60.1 | -51.9 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
-| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -58.9 (ff_hot) | -56.1 | -50.0 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
-| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.2 (ff_hot) | -55.6 | -47.1 (ss_cold) | at most -40 | dBc | extracted core | CI, 783b027 |
-| hd3_loop | the offset loop's share of HD3 at 20 dB | -106.5 (ss_hot) | -93.5 | -76.9 (ff_cold) | at most -60 | dBc | extracted core | CI, 783b027 |
-| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.65 (ff_cold) | 5.20 | 5.89 (ss_hot) | at most 10 | us | extracted core | CI, 783b027 |
+| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 39e783b |
+| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 39e783b |
+| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 39e783b |
+| ota_rout | boost OTA output resistance at P, per side | 2.39 (ss_hot) | 2.87 | 2.93 (ss_cold) | at least 2 | MOhm | schematic | CI, 39e783b |
+| cm_sections | output common-mode error with each single section on, 20 dB | 0.758 (ss_cold) | 3.29 | 17.1 (ff_cold) | at most 25 | mV | extracted core | CI, 39e783b |
+| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.588 (ff_cold) | 0.739 | 1.06 (ss_hot) | at most 10 | mV | extracted core | CI, 39e783b |
+| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.48 | 0.36 | 2.20 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
+| offset_in_neg | the same with -20 mV | -2.00 | -0.32 | 1.36 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
+| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -62.5 (ff_hot) | -60.1 | -50.4 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
+| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -59.3 (ff_hot) | -56.2 | -49.6 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
+| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.2 (ff_hot) | -55.9 | -47.7 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
+| hd3_loop | the offset loop's share of HD3 at 20 dB | -111 (ss_hot) | -93 | -76.7 (ff_cold) | at most -60 | dBc | extracted core | CI, 39e783b |
+| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.65 (ff_cold) | 5.2 | 5.9 (ss_hot) | at most 10 | us | extracted core | CI, 39e783b |
 
 ### Other figures of the same runs
 
@@ -231,7 +225,8 @@ their schematics. `make -j2 datasheet` runs each bench with `signoff sim signoff
 tt` into build/datasheet/ and then draws the pictures (scripts/plot_sweep.py, scripts/plot_datasheet.py,
 scripts/layout_png.py); every picture names the bench and the commit that it was run on. The pictures
 here are from `make -j2 datasheet` on commit f226f62, whose circuit is that of 783b027 (only comments
-changed between them); where a bench is also a CI bench its figures equal the CI run's at tt. These are
+changed between them), with the Cpn table before the whole search; they were not drawn again on the new
+table. Where a bench is also a CI bench its figures equal the CI run of 783b027's at tt. These are
 records of single runs at tt, not sign-off figures.
 
 ### Gain against frequency
@@ -317,7 +312,7 @@ used beyond these.
 
 Gain. This stage gives 0 to 20 dB, one third of the baseband's 60 dB in decibels, so three such stages
 make the baseband, as in the paper's three-stage PGA (section 2, Fig. 1). The gain error is at most
-0.44 dB per stage over the corners (row gain_error, CI run of 783b027).
+0.44 dB per stage over the corners (row gain_error, CI run of 39e783b).
 
 Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38 dBm when the signal
 sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is

@@ -15,8 +15,8 @@ named; "every corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot.
 | DR6: off sections pin the output | cm_sections (each single section, code 10) at every corner; ac_min | common-mode error at most 5.8 mV (ff_hot); bw_min 5.2 to 11.7 MHz |
 | DR7: no settling margin at the slow corners | settle at every corner, codes 10, 2 and 0, +-20 mV, with pga_ctrl in d_cosim | 3.52 us at tt, 4.51 us at ss_hot, hand-over residual at most 2.2 mV; at ss_cold the loop does not correct at code 2 (pending) |
 | DR8: the noise budget referred the OTA's noise through gm | noise, with each block's contribution and a lone 5.6 kOhm rppd | 23.9 to 30.6 nV/rtHz over the corners, 27.0 at tt (OTA 25.6, offset loop 7.8, gain network 2.8, FOA 1.5); the stretch limit of 15 is not met; the lone rppd reads 9.61 nV/rtHz against 9.61 from 4kTR (`signoff sim signoff/pga.toml noise --corner tt`) |
-| DR9: a second-order model misses the bandwidth | model_bw | not run yet: the model is not built |
-| DR10: CI time | offset from the operating point; the CI time in the README | CI on a clean clone took 1005 s on 8 cores, the spec check 988 s of it |
+| DR9: a second-order model misses the bandwidth | model_bw (benches/model.py: rtl/pga_model.sv on the fourth-order nodal network, parameters from block runs at each corner, against the extracted stage); tests/test_model.py (p2 removed, Cx = Cb = 0: the second-order formula within 0.5%) | CI run of 39e783b: 1.0 to 3.0% over the five corners (limit 10, target 5) |
+| DR10: CI time | offset from the operating point; the CI time in the README | CI on a clean clone took 1005 s on 8 cores for the first cut (spec check 988 s); with the extracted core, every corner and the logic's flow, 3853 s in the CI run of 39e783b (spec check 3044 s, faults 668 s): over the aim of 30 minutes |
 
 ## Review of the first cut: DR11 to DR21
 
@@ -34,8 +34,8 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 | DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.65 dB (ss_hot; tt 0.62) against 1 (CI run); it rose from 0.15 at tt when the glide was halved for settle_tone and the power-up count raised (the wide path fades later into func's first window); 1.12 dB at tt before the glide was first shortened (docs/failures.md) |
 | DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | every stage within 2% at every corner (CI run); stage d (code 0, bw 1) stopped at 0.78 Vpp at the ss corners until tap 1 took the 8-unit section (docs/failures.md) |
 | DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.17 kOhm (ss_cold, CI run) |
-| DR17: hd3's operating point converges only by the transient fallback | every node held by 1 TOhm to ground (rshunt, signoff/pga.toml [spice]): an off Cpn unit's bottom plate had only its switch's junction; the posts of hd3 and hd3_codes fail on "Transient op started" | hd3, hd3_codes | no fallback at any corner in the CI run; hd3_codes at ff_cold still needs gmin stepping and takes 44 minutes |
-| DR18: bandwidth ceiling at P and the collapse at ss_hot | Gm_dc injects into the OTA's folding nodes; the Cpn codes of tap 5 at 8 to 15 units from the cpn_search bench on the extracted core at every corner (docs/cpn_table.md) | ac_full (rows bw_full, peak_full, extracted core) | bw_full 9.57 MHz at ss_hot (tt 12.2, ss_cold 10.2, ff_hot 13.9, ff_cold 15.5), peak_full at most 0.40 dB (ff_hot), CI run; the rest of the Cpn table is still the first cut's (signoff/pending, cpn_table) |
+| DR17: hd3's operating point converges only by the transient fallback | every node held by 1 TOhm to ground (rshunt, signoff/pga.toml [spice]): an off Cpn unit's bottom plate had only its switch's junction; the posts of hd3 and hd3_codes fail on "Transient op started" | hd3, hd3_codes | no fallback at any corner in the CI run of 39e783b; each stage now takes its control lines through its own resistor and the bench makes two operating points, not four (hd3_codes at ff_cold 12 minutes in a signoff sim run, against 43 in the CI run of 783b027) |
+| DR18: bandwidth ceiling at P and the collapse at ss_hot | Gm_dc injects into the OTA's folding nodes; the whole Cpn table from the cpn_search bench on the extracted core at all five corners (make cpn on 4e2b68a; docs/cpn_table.md) | ac_full (rows bw_full, peak_full, extracted core); cpn_search | bw_full 10.32 MHz at ss_hot (tt 13.17, ss_cold 11.05, ff_hot 14.94, ff_cold 16.80), peak_full at most 0.58 dB (ff_hot), CI run of 39e783b; in the search every entry's worst peaking is under 1 dB |
 | DR19: the hand-over freezes the signal's ripple | the wide path fades out over about 5 us (the glide, MWR 0.15/15 um) instead of switching off | settle_tone (full-scale 1 MHz tone at code 10, four tone phases at the hand-over, row settle_tone at most 10 us) | 4.65 to 5.89 us (ss_hot) at every corner (CI run); 10.88 us at ff_cold with the glide twice as fast (CI run of 3504434; docs/failures.md) |
 | DR20: HD3 misses at mid codes at ss_hot | the switched rppd attenuator ahead of the OTA on codes 0 to 4, Gm_dc off P, the OTA's common-mode loop holding P near vcm, 33 to 76 uA in each folded branch with wider cascodes (R_P 2.39 MOhm at ss_hot) | hd3_codes (every code, row hd3_codes at most -40 dBc); hd3 | worst -50.0 dBc at ss_cold, -53.6 at ss_hot (CI run) |
 | DR21: the project wrote tools that the field and the sign-off command provide | cells/*.sch are the sources, edited in xschem; the Cc/Cpn search is the cpn_search bench through `signoff sim`, with no cache; one docs/ folder | the tree | scripts/schematics/, scripts/ngspice_run.py and the second documentation folder are gone |
