@@ -394,7 +394,7 @@ def main():
     log, sub = run_deck(folder, "swing", os.path.join(DECKS, "swing.sp"), header, netlist)
     table = read_columns(os.path.join(sub, "model_swing.txt"), 2, min_rows=20)
     p["vsw_v"] = swing(table[:, 1])
-    p["vocm_v"] = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+    p["vocm_v"] = float(os.environ["SIGNOFF_VDD"]) / 2
     p["dt_ps"] = DT_PS
 
     for name in PARAMS:

@@ -235,7 +235,8 @@ records of single runs at tt, not sign-off figures.
 
 Every gain code at the full setting (sweep bench). At tt the gain error is at most 0.07 dB and the
 bandwidth is 12.2 MHz at 20 dB with 0.27 dB of peaking. The mid codes peak more, up to 1.09 dB at
-code 9 and 1.06 dB at code 3 (tap 4, 15 units), whose Cpn entry is still the first cut's. No row of
+code 9 and 1.06 dB at code 3 (tap 4, 15 units), with that run's Cpn entry 0; the whole search since
+chose Cpn 3 there, worst peaking 0.76 dB over the corners (docs/cpn_table.md). No row of
 the specification covers peaking below 20 dB. docs/sweep_tt.md lists the gain, bandwidth and peaking
 of every code from the same run.
 
