@@ -2,7 +2,7 @@
 
 It copies the cells ($SIGNOFF_NETLIST) and the stage, breaks each loop at one net with Tian's probe
 (a 0 V source in series and a 0 A source into the driving side), runs the deck once for each setting,
-and prints each loop's phase margin and the worst of them, pm_min_deg.
+and prints each loop's phase margin and gain margin and the worst phase margin, pm_min_deg.
 """
 
 import math
@@ -46,13 +46,17 @@ BREAKS = {
     "dc": Break("dc", "pga_stage", ("fp", "fn"), "xdcoc"),
     "ota": Break("ota", "pga_ota", ("vns",), "gates"),
     "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
+    "boost_a": Break("boost_a", "pga_ota", ("na",), "gates"),
+    "boost_b": Break("boost_b", "pga_ota", ("nb",), "gates"),
 }
 # (loop, break, a pair driven differentially or in phase, dc_wide, dc_rst). The offset loop is cut
 # where its Gm_dc meets the OTA, with the main loop closed. It passes through X and the FOA's outputs
 # too, and with either cut it would close through the string alone, without the FOA's inversion, so
-# the FOA's loops are read with the integrator held in reset.
+# the FOA's loops are read with the integrator held in reset. Each gain-boost loop is cut at its
+# booster's input, the NMOS cascode's source, one side at a time.
 LOOPS = [("main", "x", "dm", 0, 1), ("offset_wide", "dc", "dm", 1, 0), ("offset_narrow", "dc", "dm", 0, 0),
-         ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("int_cm", "int", "dm", 0, 0)]
+         ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("int_cm", "int", "dm", 0, 0),
+         ("boost_a", "boost_a", "dm", 0, 0), ("boost_b", "boost_b", "dm", 0, 0)]
 
 
 def joined(text):
@@ -142,6 +146,22 @@ def phase_margin(freq, t):
                 worst = (pm, f)
     if worst is None:
         raise MeasureError("loop gain never falls through unity within the sweep")
+    return worst
+
+
+def gain_margin(freq, t):
+    """Least gain margin (dB) over the crossings where the phase falls through -180 deg with |T| under
+    unity, and the frequency of it; None when the phase does not reach -180 deg there within the sweep."""
+    mag = np.log10(np.abs(t))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    worst = None
+    for i in range(1, len(freq)):
+        if phase[i - 1] > -180.0 >= phase[i]:
+            share = (phase[i - 1] + 180.0) / (phase[i - 1] - phase[i])
+            level = mag[i - 1] + share * (mag[i] - mag[i - 1])
+            f = 10 ** (math.log10(freq[i - 1]) + share * (math.log10(freq[i]) - math.log10(freq[i - 1])))
+            if level < 0 and (worst is None or -20 * level < worst[0]):
+                worst = (-20.0 * level, f)
     return worst
 
 
@@ -251,9 +271,15 @@ def main():
             freq_i, i_run = read_run(sub, loop, "i", len(cut.nets), mode)
             if len(freq_i) != len(freq):
                 raise MeasureError(f"{setting} {loop}: the two runs differ in length")
-            pm, f = phase_margin(freq, tian(v_run, i_run))
+            ratio = tian(v_run, i_run)
+            pm, f = phase_margin(freq, ratio)
             emit(f"pm_{loop}_{setting}_deg", pm)
             emit(f"fc_{loop}_{setting}_mhz", f / 1e6)
+            margin = gain_margin(freq, ratio)
+            if margin is None:
+                print(f"gain margin of {loop} at {setting}: no -180 deg crossing under unity within the sweep")
+            else:
+                emit(f"gm_{loop}_{setting}_db", margin[0])
             if worst is None or pm < worst[0]:
                 worst = (pm, loop, setting)
     emit("pm_min_deg", worst[0])

@@ -150,3 +150,64 @@ XC plate out cap_cmim w=8u l=8u
     assert "XMN vss gn out_stb vss" in text
     assert "XMS out c plate" in text
     assert "XC plate out cap_cmim" in text
+
+
+def test_gain_margin_of_three_equal_poles():
+    # phase -180 deg at sqrt(3) p, where |T| = a0 / 8
+    freq = np.logspace(3, 10, 1401)
+    p = 10e6
+    for a0 in (2.0, 4.0):
+        gm, f = stab.gain_margin(freq, a0 / (1 + 1j * freq / p) ** 3)
+        assert gm == pytest.approx(-20 * math.log10(a0 / 8), abs=0.05)
+        assert f == pytest.approx(math.sqrt(3) * p, rel=0.01)
+
+
+def test_gain_margin_takes_the_worst_crossing_in_either_order():
+    freq = np.logspace(3, 9, 601)
+    x = np.log10(freq)
+    # the phase falls through -180 deg at 10^5 and at 10^7, rising above it between
+    phase = np.interp(x, [3, 4.5, 5.5, 6.5, 7.5, 9], [-90, -150, -210, -150, -210, -210])
+    for first, second in ((0.5, 0.25), (0.25, 0.5)):
+        mag = np.where(x < 6, first, second)
+        gm, f = stab.gain_margin(freq, mag * np.exp(1j * np.radians(phase)))
+        assert gm == pytest.approx(-20 * math.log10(max(first, second)), abs=0.01)
+        assert f == pytest.approx(1e5 if first > second else 1e7, rel=0.02)
+
+
+def test_gain_margin_skips_a_crossing_above_unity_and_a_phase_that_stays_short():
+    freq = np.logspace(1, 9, 201)
+    assert stab.gain_margin(freq, two_pole(freq, 1000.0, 1e4, 20e6)) is None
+    t = 1000.0 / (1 + 1j * freq / 1e4) ** 3
+    assert stab.gain_margin(freq, t) is None
+
+
+def ota_netlist():
+    with open(os.path.join(HERE, "..", "cells", "pga_ota.spice")) as handle:
+        return stab.joined(handle.read())
+
+
+def test_boost_breaks_move_only_each_booster_input():
+    lines = ota_netlist()
+    for name, net, device in (("boost_a", "na", "XMXA1"), ("boost_b", "nb", "XMXA2")):
+        cut = stab.BREAKS[name]
+        assert cut.nets == (net,)
+        split = stab.split(lines, cut)
+        changed = [line for line in split if line not in lines]
+        assert [line.split()[:3] for line in changed] == [[device, f"g{net}", f"{net}_stb"],
+                                                          [f"vstb_{name}_0", f"{net}_stb", net],
+                                                          [f"istb_{name}_0", "0", net]]
+        assert len(split) == len(lines) + 2
+
+
+def test_each_boost_loop_is_read_on_its_own_side():
+    loops = {loop: (cut, mode) for loop, cut, mode, _, _ in stab.LOOPS}
+    assert loops["boost_a"] == ("boost_a", "dm") and loops["boost_b"] == ("boost_b", "dm")
+    assert stab.BREAKS["boost_a"].cell == stab.BREAKS["boost_b"].cell == "pga_ota"
+
+
+def test_boost_break_fails_where_the_net_has_only_a_diode_or_no_gate():
+    lines = ota_netlist()
+    with pytest.raises(MeasureError):
+        stab.split(lines, stab.Break("k", "pga_ota", ("tba",), "gates"))
+    with pytest.raises(MeasureError):
+        stab.split(lines, stab.Break("k", "pga_ota", ("gna_x",), "gates"))
