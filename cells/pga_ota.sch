@@ -263,6 +263,14 @@ C {lab_pin.sym} 2720 470 0 1 {name=l169 lab=bdb}
 C {lab_pin.sym} 2680 500 0 0 {name=l170 lab=bdb}
 C {lab_pin.sym} 2720 530 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3000 500 0 0 {name=CGA model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 470 0 0 {name=l4001 lab=gna}
+C {lab_pin.sym} 3000 530 0 0 {name=l4002 lab=vss}
+T {0.18p: the booster's dominant pole,
+loop crossover 8 to 13 mhz} 3045 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 500 0 0 {name=CGB model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 470 0 0 {name=l4003 lab=gnb}
+C {lab_pin.sym} 3300 530 0 0 {name=l4004 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M1 l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l173 lab=ka}
 C {lab_pin.sym} -20 750 0 0 {name=l174 lab=gp}
