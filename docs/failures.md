@@ -40,6 +40,8 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | with the fast path doubled alone (MCM 8/1 um, slow path back at 1:10), the slow path's output carried only 1.4 uA at ss_hot (stage operating point): 67 deg at ff_cold, startup 1.61 us at ss_cold, but no range left below | the fast path's current doubles with its gain, and at ss_hot the fold needs only 11 uA from the loop, which the fast path alone nearly gave | the fixed sinks cut from 37 to 33 uA, so the loop's share rises by 4 uA at every corner (last row) |
 | gain_error 0.59 dB at ff_cold (limit 0.5; 0.29 at ss_hot) after R_P rose (gain) | the fold lost less of the signal current into the PMOS source's output conductance: the cascode's gm was 17 times the source's gds at tt before (about 6% lost), 36 times after (about 3%): Gm rose 2.6% at tt (ota_gm), the same +0.18 dB at every corner, so the gain spread (0.89 dB over the corners) sat off centre | Rs between the pair's sources 2.4% longer (rppd l = 11.55 um): gain_error 0.44 dB at ss_hot and ff_cold, 0.07 at tt, 0.04 at ss_cold |
 | R_P 1.10 MOhm at ss_hot and the OTA's common-mode loop at 40.5 deg at ff_cold (code 10, one unit, extracted core) | (1) at ss_hot the PMOS source and cascode held only 0.04 and 0.08 V over their vdss and the booster's pair was in triode; (2) the loop's slow (integrating) path handed over to the fast one only at about 11 MHz: with the extracted core the fast path reads a gain of 2.1 with P's common-mode pole at 2 MHz, so the crossover at 8.7 MHz carried the slow path's pole and P's (phase -139 deg) | PMOS cascodes 100/1 um (vdss 0.18 V) with the cascode-bias diode at 3.2/2 um, so fp falls to 0.82 V and the source keeps 0.07 V; NMOS cascodes 40/1 um (vgs 0.34 V) and booster pairs 8/4 um, in saturation at every corner (ota_sat >= 0.030 V): ota_rout 2.39 MOhm at ss_hot (tt 2.87, ss_cold 2.93, ff_cold 2.84, ff_hot 2.63), C at P 198 fF against 133 at ss_hot; the fast path's mirror MCM at 8/1 um (twice the gain, so it takes over from the slow path at about 6 MHz instead of 11) and the fixed sinks at 33 uA (84.375/1.8 um) so that the slow path keeps 7 uA of range at ss_hot: the loop reads 61.1 deg at ff_cold and 66.2 at ff_hot over every setting of stab, startup 1.71 us at ss_cold |
+| gain-boost loops at 25.1 to 33.4 deg of phase margin and 2.6 to 4.8 dB of gain margin (code 10, full setting, every corner, extracted core); 28.2 deg at tt over every setting (stab, commit 52cf13b) | the boosters had no compensation: gna and gnb carried only the cascodes' gates and the boosters' own devices, so each loop crossed unity at 23 to 33 MHz, above its PMOS pair's own gm/Cgg (14 MHz at tt) | an 11x11 um cap_cmim (0.18 pF) from gna and from gnb to vss sets each booster's dominant pole: boost loops 61.1 deg at ff_cold (63.4 ff_hot, 65.8 tt, 68.0 ss_cold, 70.3 ss_hot), gain margin at least 12.6 dB, crossover 7.7 to 13.2 MHz (stab at every corner, extracted core, commit 76265a2); at their worst corners ota_rout 2.39 MOhm, gain_error 0.44 dB, bw_full 10.15 MHz (12.93 at tt; 10.32 and 13.17 in the CI run of 39e783b), peak_full 0.41 dB, hd3 -54.2 dBc and startup 1.69 us (signoff sim at every corner, same commit); hd3_codes -49.6 dBc and settle 5.66 us (ss_hot and ss_cold only) |
+| attempt: an 8x8 um cap_cmim (0.10 pF) at each booster's output | boost loop 55.9 deg at tt, code 10, full setting (scratch copy of stab, schematic), against 66.2 with 0.18 pF; ff_cold reads about 5 deg under tt | not taken: too little left for the wiring of the undrawn OTA |
 
 ## pga_bias
 
@@ -113,6 +115,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: the KLU solver (`.option klu`) | one stage's operating point in 5.0 s against 6.2, but for eleven stages at tt dynamic and true gmin stepping failed (scratch op run) | not taken |
 | peaking 1.09 dB at code 9 and 1.06 dB at code 3 at tt (tap 4, 15 units; make -j2 datasheet on f226f62), over the table's aim of 1 dB, with Cpn already at its least code | every entry but tap 5's at 8 to 15 units was the first cut's pick at tt, made with the Miller code at units - 1; with the Miller code at units + 6 the resonance at tap 4 wants more Cpn, not less | the whole cpn_search at all five corners (make cpn on 4e2b68a, 107 minutes on 5 cores, each stage on its own control resistors): tap 4 at 15 units takes Cpn 3, worst peaking 0.76 dB (ff_hot); every entry's worst peaking is under 1 dB |
 | planted fault dcoc_tail_wide not caught in the CI run of 39e783b: the patched copy's model bench read model_bw 24.9% at tt (limit 10) but exited 1 at ss_hot and ss_cold, which signoff counts as no catch; 3.8% and 2.7% at ff_cold and ff_hot | with the tails three times too wide the OTA's NMOS branch below P carries almost no current, and at the slow corners the FOA block deck (the FOA read in place in the stage) finds no operating point, not even through ngspice's transient fallback; two times too wide moved the model bench by only 1% (tt) | not mended: listed as a miss in signoff/pending (pga:faults:dcoc_tail_wide); a fault that moves the model's figure at every corner without stopping the block decks is still to be found |
+| stability read 47.1 deg over every loop and setting (CI run of 39e783b) while the gain-boost loops had 25 to 33 deg | benches/stab.py cut the main loop, the offset loop and the common-mode loops, but not the two gain-boost loops | stab cuts each booster's input (MXA1's gate on na, MXA2's on nb) at every setting and prints every loop's gain margin: pm_min_deg 28.2 deg at tt on the unmended OTA (extracted core, commit 52cf13b) |
 
 ## Drawn core (layout/pga_foa.tcl)
 

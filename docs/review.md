@@ -42,7 +42,9 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 
 Stability (issue part 7): benches/stab.py cuts each loop with Tian's probe (a 0 V source in series and
 a 0 A source into the driving side, which keeps the DC point) and prints each loop's phase margin at
-codes 0 and 10, sections 1 and 15 and each single section at code 10. In the CI run pm_min reads 47.1 deg
+codes 0 and 10, sections 1 and 15 and each single section at code 10. Each of the OTA's gain-boost loops
+is cut at its booster's input; with 0.18 pF at each booster's output they read 61.1 deg at ff_cold and
+65.8 at tt (signoff sim of stab on commit 76265a2, extracted core). In the CI run pm_min reads 47.1 deg
 at ff_cold (the integrator's common-mode loop), 48.6 at ff_hot (the main loop, code 10, one unit), 51.7
 at tt and 53.5 at the ss corners. The OTA's common-mode loop, 40.1 deg at ff_cold before, reads 60.7 deg at ff_cold and
 66.7 to 76.5 elsewhere since its fast path was doubled (docs/failures.md, pga_ota); the main loop reads 48.6 to 53.8.
