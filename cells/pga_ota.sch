@@ -92,12 +92,12 @@ C {lab_pin.sym} 3580 -500 0 0 {name=l50 lab=enb}
 C {lab_pin.sym} 3620 -470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 3620 -500 0 1 {name=l52 lab=vss}
 T {off: pair cascode to vss} 3645 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MB0 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l53 lab=ib}
 C {lab_pin.sym} -20 -250 0 0 {name=l54 lab=ib}
 C {lab_pin.sym} 20 -220 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 20 -250 0 1 {name=l56 lab=vss}
-T {ib diode: 10 ua in, 10 ua from the reference} 45 -210 0 0 0.2 0.2 {}
+T {ib diode: pga_bias's 10 ua} 45 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MB1 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=l57 lab=vpx}
 C {lab_pin.sym} 280 -250 0 0 {name=l58 lab=ib}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 620 -280 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 580 -250 0 0 {name=l62 lab=vpb}
 C {lab_pin.sym} 620 -220 0 1 {name=l63 lab=vpb}
 C {lab_pin.sym} 620 -250 0 1 {name=l64 lab=vdd}
-T {source master, 1:12.75, 153 ua} 645 -210 0 0 0.2 0.2 {}
+T {source master, 1:6.25, 76 ua} 645 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MB2 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 1 {name=l65 lab=vcx}
 C {lab_pin.sym} 880 -250 0 0 {name=l66 lab=ib}
@@ -141,13 +141,13 @@ C {sg13g2_pr/rppd.sym} 2400 -250 0 0 {name=RK w=1e-6 l=50.3e-6 model=rppd body=v
 C {lab_pin.sym} 2400 -280 0 1 {name=l83 lab=rkt}
 C {lab_pin.sym} 2400 -220 0 1 {name=l84 lab=gk}
 T {13k: gk = vdd - 0.19 v, room for the pair at ss_hot} 2445 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=3u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l86 lab=vpb}
 C {lab_pin.sym} 20 30 0 1 {name=l87 lab=fp}
 C {lab_pin.sym} 20 0 0 1 {name=l88 lab=vdd}
-T {l=3u, 185 ua: fold 40 to 76 ua, above the 32 ua peak of tap 0} 45 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {250/3, 76 ua from ib: the fold, 48 to 68 ua in the stage, above the 32 ua peak of tap 0} 45 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS2 l=3u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l90 lab=vpb}
 C {lab_pin.sym} 320 30 0 1 {name=l91 lab=fn}
@@ -274,20 +274,20 @@ C {lab_pin.sym} 320 720 0 1 {name=l177 lab=kb}
 C {lab_pin.sym} 280 750 0 0 {name=l178 lab=gn}
 C {lab_pin.sym} 320 780 0 1 {name=l179 lab=sb}
 C {lab_pin.sym} 320 750 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RS w=1e-6 l=11.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 1 {name=l181 lab=sa}
 C {lab_pin.sym} 600 780 0 1 {name=l182 lab=sb}
-T {2.97k: Gm 0.5 mS half-circuit with body effect; 2.4%
-longer since the wider cascodes lose less at the fold} 645 790 0 0 0.2 0.2 {}
+T {2.92k: Gm 0.5 mS half-circuit with body effect; centres
+the gain over the corners and the crossings} 645 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MT1 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l183 lab=sa}
-C {lab_pin.sym} 880 750 0 0 {name=l184 lab=ib}
+C {lab_pin.sym} 880 750 0 0 {name=l184 lab=tg}
 C {lab_pin.sym} 920 780 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 920 750 0 1 {name=l186 lab=vss}
-T {1:10, vds 0.19 v at ss_cold} 945 790 0 0 0.2 0.2 {}
+T {5x mbt, vds 0.21 v at ss_cold} 945 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MT2 l=1.8u w=225u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l187 lab=sb}
-C {lab_pin.sym} 1180 750 0 0 {name=l188 lab=ib}
+C {lab_pin.sym} 1180 750 0 0 {name=l188 lab=tg}
 C {lab_pin.sym} 1220 780 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 1220 750 0 1 {name=l190 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MQ1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -456,39 +456,39 @@ C {lab_pin.sym} 5720 -530 0 1 {name=l3013 lab=su}
 C {lab_pin.sym} 5680 -500 0 0 {name=l3014 lab=enb}
 C {lab_pin.sym} 5720 -470 0 1 {name=l3015 lab=vss}
 C {lab_pin.sym} 5720 -500 0 1 {name=l3016 lab=vss}
-T {reference, ptat over R: gm of the pair follows the string over temperature} 2700 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=MRA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference for the tails: i*rb about ptat, so the pair's gm*rs holds over temperature and the resistors' corner} 2700 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=MRA l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -280 0 1 {name=l3017 lab=ng}
 C {lab_pin.sym} 2680 -250 0 0 {name=l3018 lab=ng}
 C {lab_pin.sym} 2720 -220 0 1 {name=l3019 lab=vss}
 C {lab_pin.sym} 2720 -250 0 1 {name=l3020 lab=vss}
-T {pair's current density} 2745 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -250 0 0 {name=MRB l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -280 0 1 {name=l3021 lab=pg}
+T {8/2, fingers as mrb} 2745 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -250 0 0 {name=MRB l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -280 0 1 {name=l3021 lab=b1}
 C {lab_pin.sym} 2980 -250 0 0 {name=l3022 lab=ng}
 C {lab_pin.sym} 3020 -220 0 1 {name=l3023 lab=rs}
 C {lab_pin.sym} 3020 -250 0 1 {name=l3024 lab=vss}
-T {4x MRA} 3045 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 -250 0 0 {name=RB w=1e-6 l=37.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {k = 4: i*rb = vgs(mra) - vgs(mrb)} 3045 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -250 0 0 {name=RB w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -280 0 1 {name=l3025 lab=rs}
 C {lab_pin.sym} 3300 -220 0 1 {name=l3026 lab=vss}
-T {9.5k: 8 ua at tt} 3345 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -250 0 0 {name=MRPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8.0k: 8.5 ua at tt} 3345 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -250 0 0 {name=MRPA l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -280 0 1 {name=l3027 lab=vdd}
 C {lab_pin.sym} 3580 -250 0 0 {name=l3028 lab=pg}
-C {lab_pin.sym} 3620 -220 0 1 {name=l3029 lab=ng}
+C {lab_pin.sym} 3620 -220 0 1 {name=l3029 lab=nc}
 C {lab_pin.sym} 3620 -250 0 1 {name=l3030 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -250 0 0 {name=MRPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -250 0 0 {name=MRPB l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -280 0 1 {name=l3031 lab=vdd}
 C {lab_pin.sym} 3880 -250 0 0 {name=l3032 lab=pg}
 C {lab_pin.sym} 3920 -220 0 1 {name=l3033 lab=pg}
 C {lab_pin.sym} 3920 -250 0 1 {name=l3034 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=MRPO l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -250 0 0 {name=MRPO l=2u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -280 0 1 {name=l3035 lab=vdd}
 C {lab_pin.sym} 4180 -250 0 0 {name=l3036 lab=pg}
-C {lab_pin.sym} 4220 -220 0 1 {name=l3037 lab=ib}
+C {lab_pin.sym} 4220 -220 0 1 {name=l3037 lab=tg}
 C {lab_pin.sym} 4220 -250 0 1 {name=l3038 lab=vdd}
-T {into ib: half the bias tracks 1/R and T} 4245 -210 0 0 0.2 0.2 {}
+T {into tg: 19 ua at tt} 4245 -210 0 0 0.2 0.2 {}
 T {start-up: pulls pg down while ng is low} 4800 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -250 0 0 {name=MSP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -280 0 1 {name=l3043 lab=vdd}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 4780 -250 0 0 {name=l3044 lab=enb}
 C {lab_pin.sym} 4820 -220 0 1 {name=l3045 lab=su}
 C {lab_pin.sym} 4820 -250 0 1 {name=l3046 lab=vdd}
 T {weak pull-up} 4845 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -250 0 0 {name=MSN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -250 0 0 {name=MSN l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 -280 0 1 {name=l3047 lab=su}
 C {lab_pin.sym} 5080 -250 0 0 {name=l3048 lab=ng}
 C {lab_pin.sym} 5120 -220 0 1 {name=l3049 lab=vss}
@@ -506,3 +506,64 @@ C {lab_pin.sym} 5420 -280 0 1 {name=l3051 lab=pg}
 C {lab_pin.sym} 5380 -250 0 0 {name=l3052 lab=su}
 C {lab_pin.sym} 5420 -220 0 1 {name=l3053 lab=vss}
 C {lab_pin.sym} 5420 -250 0 1 {name=l3054 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -250 0 0 {name=MCA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -280 0 1 {name=l4001 lab=nc}
+C {lab_pin.sym} 5680 -250 0 0 {name=l4002 lab=nc}
+C {lab_pin.sym} 5720 -220 0 1 {name=l4003 lab=ng}
+C {lab_pin.sym} 5720 -250 0 1 {name=l4004 lab=vss}
+T {cascode diode on mra} 5745 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -250 0 0 {name=MCB l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -280 0 1 {name=l4005 lab=pg}
+C {lab_pin.sym} 5980 -250 0 0 {name=l4006 lab=nc}
+C {lab_pin.sym} 6020 -220 0 1 {name=l4007 lab=b1}
+C {lab_pin.sym} 6020 -250 0 1 {name=l4008 lab=vss}
+T {as mca: b1 at ng, mrb at mra's vds} 6045 -210 0 0 0.2 0.2 {}
+T {the tails and their share of the sources, from the reference} 0 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MBT l=1.8u w=45u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l4009 lab=tg}
+C {lab_pin.sym} -20 1500 0 0 {name=l4010 lab=tg}
+C {lab_pin.sym} 20 1530 0 1 {name=l4011 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l4012 lab=vss}
+T {tail master} 45 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MB5 l=1.8u w=22.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 1 {name=l4013 lab=vptx}
+C {lab_pin.sym} 280 1500 0 0 {name=l4014 lab=tg}
+C {lab_pin.sym} 320 1530 0 1 {name=l4015 lab=vss}
+C {lab_pin.sym} 320 1500 0 1 {name=l4016 lab=vss}
+T {13 ua at high vds} 345 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MS17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l4017 lab=vpt}
+C {lab_pin.sym} 580 1500 0 0 {name=l4018 lab=en}
+C {lab_pin.sym} 620 1530 0 1 {name=l4019 lab=vptx}
+C {lab_pin.sym} 620 1500 0 1 {name=l4020 lab=vss}
+T {off: no source current} 645 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MPT l=3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=l4021 lab=vdd}
+C {lab_pin.sym} 880 1500 0 0 {name=l4022 lab=vpt}
+C {lab_pin.sym} 920 1530 0 1 {name=l4023 lab=vpt}
+C {lab_pin.sym} 920 1500 0 1 {name=l4024 lab=vdd}
+T {tails' source master, 1:8.75} 945 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MS18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l4025 lab=tg}
+C {lab_pin.sym} 1180 1500 0 0 {name=l4026 lab=enb}
+C {lab_pin.sym} 1220 1530 0 1 {name=l4027 lab=vss}
+C {lab_pin.sym} 1220 1500 0 1 {name=l4028 lab=vss}
+T {off: tg to vss} 1245 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MS19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 1 {name=l4029 lab=vdd}
+C {lab_pin.sym} 1480 1500 0 0 {name=l4030 lab=en}
+C {lab_pin.sym} 1520 1530 0 1 {name=l4031 lab=vpt}
+C {lab_pin.sym} 1520 1500 0 1 {name=l4032 lab=vdd}
+T {off: vpt to vdd} 1545 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MPS1B l=3u w=350u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 1 {name=l4033 lab=vdd}
+C {lab_pin.sym} 1780 1500 0 0 {name=l4034 lab=vpt}
+C {lab_pin.sym} 1820 1530 0 1 {name=l4035 lab=fp}
+C {lab_pin.sym} 1820 1500 0 1 {name=l4036 lab=vdd}
+T {350/3: the tail's current, 104 ua at tt} 1845 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MPS2B l=3u w=350u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1470 0 1 {name=l4037 lab=vdd}
+C {lab_pin.sym} 2080 1500 0 0 {name=l4038 lab=vpt}
+C {lab_pin.sym} 2120 1530 0 1 {name=l4039 lab=fn}
+C {lab_pin.sym} 2120 1500 0 1 {name=l4040 lab=vdd}
+T {as mps1b} 2145 1540 0 0 0.2 0.2 {}

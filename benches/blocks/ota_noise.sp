@@ -25,7 +25,7 @@ noise v(pp,pn) vip lin 1 1meg 1meg 1
 setplot noise1
 let g = onoise_spectrum / inoise_spectrum
 let vn_in = inoise_spectrum
-let vn_tops = sqrt(2) * onoise_n.x1.xmps1.nsg13_lv_pmos / g
+let vn_tops = sqrt(2 * (onoise_n.x1.xmps1.nsg13_lv_pmos^2 + onoise_n.x1.xmps1b.nsg13_lv_pmos^2)) / g
 let vn_sinks = sqrt(2) * onoise_n.x1.xmns1.nsg13_lv_nmos / g
 let vn_tails = sqrt(2) * onoise_n.x1.xmt1.nsg13_lv_nmos / g
 let vn_rs = onoise_n.x1.xrs.nr1 / g

@@ -29,19 +29,20 @@ let vgc_v = v(xdut.xstage.xota.vgc)
 let i_ib_ua = @n.xdut.xstage.xota.xmb0.nsg13_lv_nmos[ids]*1e6
 let i_vpx_ua = @n.xdut.xstage.xota.xmb1.nsg13_lv_nmos[ids]*1e6
 let i_tail_ua = @n.xdut.xstage.xota.xmt1.nsg13_lv_nmos[ids]*1e6
-let i_src_ua = -@n.xdut.xstage.xota.xmps1.nsg13_lv_pmos[ids]*1e6
+let i_src_ua = -@n.xdut.xstage.xota.xmps1.nsg13_lv_pmos[ids]*1e6 - @n.xdut.xstage.xota.xmps1b.nsg13_lv_pmos[ids]*1e6
+let i_tg_ua = @n.xdut.xstage.xota.xmbt.nsg13_lv_nmos[ids]*1e6
 let i_fold_ua = -@n.xdut.xstage.xota.xmpc1.nsg13_lv_pmos[ids]*1e6
 let i_sink_ua = @n.xdut.xstage.xota.xmns1.nsg13_lv_nmos[ids]*1e6
 let i_cmfb_ua = @n.xdut.xstage.xota.xmnf1.nsg13_lv_nmos[ids]*1e6
-let i_dcoc_ua = -@n.xdut.xstage.xota.xmps1.nsg13_lv_pmos[ids]*1e6 - @n.xdut.xstage.xota.xmt1.nsg13_lv_nmos[ids]*1e6 + @n.xdut.xstage.xota.xmpc1.nsg13_lv_pmos[ids]*1e6
+let i_dcoc_ua = i_src_ua - i_tail_ua + @n.xdut.xstage.xota.xmpc1.nsg13_lv_pmos[ids]*1e6
 let w_v = v(xdut.xstage.xota.w)
 let i_mpw_ua = -@n.xdut.xstage.xota.xmpw.nsg13_lv_pmos[ids]*1e6
-print w_v i_mpw_ua p_cm_v fp_v na_v gna_v sa_v ka_v vns_v vgc_v i_ib_ua i_vpx_ua i_dcoc_ua i_tail_ua i_src_ua i_fold_ua i_sink_ua i_cmfb_ua
+print i_tg_ua w_v i_mpw_ua p_cm_v fp_v na_v gna_v sa_v ka_v vns_v vgc_v i_ib_ua i_vpx_ua i_dcoc_ua i_tail_ua i_src_ua i_fold_ua i_sink_ua i_cmfb_ua
 foreach d xm1 xmci1 xmt1 xmnc1 xmns1 xmnf1 xmq1 xmq2 xmta xmxl1 xmnd xmnw
   let m = @n.xdut.xstage.xota.{$d}.nsg13_lv_nmos[vds] - @n.xdut.xstage.xota.{$d}.nsg13_lv_nmos[vdss]
   echo margin_$d = $&m
 end
-foreach d xmps1 xmpc1 xmxt1 xmxa1 xmxb1 xmcm xmcd xmpw xmcw1
+foreach d xmps1 xmps1b xmpc1 xmxt1 xmxa1 xmxb1 xmcm xmcd xmpw xmcw1
   let m = @n.xdut.xstage.xota.{$d}.nsg13_lv_pmos[vds] - @n.xdut.xstage.xota.{$d}.nsg13_lv_pmos[vdss]
   echo margin_$d = $&m
 end

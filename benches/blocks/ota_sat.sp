@@ -25,7 +25,7 @@ set num_threads=1
 op
 let worst = 1
 set wname = none
-foreach d n.x1.xm1.nsg13_lv_nmos n.x1.xm2.nsg13_lv_nmos n.x1.xmci1.nsg13_lv_nmos n.x1.xmci2.nsg13_lv_nmos n.x1.xmt1.nsg13_lv_nmos n.x1.xmt2.nsg13_lv_nmos n.x1.xmnc1.nsg13_lv_nmos n.x1.xmnc2.nsg13_lv_nmos n.x1.xmns1.nsg13_lv_nmos n.x1.xmns2.nsg13_lv_nmos n.x1.xmnf1.nsg13_lv_nmos n.x1.xmnf2.nsg13_lv_nmos n.x1.xmnd.nsg13_lv_nmos n.x1.xmq1.nsg13_lv_nmos n.x1.xmq2.nsg13_lv_nmos n.x1.xmq3.nsg13_lv_nmos n.x1.xmq4.nsg13_lv_nmos n.x1.xmta.nsg13_lv_nmos n.x1.xmtb.nsg13_lv_nmos n.x1.xmb1.nsg13_lv_nmos n.x1.xmb2.nsg13_lv_nmos n.x1.xmb3.nsg13_lv_nmos n.x1.xmxl1.nsg13_lv_nmos n.x1.xmxl2.nsg13_lv_nmos n.x1.xmps1.nsg13_lv_pmos n.x1.xmps2.nsg13_lv_pmos n.x1.xmpc1.nsg13_lv_pmos n.x1.xmpc2.nsg13_lv_pmos n.x1.xmxt1.nsg13_lv_pmos n.x1.xmxt2.nsg13_lv_pmos n.x1.xmxa1.nsg13_lv_pmos n.x1.xmxa2.nsg13_lv_pmos n.x1.xmxb1.nsg13_lv_pmos n.x1.xmxb2.nsg13_lv_pmos n.x1.xmcm.nsg13_lv_pmos
+foreach d n.x1.xm1.nsg13_lv_nmos n.x1.xm2.nsg13_lv_nmos n.x1.xmci1.nsg13_lv_nmos n.x1.xmci2.nsg13_lv_nmos n.x1.xmt1.nsg13_lv_nmos n.x1.xmt2.nsg13_lv_nmos n.x1.xmnc1.nsg13_lv_nmos n.x1.xmnc2.nsg13_lv_nmos n.x1.xmns1.nsg13_lv_nmos n.x1.xmns2.nsg13_lv_nmos n.x1.xmnf1.nsg13_lv_nmos n.x1.xmnf2.nsg13_lv_nmos n.x1.xmnd.nsg13_lv_nmos n.x1.xmq1.nsg13_lv_nmos n.x1.xmq2.nsg13_lv_nmos n.x1.xmq3.nsg13_lv_nmos n.x1.xmq4.nsg13_lv_nmos n.x1.xmta.nsg13_lv_nmos n.x1.xmtb.nsg13_lv_nmos n.x1.xmb1.nsg13_lv_nmos n.x1.xmb2.nsg13_lv_nmos n.x1.xmb3.nsg13_lv_nmos n.x1.xmxl1.nsg13_lv_nmos n.x1.xmxl2.nsg13_lv_nmos n.x1.xmps1.nsg13_lv_pmos n.x1.xmps2.nsg13_lv_pmos n.x1.xmps1b.nsg13_lv_pmos n.x1.xmps2b.nsg13_lv_pmos n.x1.xmb5.nsg13_lv_nmos n.x1.xmpc1.nsg13_lv_pmos n.x1.xmpc2.nsg13_lv_pmos n.x1.xmxt1.nsg13_lv_pmos n.x1.xmxt2.nsg13_lv_pmos n.x1.xmxa1.nsg13_lv_pmos n.x1.xmxa2.nsg13_lv_pmos n.x1.xmxb1.nsg13_lv_pmos n.x1.xmxb2.nsg13_lv_pmos n.x1.xmcm.nsg13_lv_pmos
   let m = @{$d}[vds] - @{$d}[vdss]
   if m < worst
     let worst = m
