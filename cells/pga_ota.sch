@@ -530,7 +530,7 @@ C {lab_pin.sym} 320 1470 0 1 {name=l4013 lab=vptx}
 C {lab_pin.sym} 280 1500 0 0 {name=l4014 lab=tg}
 C {lab_pin.sym} 320 1530 0 1 {name=l4015 lab=vss}
 C {lab_pin.sym} 320 1500 0 1 {name=l4016 lab=vss}
-T {13 ua at high vds} 345 1540 0 0 0.2 0.2 {}
+T {12 ua at high vds} 345 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MS17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l4017 lab=vpt}
 C {lab_pin.sym} 580 1500 0 0 {name=l4018 lab=en}

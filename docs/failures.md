@@ -40,6 +40,11 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | with the fast path doubled alone (MCM 8/1 um, slow path back at 1:10), the slow path's output carried only 1.4 uA at ss_hot (stage operating point): 67 deg at ff_cold, startup 1.61 us at ss_cold, but no range left below | the fast path's current doubles with its gain, and at ss_hot the fold needs only 11 uA from the loop, which the fast path alone nearly gave | the fixed sinks cut from 37 to 33 uA, so the loop's share rises by 4 uA at every corner (last row) |
 | gain_error 0.59 dB at ff_cold (limit 0.5; 0.29 at ss_hot) after R_P rose (gain) | the fold lost less of the signal current into the PMOS source's output conductance: the cascode's gm was 17 times the source's gds at tt before (about 6% lost), 36 times after (about 3%): Gm rose 2.6% at tt (ota_gm), the same +0.18 dB at every corner, so the gain spread (0.89 dB over the corners) sat off centre | Rs between the pair's sources 2.4% longer (rppd l = 11.55 um): gain_error 0.44 dB at ss_hot and ff_cold, 0.07 at tt, 0.04 at ss_cold |
 | R_P 1.10 MOhm at ss_hot and the OTA's common-mode loop at 40.5 deg at ff_cold (code 10, one unit, extracted core) | (1) at ss_hot the PMOS source and cascode held only 0.04 and 0.08 V over their vdss and the booster's pair was in triode; (2) the loop's slow (integrating) path handed over to the fast one only at about 11 MHz: with the extracted core the fast path reads a gain of 2.1 with P's common-mode pole at 2 MHz, so the crossover at 8.7 MHz carried the slow path's pole and P's (phase -139 deg) | PMOS cascodes 100/1 um (vdss 0.18 V) with the cascode-bias diode at 3.2/2 um, so fp falls to 0.82 V and the source keeps 0.07 V; NMOS cascodes 40/1 um (vgs 0.34 V) and booster pairs 8/4 um, in saturation at every corner (ota_sat >= 0.030 V): ota_rout 2.39 MOhm at ss_hot (tt 2.87, ss_cold 2.93, ff_cold 2.84, ff_hot 2.63), C at P 198 fF against 133 at ss_hot; the fast path's mirror MCM at 8/1 um (twice the gain, so it takes over from the slow path at about 6 MHz instead of 11) and the fixed sinks at 33 uA (84.375/1.8 um) so that the slow path keeps 7 uA of range at ss_hot: the loop reads 61.1 deg at ff_cold and 66.2 at ff_hot over every setting of stab, startup 1.71 us at ss_cold |
+| gain error -0.72 dB at ss transistors with bcs passives, 1.08 V, 85 C (code 5) and +0.62 dB at ff with wcs passives, 1.32 V, -20 C (code 10), while the five corners held 0.44 dB (signoff sim gain_cross, schematic, on f252831) | the pair runs at 0.17 uA a square, in weak to moderate inversion, so gm times Rs holds only while the tail current follows T/R (the string's corner and temperature); half of ib was pga_bias's fixed 10 uA, and the other half came from a beta multiplier whose MRA and MRB had unequal fingers (4 and 8 um) and unequal drain voltages (MRB at vdd - vsg): at equal resistors and temperature it gave 18% less current at ss, 1.08 V, than at ff, 1.32 V, where the tails needed more at ss | the tails, and an equal share of the PMOS sources (MPS1B, MPS2B from vpt), from tg, fed by a beta multiplier with equal fingers and equal drain voltages (MRA 8/2 um, MRB 32/2 um, cascode diode MCA and cascode MCB, RB 8.0 kOhm); ib (the fold's share of the sources, sinks, biases, boosters, common-mode loop) from pga_bias's 10 uA alone; Rs 1.6% shorter to centre the spread: gain_cross 0.25 dB (ss_bcs_hot; ff_wcs_cold 0.24), gain_error 0.36 dB (ss_cold; tt 0.07, ff_cold 0.32), the same on the extracted core; the other crossings 0.33 dB at most (ss with bcs at -20 C, ff with wcs at 85 C, each process at the other supply); ota_rout 2.25 MOhm at ss_hot; the fold 50 uA at ss_cold against 40; hd3_codes -46.7 dBc at ss_cold against -49.6 (the tails carry 65 uA there against 81); noise 32.4 nV/rtHz at ss_hot, 28.7 at tt against 29.0 before (schematic core); stability 47.1 deg at ff_cold; startup 0.92 us (ss_hot) (signoff sim on 58519e8) |
+| attempt 1 of issue 15: the whole of ib from the cascoded reference, pga_bias's 10 uA only starting it | gain at the crossings 0.14 dB (ss_bcs_hot) and 0.29 dB (ff_wcs_cold), gain_error 0.37 dB (ff_cold) (gain at the five corners and four crossings, scratch copy of the cell, schematic), but ota_rout 1.76 MOhm at ss_hot and 1.81 at ff_hot, and the fold at ss_cold 34 uA against 40 (ota_op in the stage): every current of the OTA rose 18% at ss_hot and fell 12% at ss_cold, and R_P's upper side fell from 3.2 to 2.3 MOhm at ss_hot | not taken; only the tails and their share of the sources follow the reference (row above) |
+| attempt 2 of issue 15: a shunt rppd in the reference (60 to 150 kOhm from ng, 150 and 250 kOhm from nc) to add a current falling with temperature and weaken its slope | the start-up held the reference in a second operating point, the shunt carrying the current with MRA nearly off (0.2 to 5 uA; the OTA's code-5 gain 0.2 to 4 dB low at every corner and crossing, OTA alone, scratch, schematic) | not taken |
+| a beta multiplier at the pair's current density (MRA 24/0.5 um), and one at l = 2 um without cascodes (OTA alone at the five corners and four crossings, scratch) | MRA's gate sat 80 mV lower and the start-up's sense MSN no longer turned off, so MSU injected up to 15 uA; with MSN widened, the 2 um reference still moved +10% from 1.08 to 1.32 V and +9% from ss to ff, through MRB's drain-induced threshold shift | not taken; MCB holds MRB's drain at MRA's (first row of issue 15) |
+| tails and their diode at l = 3 and 4 um to steady the tails' mirror ratio (OTA alone, scratch) | the ratio still moved from 4.8 to 5.85 over the corners: the drain-induced shift of sg13_lv at a few uA per square persists at long channels (an l = 8 um mirror moved 10% from 0.2 to 0.45 V at tt) | not taken |
 
 ## pga_bias
 

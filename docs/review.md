@@ -30,7 +30,7 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 |---|---|---|---|
 | DR11: the stage stays dead after enable at low codes | pga_foa's start-up path MU1 to MU4 pulls the first-stage node down while the output common mode is below about 0.35 V, off in normal operation; hold switches MTH keep an off Cc unit's plates at its output | startup (codes 0 and 10, bw 1 and 15, from the en = 0 operating point, en with a 1 kOhm source) | 1.40 us at tt, 1.62 ss_hot, 1.70 ss_cold, 1.23 ff_cold and ff_hot (CI run); row startup met |
 | DR12: the settle bench cannot fail on a dead or warm stage | each of four stages starts from a cold power-down; the settled window also needs the output common mode within 50 mV of vdd/2; codes 10, 5, 2 and 0 with +20, -20, -20 and +20 mV | settle | 4.37 to 5.66 us (ss_hot) at every corner (CI run); row settle met |
-| DR13: start-up outlasts the power-up count | the OTA's bias starts from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the extracted core's slowest start-up, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | slowest start-up 1.70 us at ss_cold (CI run), 1.56 times under the count |
+| DR13: start-up outlasts the power-up count | the OTA's tails take their current from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the extracted core's slowest start-up, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | slowest start-up 1.70 us at ss_cold (CI run), 1.56 times under the count |
 | DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.65 dB (ss_hot; tt 0.62) against 1 (CI run); it rose from 0.15 at tt when the glide was halved for settle_tone and the power-up count raised (the wide path fades later into func's first window); 1.12 dB at tt before the glide was first shortened (docs/failures.md) |
 | DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | every stage within 2% at every corner (CI run); stage d (code 0, bw 1) stopped at 0.78 Vpp at the ss corners until tap 1 took the 8-unit section (docs/failures.md) |
 | DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.17 kOhm (ss_cold, CI run) |
@@ -39,6 +39,7 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 | DR19: the hand-over freezes the signal's ripple | the wide path fades out over about 5 us (the glide, MWR 0.15/15 um) instead of switching off | settle_tone (full-scale 1 MHz tone at code 10, four tone phases at the hand-over, row settle_tone at most 10 us) | 4.65 to 5.89 us (ss_hot) at every corner (CI run); 10.88 us at ff_cold with the glide twice as fast (CI run of 3504434; docs/failures.md) |
 | DR20: HD3 misses at mid codes at ss_hot | the switched rppd attenuator ahead of the OTA on codes 0 to 4, Gm_dc off P, the OTA's common-mode loop holding P near vcm, 33 to 76 uA in each folded branch with wider cascodes (R_P 2.39 MOhm at ss_hot) | hd3_codes (every code, row hd3_codes at most -40 dBc); hd3 | worst -50.0 dBc at ss_cold, -53.6 at ss_hot (CI run) |
 | DR21: the project wrote tools that the field and the sign-off command provide | cells/*.sch are the sources, edited in xschem; the Cc/Cpn search is the cpn_search bench through `signoff sim`, with no cache; one docs/ folder | the tree | scripts/schematics/, scripts/ngspice_run.py and the second documentation folder are gone |
+| Issue 15: the gain 0.74 dB off where transistors and passives move apart | the tails from a cascoded beta multiplier, about PTAT over rppd; the rest from pga_bias | gain_cross (ss with bcs, 1.08 V, 85 C; ff with wcs, 1.32 V, -20 C) | 0.25 dB, schematic (signoff sim on 58519e8) |
 
 Stability (issue part 7): benches/stab.py cuts each loop with Tian's probe (a 0 V source in series and
 a 0 A source into the driving side, which keeps the DC point) and prints each loop's phase margin at
