@@ -32,6 +32,8 @@ STEP_DB = 2.0
 class Crossing:
     def __init__(self, name, process, passives, vdd, temp):
         self.name, self.process, self.passives, self.vdd, self.temp = name, process, passives, vdd, temp
+        # bipolars are transistors: they follow the MOS process as the project's corners pair them
+        self.bipolar = {"ss": "wcs", "ff": "bcs"}[process]
 
 
 CROSSINGS = [Crossing("ss_bcs_hot", "ss", "bcs", 1.08, 85), Crossing("ff_wcs_cold", "ff", "wcs", 1.32, -20)]
@@ -39,7 +41,7 @@ CROSSINGS = [Crossing("ss_bcs_hot", "ss", "bcs", 1.08, 85), Crossing("ff_wcs_col
 # corner library of the kit -> (section prefix, which of the crossing's settings it takes)
 LIBRARIES = {"cornerMOSlv.lib": ("mos", "process"), "cornerMOShv.lib": ("mos", "process"),
              "cornerDIO.lib": ("dio", "process"), "cornerRES.lib": ("res", "passives"),
-             "cornerCAP.lib": ("cap", "passives"), "cornerHBT.lib": ("hbt", "passives")}
+             "cornerCAP.lib": ("cap", "passives"), "cornerHBT.lib": ("hbt", "bipolar")}
 
 
 def crossing_header(header, crossing):

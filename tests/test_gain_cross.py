@@ -35,7 +35,7 @@ def test_header_takes_the_crossing_lines():
     assert f".lib {MODELS}/cornerDIO.lib dio_ss" in lines
     assert f".lib {MODELS}/cornerRES.lib res_bcs" in lines
     assert f".lib {MODELS}/cornerCAP.lib cap_bcs" in lines
-    assert f".lib {MODELS}/cornerHBT.lib hbt_bcs" in lines
+    assert f".lib {MODELS}/cornerHBT.lib hbt_wcs" in lines
     assert ".temp 85" in lines and ".param vdd=1.08" in lines
     assert not any(word in text for word in ("mos_tt", "res_typ", "cap_typ", ".temp 27", "vdd=1.2"))
     assert f".include {MODELS}/sg13g2_bondpad.lib" in lines
@@ -46,6 +46,7 @@ def test_header_of_the_other_crossing():
     assert f".lib {MODELS}/cornerMOSlv.lib mos_ff" in lines
     assert f".lib {MODELS}/cornerRES.lib res_wcs" in lines
     assert f".lib {MODELS}/cornerCAP.lib cap_wcs" in lines
+    assert f".lib {MODELS}/cornerHBT.lib hbt_bcs" in lines
     assert ".temp -20" in lines and ".param vdd=1.32" in lines
 
 
