@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // writes benches/ctrl_words.spice: the static control words that pga_ctrl
-// gives for each gain code at the smallest (bw = 1) and full (bw = 15) setting
+// gives for each gain code at bw = 1, 2, 3, 4, 8 and 15
 module ctrl_words;
 
   logic        clk = 1'b0;
@@ -15,7 +15,7 @@ module ctrl_words;
   logic [18:0] word;
   int          fd;
   string       name;
-  logic [3:0]  bw_list [5] = '{4'd1, 4'd2, 4'd4, 4'd8, 4'd15};
+  logic [3:0]  bw_list [6] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd8, 4'd15};
 
   pga_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .rx_en(1'b1), .gain(gain), .bw(bw), .wide_cnt(8'd0),

@@ -29,9 +29,9 @@ def committed():
 
 def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):
     table = words(committed)
-    assert len(table) == 55
+    assert len(table) == 66
     for code, att in ((0, 1), (6, 0)):
-        for bw in (1, 2, 4, 8):
+        for bw in (1, 2, 3, 4, 8):
             a, tap, sec, cc, cpn = table[(code, bw)]
             # one 8-unit section, Miller code units + 6 = 14 (15 Miller units), Cpn 5 of tap 1's 8 to 14 units
             assert (a, tap, sec, cc, cpn) == (att, 0b000010, 0b1000, 14, 5)
@@ -40,3 +40,11 @@ def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):
 def test_miller_code_is_units_plus_six_at_most_fifteen(committed):
     for (code, bw), (_, _, sec, cc, _) in words(committed).items():
         assert cc == min(sec + 6, 15), (code, bw)
+
+
+def test_tap_5_keeps_its_least_count_of_one_unit(committed):
+    table = words(committed)
+    for code, att in ((10, 0), (4, 1)):
+        for bw, sec in ((1, 0b0001), (2, 0b0010), (3, 0b0011), (4, 0b0100)):
+            a, tap, s, _, _ = table[(code, bw)]
+            assert (a, tap, s) == (att, 0b100000, sec), (code, bw)

@@ -378,3 +378,47 @@ def test_settle_tone_fails_on_a_garbled_file(tmp_path):
     assert run_figures("settle_tone", tmp_path).returncode == 1
     np.savetxt(tmp_path / "settle_tone.txt", rows[:, :10])
     assert run_figures("settle_tone", tmp_path).returncode == 1
+
+
+def units_run(folder, vpp, hd3_dbc, log="Note: Dynamic gmin stepping completed\n"):
+    """hd3_units.txt of four stages: a 1 MHz tone of vpp with a third harmonic hd3_dbc below it."""
+    t = np.linspace(2.4e-6, 5.5e-6, 776)
+    columns = []
+    for amplitude, dbc in zip(vpp, hd3_dbc):
+        v = amplitude / 2 * (np.sin(2 * np.pi * 1e6 * t) + 10 ** (dbc / 20) * np.sin(2 * np.pi * 3e6 * t))
+        columns += [t, v]
+    np.savetxt(folder / "hd3_units.txt", np.column_stack(columns))
+    (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("hd3_dbc, worst", [((-20.0, -31.0, -43.0, -47.0), 1), ((-60.0, -52.0, -45.0, -41.0), 4)])
+def test_hd3_units_takes_the_worst_unit_count_in_either_order(tmp_path, hd3_dbc, worst):
+    units_run(tmp_path, (0.8, 0.795, 0.805, 0.8), hd3_dbc)
+    result = run_figures("hd3_units", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["worst_bw"] == worst
+    assert figures["hd3_worst_dbc"] == pytest.approx(hd3_dbc[worst - 1], abs=0.05)
+    assert figures["hd3_bw2_dbc"] == pytest.approx(hd3_dbc[1], abs=0.05)
+    assert figures["vout_bw2_vpp"] == pytest.approx(0.795, rel=0.002)
+
+
+@pytest.mark.parametrize("vpp", [(0.6, 0.8, 0.8, 0.8), (0.8, 0.8, 0.8, 0.83), (0.8, 0.4, 0.8, 0.8)])
+def test_hd3_units_fails_on_an_output_off_0p8_vpp(tmp_path, vpp):
+    units_run(tmp_path, vpp, (-50.0, -50.0, -50.0, -50.0))
+    result = run_figures("hd3_units", tmp_path)
+    assert result.returncode == 1
+    # each stage's own figures are printed before the failure, the worst is not
+    figures = figures_of(result.stdout)
+    assert "hd3_worst_dbc" not in figures
+    assert figures["vout_bw1_vpp"] == pytest.approx(vpp[0], rel=0.002)
+
+
+def test_hd3_units_fails_on_a_missing_or_garbled_run(tmp_path):
+    assert run_figures("hd3_units", tmp_path).returncode == 1
+    units_run(tmp_path, (0.8,) * 4, (-50.0,) * 4, log="Note: Transient op started\n")
+    assert run_figures("hd3_units", tmp_path).returncode == 1
+    units_run(tmp_path, (0.8,) * 4, (-50.0,) * 4)
+    rows = np.loadtxt(tmp_path / "hd3_units.txt")
+    np.savetxt(tmp_path / "hd3_units.txt", rows[:, :6])
+    assert run_figures("hd3_units", tmp_path).returncode == 1

@@ -53,15 +53,16 @@ def hpf(folder):
     emit("f_khz", highpass_corner(freq, mag) / 1e3)
 
 
-def hd3_runs(folder, name, tags):
-    """Third harmonic of each run, each at 0.8 Vpp differential out within 2%."""
+def hd3_runs(folder, name, tags, check=True):
+    """Third harmonic of each run, each at 0.8 Vpp differential out within 2% (unless check is False)."""
     converged_directly(os.path.join(folder, "run.log"))
     table = read_columns(os.path.join(folder, f"{name}.txt"), 2 * len(tags))
     t = table[:, 0]
     results = {}
     for i, tag in enumerate(tags):
         results[tag] = hd3(t, table[:, 2 * i + 1], 1e6, 2.5e-6, 3)
-        check_amplitude(results[tag][1], 0.8, 0.02, f"run {tag}")
+        if check:
+            check_amplitude(results[tag][1], 0.8, 0.02, f"run {tag}")
     return results
 
 
@@ -84,6 +85,23 @@ def hd3_codes(folder):
     worst = max(range(CODES), key=lambda code: results[str(code)][0])
     emit("worst_code", worst)
     emit("hd3_worst_dbc", results[str(worst)][0])
+
+
+UNITS = (1, 2, 3, 4)
+
+
+def hd3_units(folder):
+    """Code 10 at bw = 1 to 4: each stage's figures, then the worst once every output is at 0.8 Vpp."""
+    tags = [str(units) for units in UNITS]
+    results = hd3_runs(folder, "hd3_units", tags, check=False)
+    for tag in tags:
+        emit(f"hd3_bw{tag}_dbc", results[tag][0])
+        emit(f"vout_bw{tag}_vpp", results[tag][1])
+    for tag in tags:
+        check_amplitude(results[tag][1], 0.8, 0.02, f"bw {tag}")
+    worst = max(tags, key=lambda tag: results[tag][0])
+    emit("worst_bw", int(worst))
+    emit("hd3_worst_dbc", results[worst][0])
 
 
 SETTLE_CASES = ("code10_pos", "code5_neg", "code2_neg", "code0_pos")
@@ -353,6 +371,7 @@ BENCHES = {
     "hpf": hpf,
     "hd3": hd3_figures,
     "hd3_codes": hd3_codes,
+    "hd3_units": hd3_units,
     "cpn_search": cpn_search,
     "settle": settle,
     "settle_tone": settle_tone,
