@@ -122,6 +122,15 @@ def mim_size(text, cell, a, b):
     return found[0]
 
 
+def miller_code(words_text, code, bw):
+    """The Miller code cc of pga_ctrl's word for gain code and bw, from the words file's comment lines."""
+    pattern = rf"^\* gain code {code}, bw {bw}: .* cc ([01]{{4}}), cpn [01]{{4}}$"
+    found = re.findall(pattern, words_text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} words for gain code {code}, bw {bw}, expected one")
+    return int(found[0], 2)
+
+
 def wire_cap(stage_text, name):
     """The value of the stage's wire estimate `name` at wire = 1 (e.g. cwire_pp pp vss {9f*wire})."""
     for line in subckt_lines(stage_text, "pga_stage"):
@@ -356,9 +365,12 @@ def main():
     p["a0_db"] = 20 * math.log10(a0_full)
     p["fu_mhz"] = wu_full / (2 * math.pi) / 1e6
     p["fp2_mhz"] = p2_full / (2 * math.pi) / 1e6
-    # the laws of rtl/pga_model.sv through the full setting (15 units, cc 15) and one unit (cc 7):
+    # the laws of rtl/pga_model.sv through the full setting (15 units) and one unit, each with its Miller code:
     # wu = wu_full (n/15)^fu_exp 16/(cc + 1), p2 = p2_full (n/15)^fp2_exp, A0 = A0_full (n/15)^a0_exp
-    p["fu_exp"] = math.log((wu_full / wu_unit) / (16.0 / 8.0)) / math.log(15.0)
+    with open(os.path.join(HERE, "ctrl_words.spice")) as handle:
+        words = handle.read()
+    cc_full, cc_unit = miller_code(words, 10, 15), miller_code(words, 10, 1)
+    p["fu_exp"] = math.log((wu_full / wu_unit) * (cc_unit + 1.0) / (cc_full + 1.0)) / math.log(15.0)
     p["fp2_exp"] = math.log(p2_full / p2_unit) / math.log(15.0)
     p["a0_exp"] = math.log(a0_full / a0_unit) / math.log(15.0)
     w = 2 * math.pi * F_CAP

@@ -40,7 +40,7 @@ foreach line [split $text \n] {
 
 # p-side nets and their n-side mirrors; all other nets are shared
 set pairs {outp outn n1p n1n xsp xsn pp pn crbp crbn ctbp ctbn}
-foreach k {0 1 2 3} {lappend pairs g2p$k g2n$k c1p$k c1n$k cr${k}p cr${k}n ct${k}p ct${k}n bpp$k bpn$k}
+foreach k {0 1 2 3} {lappend pairs g2p$k g2n$k c1p$k c1n$k cr${k}p cr${k}n ct${k}p ct${k}n bpp$k bpn$k tp$k tn$k}
 foreach {a b} $pairs {set nm($a) $b; set nm($b) $a}
 proc mnet {n} {expr {[info exists ::nm($n)] ? $::nm($n) : $n}}
 # a device's mirror: same model and sizes, nets mirrored (sources and drains may swap)
@@ -108,7 +108,8 @@ proc mos {type wf l nf strips gates body} {
         below [expr {$wf + ($type eq "p" ? 0.31 : 0.18)}] above 0.37 terms $terms
 }
 # DEV or DEV:NF (NF of its fingers), pair:A:B (one finger of A and one of B on a shared source),
-# dummy:W:L:NF (shorted to vss), tap (substrate), ntap:NET (well), res:DEV:N (N segments in series)
+# in:DEV (one finger of an input device), dummy:W:L:NF (shorted to vss), tap (substrate), ntap:NET (well),
+# res:DEV:N (N segments in series)
 proc element {spec} {
     set f [split $spec :]
     switch -glob -- [lindex $f 0] {
@@ -122,6 +123,11 @@ proc element {spec} {
             set wf [expr {[um [dict get $pa w]] / [dict get $pa ng]}]
             return [mos n $wf [um [dict get $pa l]] 2 [list [lindex $na 0] [lindex $na 2] [lindex $nb 0]] \
                 [list [lindex $na 1] [lindex $nb 1]] vss]
+        }
+        in {
+            lassign [finger_split [lindex $f 1] 1] model nets pars
+            set wf [expr {[um [dict get $pars w]] / [dict get $pars ng]}]
+            return [mos n $wf [um [dict get $pars l]] 1 [list [lindex $nets 0] [lindex $nets 2]] [list [lindex $nets 1]] vss]
         }
         res {
             lassign $f - d n
@@ -155,6 +161,7 @@ proc mirror_spec {spec} {
         tap - dummy* {return $spec}
         ntap {return ntap:[mnet [lindex $f 1]]}
         pair {return pair:[mdev [lindex $f 1]]:[mdev [lindex $f 2]]}
+        in {return in:[mdev [lindex $f 1]]}
         res {return res:[mdev [lindex $f 1]]:[lindex $f 2]}
         default {return [join [lreplace $f 0 0 [mdev [lindex $f 0]]] :]}
     }
@@ -170,22 +177,25 @@ proc gap {a b} {
 
 # ---------------------------------------------------------------- floorplan (bottom to top)
 # the four sections' input pairs: one common-centroid row, section 3 on even places, 2 on 1 5 9 13,
-# 1 on 3 11, 0 on 7; the right half mirrored so that xsp and xsn share the centroid too
+# 1 on 3 11, 0 on 7; the right half mirrored so that xsp and xsn share the centroid too. Each side has its
+# own tail (the pair is degenerated between them), so a place holds two input fingers, and its two tail
+# fingers share their vss source
 set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-set inputs {dummy:3:0.25:2}; set tails {tap dummy:2:2:1}
+set inputs {dummy:3:0.35:2}; set tails {tap dummy:2:2:1}
 foreach s $order i [lsearch -all $order *] {
-    lappend inputs [expr {$i <= 7 ? "pair:XM1${s}p:XM1${s}n" : "pair:XM1${s}n:XM1${s}p"}]
-    lappend tails XMT$s:1
+    lappend inputs {*}[expr {$i <= 7 ? "in:XM1${s}p in:XM1${s}n" : "in:XM1${s}n in:XM1${s}p"}]
+    lappend tails [expr {$i <= 7 ? "pair:XMT${s}p:XMT${s}n" : "pair:XMT${s}n:XMT${s}p"}]
 }
-lappend inputs dummy:3:0.25:2; lappend tails dummy:2:2:1 tap
+lappend inputs dummy:3:0.35:2; lappend tails dummy:2:2:1 tap
 # two towers, p side left and its n-side mirror right (a "pair"), or own rows on either side; full-width
 # rows (centre, ring, the MIM arrays) start above both towers
 set bands [list \
     pair {tap XM33p:16 tap XM33p:16 tap} \
     pair {tap XM33p:16 tap XM33p:16 tap} \
     pair {tap XM32p:16 tap XM32p:16 tap} \
-    pair {tap XM31p:16 tap XM30p:8 tap} \
-    pair {ntap:vdd XM23p:8 XM22p ntap:vdd XM23p:8 XM21p XM20p ntap:vdd XMS0e XMS1e XMS2e XMS3e XMB4 ntap:vdd XML3p XML2p XML1p XML0p ntap:vdd} \
+    pair {tap XM31p:16 tap XM3bp:8 tap} \
+    pair {tap XM3bp:8 tap XM30p:8 tap} \
+    pair {ntap:vdd XM23p:8 XM22p ntap:vdd XM23p:8 XM21p XM20p ntap:vdd XMS0e XMS1e XMS2e XMS3e XMB4 ntap:vdd XML3p ntap:vdd XML2p XML1p XML0p ntap:vdd} \
     pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3 tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
     left {tap XMB0 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMD1 XMD4 tap} \
     left {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap} \
@@ -193,6 +203,7 @@ set bands [list \
     right {ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
     centre {tap res:XRCp:40 tap XMC1 XMC3 XMC2 tap res:XRCn:40 tap} \
     centre [concat {tap XMK3p XMK2p XMK1p XMK0p} $tails {XMK0n XMK1n XMK2n XMK3n tap}] \
+    centre {tap res:XRD3:8 tap res:XRD2:8 tap res:XRD1:8 tap res:XRD0:8 tap} \
     ring $inputs \
     cc {} \
     pair {ntap:n1p XMTCbpp XMTC0pp XMTC1pp XMTC2pp XMTC3pp ntap:n1p tap XMPp0 XMPp1 XMPp2 XMPp3 tap} \
@@ -202,7 +213,7 @@ set bands [list \
 # the order of tracks in a channel, nearest the devices first; a p net and its mirror share a rank;
 # vss runs between X's two tracks in the input array's gate channel
 set trackrank {xsp vss xsn vdd {outp outn} {n1p n1n} ib en enb vcm vocm cma cmb cmt sla slb sr vbp vcas sd
-    {c1p0 c1n0} {c1p1 c1n1} {c1p2 c1n2} {c1p3 c1n3} t0 t1 t2 t3 gn0 gn1 gn2 gn3
+    {c1p0 c1n0} {c1p1 c1n1} {c1p2 c1n2} {c1p3 c1n3} {tp0 tn0} {tp1 tn1} {tp2 tn2} {tp3 tn3} gn0 gn1 gn2 gn3
     sec0 sec1 sec2 sec3 secb0 secb1 secb2 secb3 sl0 sl1 sl2 sl3 cc0 cc1 cc2 cc3 ccb0 ccb1 ccb2 ccb3
     {g2p0 g2n0} {g2p1 g2n1} {g2p2 g2n2} {g2p3 g2n3} {crbp crbn} {cr0p cr0n} {cr1p cr1n} {cr2p cr2n} {cr3p cr3n}
     {ctbp ctbn} {ct0p ct0n} {ct1p ct1n} {ct2p ct2n} {ct3p ct3n} {pp pn} {bpp0 bpn0} {bpp1 bpn1} {bpp2 bpn2} {bpp3 bpn3}
@@ -220,10 +231,10 @@ proc space {a b {na {}} {nb {}}} {
 }
 # spine columns from left to right; nets in one column lie at different heights (checked). p nets stay
 # left of their n mirrors, for the MIM arrays' tracks; X has quiet neighbours (nothing at its height, vdd, vss)
-set spines {outp {g2p3 c1p3 pp} {g2p2 c1p2 bpp3} {g2p1 c1p1 bpp2} {g2p0 c1p0 bpp1} {sec3 t3 bpp0} {sec2 t2 ct3p}
-    {sec1 t1 ct2p} {sec0 t0 ct1p} {secb3 ct0p} {secb2 ctbp} {secb1 cr3p} {secb0 cr2p} {sl3 cr1p} {sl2 cr0p} {sl1 crbp}
+set spines {outp {g2p3 c1p3 pp} {g2p2 c1p2 bpp3} {g2p1 c1p1 bpp2} {g2p0 c1p0 bpp1} {sec3 tp3 bpp0} {sec2 tp2 ct3p}
+    {sec1 tp1 ct2p} {sec0 tp0 ct1p} {secb3 ct0p} {secb2 ctbp} {secb1 cr3p} {secb0 cr2p} {sl3 cr1p} {sl2 cr0p} {sl1 crbp}
     {cma xsp} vdd n1p {gn3 cpn3} {gn2 cpn2} {gn1 cpn1} {gn0 cpn0} {sl0 cc3} {en cc2} {enb cc1} {vbp cc0} {sd ccb3}
-    ccb2 ccb1 ccb0 n1n vss xsn crbn cr0n cr1n cr2n cr3n ctbn {vcas ct0n} {vocm ct1n} {vcm ct2n} {ib ct3n}
+    ccb2 ccb1 ccb0 n1n vss xsn crbn cr0n cr1n cr2n cr3n ctbn {vcas ct0n} {vocm ct1n} {vcm ct2n} {ib ct3n} tn0 tn1 tn2 tn3
     {cmb bpn0} {g2n0 c1n0 bpn1} {g2n1 c1n1 bpn2} {g2n2 c1n2 bpn3} {g2n3 c1n3 pn} outn}
 
 # ---------------------------------------------------------------- rows: elements, places, channels

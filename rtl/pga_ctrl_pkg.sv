@@ -10,10 +10,12 @@ package pga_ctrl_pkg;
     return code < 4'd5;
   endfunction
 
-  // least FOA units for each tap: each unit sinks 13 uA per side (class A),
-  // and 0.8 Vpp differential out needs 0.2 V / Rb(tap) into the feedback plus
-  // about 3 uA for the load and the common-mode sense, with 20% margin; tap 5
-  // keeps a single unit, at the limit, so that the smallest setting exists.
+  // least FOA units for each tap: the class-A outputs sink 11.4 uA a side for
+  // each unit, on top of 22.9 uA a side shared by every setting, and 0.8 Vpp
+  // differential out needs 0.2 V / Rb(tap) into the feedback plus about 3 uA
+  // for the load and the common-mode sense; taps 0, 2, 3 and 4 hold that with
+  // 20% margin on the units' own sink. Tap 5 keeps a single unit, the smallest
+  // setting (34.3 uA a side against about 13 uA).
   // Tap 1 (codes 0 and 6) takes the 8-unit section: at 1 MHz the FOA's input
   // error is vout * 2 pi f Cc / gm1, and 3 units against their 10 Miller units
   // read -36.8 dBc of HD3 at code 0 (tt) and fell short of 0.8 Vpp at the ss
@@ -43,12 +45,14 @@ package pga_ctrl_pkg;
   // Miller capacitance and Cpn codes. The Miller array holds cc + 1 units
   // (one always on); cc = units + 6, at most 15: the output stage's second
   // pole falls faster than its share of units because the load (1 pF, the
-  // string, the offset loop) is fixed, so a single unit needs 8 Miller units
-  // for 50 deg of main-loop margin at ff_hot (stab bench, scratch runs of
-  // cc 0 to 7 at one unit: 31 to 50 deg). Cpn for each tap and section group
+  // string, the offset loop) is fixed, so few units need many Miller units.
+  // One unit takes cc = 3 (4 Miller units): at 1 MHz, 0.8 Vpp out, its first
+  // stage must carry the Miller current, and 8 Miller units against one
+  // unit's tail slewed (docs/failures.md). Cpn for each tap and section group
   // (1, 2-3, 4-7, 8-14, 15 units); the response's shape depends on the tap
   // alone, since the attenuator only scales the input
   function automatic logic [3:0] miller_for(input logic [3:0] sections);
+    if (sections <= 4'd1) return 4'd3;
     return (sections >= 4'd9) ? 4'd15 : sections + 4'd6;
   endfunction
 

@@ -37,9 +37,12 @@ def test_tap_1_takes_the_eight_unit_section_at_its_smallest_setting(committed):
             assert (a, tap, sec, cc, cpn) == (att, 0b000010, 0b1000, 14, 5)
 
 
-def test_miller_code_is_units_plus_six_at_most_fifteen(committed):
-    for (code, bw), (_, _, sec, cc, _) in words(committed).items():
-        assert cc == min(sec + 6, 15), (code, bw)
+def test_miller_code_is_three_for_one_unit_else_units_plus_six_at_most_fifteen(committed):
+    seen = set()
+    for (code, bw), (_, _, units, cc, _) in words(committed).items():
+        assert cc == (3 if units == 1 else min(units + 6, 15)), (code, bw)
+        seen.add(units)
+    assert {1, 2, 3, 4, 8, 15} <= seen
 
 
 def test_tap_5_keeps_its_least_count_of_one_unit(committed):

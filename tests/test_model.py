@@ -336,3 +336,19 @@ def test_bench_parameter_file_is_read_by_the_model(tb, tmp_path):
     bench.write_params(str(path), params, "tt")
     code, log = run(tb, str(path), ["+mode=gain"] + FULL)
     assert code == 0 and "FATAL" not in log, log
+
+
+def test_miller_code_of_the_words():
+    words = ("* gain code 10, bw 1: att 0, tap 100000, sec 0001, cc 0011, cpn 0000\n"
+             "* gain code 10, bw 15: att 0, tap 100000, sec 1111, cc 1111, cpn 0011\n"
+             "* gain code 1, bw 1: att 1, tap 000100, sec 0011, cc 1001, cpn 0000\n")
+    assert bench.miller_code(words, 10, 1) == 3
+    assert bench.miller_code(words, 10, 15) == 15
+    assert bench.miller_code(words, 1, 1) == 9
+    with pytest.raises(MeasureError):
+        bench.miller_code(words, 10, 2)
+    with pytest.raises(MeasureError):
+        bench.miller_code(words + words, 10, 1)
+    with open(os.path.join(ROOT, "benches", "ctrl_words.spice")) as handle:
+        committed = handle.read()
+    assert bench.miller_code(committed, 10, 15) == 15

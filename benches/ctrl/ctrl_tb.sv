@@ -172,9 +172,10 @@ module ctrl_tb;
     return wanted > least ? wanted : least;
   endfunction
 
-  // Miller code: units + 6, at most 15
+  // Miller code: 3 for one unit, else units + 6, at most 15
   function automatic int cc_of(input int code, input int units);
     int s = sec_of(code, units);
+    if (s == 1) return 3;
     return s + 6 > 15 ? 15 : s + 6;
   endfunction
 

@@ -70,7 +70,7 @@ scripts/layout_png.py.
 | att | out | the OTA's input attenuator, on for codes 0 to 4 |
 | tap[5:0] | out | one-hot string tap: codes 5 to 10 take taps 0 to 5, codes 0 to 4 take taps 1 to 5 behind the attenuator |
 | sec[3:0] | out | FOA sections: the larger of bw and the least count for the tap (4, 8, 3, 2, 2, 1 units for taps 0 to 5), so that the class-A outputs carry the feedback current of a full-scale output; tap 1 (codes 0 and 6) takes the 8-unit section, since 3 units against their Miller capacitance left too much signal at X for code 0's HD3 |
-| cc[3:0] | out | Miller code: units + 6, at most 15 (pga_ctrl_pkg::miller_for) |
+| cc[3:0] | out | Miller code: 3 for one unit, else units + 6, at most 15 (pga_ctrl_pkg::miller_for) |
 | cpn[3:0] | out | Cpn code, from the table of tap and section group in rtl/pga_ctrl_pkg.sv |
 
 The Cpn table comes from the cpn_search bench (`make cpn`: every Cpn code at both ends of each
@@ -176,7 +176,7 @@ say that it is a deliberate test bug; the check named must fail on the copy.
 | Fault | Slip | Must fail |
 |---|---|---|
 | crossed_gm_dc | the offset loop's Gm_dc drains labelled crosswise in cells/pga_dcoc.sch: the loop's feedback turns positive | offset_range (signoff/pga.toml) |
-| crossed_pair_gates | the drawn core's input array draws each pair element with its two gates crossed (layout/pga_foa.tcl) | LVS of pga_foa (signoff/pga_foa.toml) |
+| crossed_pair_gates | the drawn core's input array draws each input finger with the other side's gate (layout/pga_foa.tcl) | LVS of pga_foa (signoff/pga_foa.toml) |
 | wide_count_off_by_one | pga_ctrl loads the wide count with wide_cnt instead of wide_cnt - 1 | ctrl_bench (signoff/pga.toml) |
 | dcoc_tail_wide | the offset loop's Gm_dc tails drawn three times too wide in cells/pga_dcoc.sch, which starves the OTA's branch below P; the block runs of the model bench do not see it, the extracted stage's bandwidth does | model_bw (signoff/pga.toml); in the CI run of 39e783b not caught: 24.9% at tt, but the bench stopped at ss_hot and ss_cold, which counts as no catch (a listed miss in signoff/pending) |
 
