@@ -87,8 +87,8 @@ def pick(results):
 def write(choice, corner_names):
     lines = ["# Cc and Cpn table", "",
              "Written by scripts/cpn_pick.py from the cpn_search bench (`make cpn`) on the stage as "
-             "signoff/pga.toml simulates it (pga_foa extracted), at " + ", ".join(corner_names) + ". The Miller code is the unit count plus 6, at most 15 "
-             "(pga_ctrl_pkg::miller_for); the Cpn code of each tap and section group is the one with the widest bandwidth, "
+             "signoff/pga.toml simulates it (pga_foa extracted), at " + ", ".join(corner_names) + ". The Miller code is pga_ctrl_pkg::miller_for's "
+             "(3 for one unit, else the unit count plus 6, at most 15); the Cpn code of each tap and section group is the one with the widest bandwidth, "
              "worst over the corners and the group's end counts, whose peaking stays under the limit given. Taps and groups missing below were not in the run "
              "read, and keep the codes that rtl/pga_ctrl_pkg.sv gives them.", "",
              "| tap | units | cpn | worst bandwidth (MHz) | at | worst peaking (dB) | at | peaking limit (dB) |",

@@ -68,6 +68,13 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | common-mode loop margin fell from 48 to 44 deg at ff_cold | the first start-up sense device doubled the gate capacitance on vocm | a 2/0.25 um sense device |
 | the common-mode loop read as positive feedback (return ratio -39 at low frequency) when cut at the sense | the output common mode reaches the pairs' tails through the string and X, and the tails' output resistance closes a positive loop of gain above 1 around the second stage, which the sense loop overcomes; cut at the sense, the rest latches | the loop is cut at the output stage, which every common-mode loop passes (benches/stab.py); a probe resistor added to the cell for the cut was taken out again |
 | main-loop margin 31 deg at ff_hot with one section (stab bench, cut at X), 46.7 deg at the full setting | the output stage's second pole falls with the unit count while its load (1 pF, the string, the offset loop) stays; the Miller code at units - 1 left one unit with one Miller unit. Doubling Miller (cc = units) gave only 37 deg; Cpn codes 0 to 13 moved it 18 to 31 deg | cc = units + 6, at most 15 (pga_ctrl_pkg::miller_for): one unit 50.3 deg, full setting 46.1 to 46.7 deg at the fast corners (stab, schematic) |
+| HD3 at 20 dB with one to four units (row hd3_units: code 10, bw = 1 to 4, 0.8 Vpp, 1 MHz): one unit stopped at 0.59 Vpp with -20.6 dBc at tt and at 0.50 Vpp with -19.0 dBc at ss_cold, two units read -31.6 dBc at tt and 0.76 Vpp with -24.8 dBc at ss_cold (hd3_units, schematic, commit 55884d8) | one unit's first stage (0.71 uA a side) had to drive 1.0 uA peak into its 8 Miller units and slewed, and its class-A sink (11.4 uA a side) cut off under about 13 uA of peak load; no bench had run 20 dB below 15 units | each pair on a tail per side at the old whole tail's current (1.43 uA a side a unit) with an rppd between the sources (0.5/88 um a unit), so gm stays near the old pair's while the Miller current is a smaller share of the tail; a sink shared by every setting (32/2 um, 22.9 uA a side); one unit at Miller code 3 (pga_ctrl_pkg::miller_for). hd3_units on commit c073190: -48.6 dBc at worst on the schematic (ss_cold; tt -55.9, ss_hot -54.7, ff_cold -62.8, ff_hot -65.1), -44.1 dBc on the extracted core (ss_cold, one unit; tt -48.2), every output within 0.3% of 0.8 Vpp; the main loop at one unit 49.6 deg at ff_hot on the extracted core |
+| attempt: sinks twice as wide in every section, Miller codes as before | one unit still 0.61 Vpp at -20.3 dBc (tt): its first stage slewed as before (scratch copy of hd3_units, schematic) | not taken |
+| attempt: sinks twice as wide and fewer Miller units for one unit | cc 3: 0.794 Vpp at -33.2 dBc, cc 1: -56.1 dBc, cc 0: -74.4 dBc (tt); the main loop at one unit 49.4, 36.7 and 25.0 deg at ff_hot: with the weak-inversion pair (linear over about 2 n kT/q) no Miller code gave both | not taken; the pair degenerated (first row) |
+| attempt: the degenerated pair at twice the current with the pairs at l 0.25 um (the old length) | the tail sat 6 mV over its vdss at ss_cold (25 mV before): the pair's vgs rose by 19 mV with its current; at l 0.13 um vgs rose by another 66 mV (reverse short-channel effect) | pairs at l 0.35 um, the replica MD1 at 0.5 um: tail 30 mV, pair 21 mV over vdss at ss_cold (stage operating point, schematic) |
+| attempt: every section's sink twice (2.5 times) as wide, with the degenerated pair and one unit at cc 3 | one unit -51.0 dBc at ss_cold and the main loop 46.8 (48.1) deg at ff_hot, but 343 (514) uA more at the full setting, whose -135 deg point moved from 167 to 360 MHz at ff_hot | a shared sink of two units: the one unit's figures within 1 deg, 46 uA more, the full setting's -135 deg point +6 to +23% over the corners (scratch runs, schematic) |
+| attempt: one unit at cc 4 | main loop 52.8 deg at ff_hot but -44.6 dBc at ss_cold (schematic) | cc 3: 48.8 deg, -50.0 dBc |
+| attempt: loads at 1/0.5 um a unit instead of 2/1 um (half the drain area on the first-stage node) | the main loop at one unit rose by 0.3 deg | not taken |
 
 ## pga_rnet and pga_dcoc
 
@@ -125,6 +132,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | Metal3 pads and one-point spines below the 0.144 um2 minimum area (M3.d) | 0.3 x 0.2 um pads, 0.6 um spines | 0.72 um pads, spines 0.4 um past their last via |
 | X coupled 8.5 fF to its mirror, P carried 100 fF inside the core | X's two tracks ran side by side in the input array's gate channel; a TopMetal1 sheet over the whole Cpn array coupled to the switched plates and Metal4 tracks under it | vss runs between xsp and xsn (2.5 fF left); TopMetal1 straps join the Cpn tops and pp leaves at the inner end (47 fF) |
 | the stage lost 8% of its bandwidth on the extracted core (tt 16.5 against 17.9 MHz) | Miller nodes coupled 17 to 27 fF to each other and to n1p through neighbouring tracks and spines at 0.22 um; n1p carried 166 fF | 0.6 um beside X, n1p/n1n and the Miller nodes: n1p 119 fF, tt 16.9 MHz (still 5% under the schematic; the Cc/Cpn table was chosen on the schematic) |
+| LU.a (P+ active more than 20 um from an n-well tie) at four places after the first-stage loads doubled (signoff run signoff/pga_foa.toml) | the row of loads ran about 44 um between its two well ties | a well tie between section 3's loads and the others' |
 
 ## pga_model and the model bench (rtl/pga_model.sv, benches/model.py)
 
