@@ -131,6 +131,11 @@ def miller_code(words_text, code, bw):
     return int(found[0], 2)
 
 
+def unit_exponent(wu_full, wu_unit, cc_full, cc_unit):
+    """fu_exp of wu = wu_full (n/15)^fu_exp (cc_full + 1)/(cc + 1), from the full setting and one unit."""
+    return math.log((wu_full / wu_unit) * (cc_full + 1.0) / (cc_unit + 1.0)) / math.log(15.0)
+
+
 def wire_cap(stage_text, name):
     """The value of the stage's wire estimate `name` at wire = 1 (e.g. cwire_pp pp vss {9f*wire})."""
     for line in subckt_lines(stage_text, "pga_stage"):
@@ -370,7 +375,7 @@ def main():
     with open(os.path.join(HERE, "ctrl_words.spice")) as handle:
         words = handle.read()
     cc_full, cc_unit = miller_code(words, 10, 15), miller_code(words, 10, 1)
-    p["fu_exp"] = math.log((wu_full / wu_unit) * (cc_unit + 1.0) / (cc_full + 1.0)) / math.log(15.0)
+    p["fu_exp"] = unit_exponent(wu_full, wu_unit, cc_full, cc_unit)
     p["fp2_exp"] = math.log(p2_full / p2_unit) / math.log(15.0)
     p["a0_exp"] = math.log(a0_full / a0_unit) / math.log(15.0)
     w = 2 * math.pi * F_CAP

@@ -352,3 +352,12 @@ def test_miller_code_of_the_words():
     with open(os.path.join(ROOT, "benches", "ctrl_words.spice")) as handle:
         committed = handle.read()
     assert bench.miller_code(committed, 10, 15) == 15
+
+
+def test_unit_exponent_known_answer():
+    # gm1 in proportion to the units, over cc + 1 Miller units: the exponent is 1 whatever the two codes
+    for cc_unit in (3, 7):
+        wu_unit = 1.0 / (cc_unit + 1)
+        assert bench.unit_exponent(15.0 / 16, wu_unit, 15, cc_unit) == pytest.approx(1.0)
+    # twice the unit's frequency at the same codes lowers the exponent by log(2)/log(15)
+    assert bench.unit_exponent(15.0 / 16, 2.0 / 4, 15, 3) == pytest.approx(1 - math.log(2) / math.log(15))

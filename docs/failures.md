@@ -143,3 +143,4 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | the one-unit FOA fit gave p2 at 3.8 THz and a section exponent of -8.9 | the fit band was 1 to 100 MHz for both settings, almost all above the one unit's 3 MHz unity-gain frequency | fit from a tenth to five times each setting's unity-gain frequency: p2 8.9 MHz, exponent 1.02 |
 | the model bench stopped at ff_cold | the offset loop alone reached its operating point only through ngspice's transient fallback, which the bench refused | kept, with a note in the bench's output; its figures sit where tt's and the other corners' do |
 | planted fault not caught: tap 5's sense switches ten times too narrow (or too long) | the stage's bandwidth moved 2.6% (peaking 0.27 to 0.89 dB) while the model's moved 1.9% the other way: 4.2 to 7.0% apart, under the row's 10% | fault moved to the offset loop's Gm_dc tails drawn three times too wide (26% at tt; tests/cases/faults/dcoc_tail_wide.patch) |
+| the FOA's unit-count exponent fu_exp read 0.08 at tt with one unit at Miller code 3 (model bench, extracted core, /work/runs13/f_model; model_bw 2.84%, which uses the full setting alone) | model.py took the one unit's Miller factor inverted, as (cc + 1)/16 for 16/(cc + 1) of the model's law; with the old code 7 the exponent had read about 0.5 for about 1.05 | unit_exponent, with both Miller codes read from the words and a known-answer test (1.10 at tt from the same run's figures) |
