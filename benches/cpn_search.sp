@@ -170,7 +170,7 @@ save outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 out
 set num_threads=1
 set appendwrite
 * each tap at both ends of each section group that pga_ctrl allows it (at least 4, 8, 3, 2, 2, 1 units),
-* with the Miller code at units + 6 (at most 15), as pga_ctrl sets it (rtl/pga_ctrl_pkg.sv, miller_for)
+* with the Miller code that pga_ctrl sets (rtl/pga_ctrl_pkg.sv, miller_for: 3 for one unit, else units + 6, at most 15)
 compose taps values 0 0 0 0 0 1 1 1 2 2 2 2 2 2 3 3 3 3 3 3 3 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5
 compose counts values 4 7 8 14 15 8 14 15 3 4 7 8 14 15 2 3 4 7 8 14 15 2 3 4 7 8 14 15 1 2 3 4 7 8 14 15
 let supply = @vdd[dc]
@@ -181,6 +181,9 @@ while run < 36
   let miller = units + 6
   if miller > 15
     let miller = 15
+  end
+  if units eq 1
+    let miller = 3
   end
   let bit = supply*(tap eq 0)
   alter @vtap0[dc] = $&bit
