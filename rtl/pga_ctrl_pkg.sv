@@ -65,10 +65,11 @@ package pga_ctrl_pkg;
     else if (sections <= 4'd14) group = 3'd3;
     else                        group = 3'd4;
     // {cc, cpn}; cc is replaced by miller_for below. Cpn: from the cpn_search bench on the extracted
-    // core at all five corners (make cpn, whole, on 4e2b68a; docs/cpn_table.md): for each tap and
-    // group the widest worst-corner bandwidth whose peaking stays under 0.8 dB (0.6 dB at tap 5, 15
-    // units) at every corner and both ends of the group, or else the least peaking; every entry's
-    // worst peaking is under 1 dB (0.98 dB at most, tap 5 at 2 to 3 units, ff_cold)
+    // core at all five corners (docs/cpn_table.md): for each tap and group the widest worst-corner
+    // bandwidth whose peaking stays under 0.8 dB (0.6 dB at tap 5, 15 units) at every corner and both
+    // ends of the group, or else the least peaking. Taps 0 to 4 come from the whole search on the
+    // earlier core (4e2b68a), tap 5 from its part of the search on the present core; tap 5 at one
+    // unit peaks 1.27 dB at ff_hot even with Cpn 0, the least (docs/failures.md)
     case ({tap, group})
       {3'd0, 3'd2}: tune = {4'd10, 4'd0};
       {3'd0, 3'd3}: tune = {4'd7, 4'd8};
@@ -89,9 +90,9 @@ package pga_ctrl_pkg;
       {3'd4, 3'd4}: tune = {4'd14, 4'd3};
       {3'd5, 3'd0}: tune = {4'd0, 4'd0};
       {3'd5, 3'd1}: tune = {4'd1, 4'd0};
-      {3'd5, 3'd2}: tune = {4'd3, 4'd9};
-      {3'd5, 3'd3}: tune = {4'd7, 4'd3};
-      {3'd5, 3'd4}: tune = {4'd14, 4'd3};
+      {3'd5, 3'd2}: tune = {4'd3, 4'd0};
+      {3'd5, 3'd3}: tune = {4'd7, 4'd0};
+      {3'd5, 3'd4}: tune = {4'd14, 4'd1};
       default: tune = 8'd0;
     endcase
     tune[7:4] = miller_for(sections);

@@ -188,7 +188,7 @@ module ctrl_tb;
     '{-1,  0,  0,  5,  5},   // tap 2 (codes 1 and 7)
     '{-1,  0, 14,  4,  4},   // tap 3 (codes 2 and 8)
     '{-1,  0, 12,  3,  3},   // tap 4 (codes 3 and 9)
-    '{ 0,  0,  9,  3,  3}    // tap 5 (codes 4 and 10)
+    '{ 0,  0,  0,  0,  1}    // tap 5 (codes 4 and 10)
   };
 
   function automatic int group_of(input int units);

@@ -1,6 +1,18 @@
 # Cc and Cpn table
 
-Written by scripts/cpn_pick.py from the cpn_search bench (`make cpn`) on the stage as signoff/pga.toml simulates it (pga_foa extracted), at tt, ss_hot, ss_cold, ff_cold, ff_hot. The Miller code is the unit count plus 6, at most 15 (pga_ctrl_pkg::miller_for); the Cpn code of each tap and section group is the one with the widest bandwidth, worst over the corners and the group's end counts, whose peaking stays under the limit given. Taps and groups missing below were not in the run read, and keep the codes that rtl/pga_ctrl_pkg.sv gives them.
+The Cpn code of each tap and section group is the one with the widest bandwidth, worst over the five
+corners and the group's end counts, whose peaking stays under the limit given, or else the one with the
+least peaking. scripts/cpn_pick.py chooses it from the cpn_search bench (`make cpn`) on the stage as
+signoff/pga.toml simulates it (pga_foa extracted), and rtl/pga_ctrl_pkg.sv (tuning_for) takes it.
+
+Tap 5 comes from its part of the search on the present core (`signoff sim signoff/pga.toml cpn_search -j 5
+--at first_run=28` on commit d66b467, its deck taking the Miller code of pga_ctrl_pkg::miller_for as the next commit
+commits it: 3 for one unit, else the unit count plus 6, at most 15). One unit at tap 5 peaks 1.27 dB at ff_hot with Cpn 0, and every
+larger Cpn code peaks more there; no row of the specification covers it (bw_min holds).
+
+Taps 0 to 4 come from the whole search on commit 4e2b68a, on the earlier core (first stage undegenerated,
+no shared output sink, Miller code units + 6 at every count). They were not searched again on the present
+core; the sweep bench at tt on it (commit c073190, before tap 5's new codes) reads at most 0.49 dB of peaking over the codes at the full setting.
 
 | tap | units | cpn | worst bandwidth (MHz) | at | worst peaking (dB) | at | peaking limit (dB) |
 |---|---|---|---|---|---|---|---|
@@ -21,8 +33,8 @@ Written by scripts/cpn_pick.py from the cpn_search bench (`make cpn`) on the sta
 | 4 | 4-7 | 12 | 4.98 | ss_hot, 4 units | 0.80 | ff_hot, 4 units | 0.8 |
 | 4 | 8-14 | 3 | 8.60 | ss_hot, 8 units | 0.79 | ff_hot, 8 units | 0.8 |
 | 4 | 15 | 3 | 11.51 | ss_hot, 15 units | 0.76 | ff_hot, 15 units | 0.8 |
-| 5 | 1 | 0 | 3.50 | ss_hot, 1 units | 0.58 | ff_hot, 1 units | 0.8 |
-| 5 | 2-3 | 0 | 5.37 | ss_hot, 2 units | 0.98 | ff_cold, 3 units | 0.8 (not met) |
-| 5 | 4-7 | 9 | 4.86 | ss_hot, 4 units | 0.77 | ff_hot, 4 units | 0.8 |
-| 5 | 8-14 | 3 | 7.83 | ss_hot, 8 units | 0.78 | ff_hot, 8 units | 0.8 |
-| 5 | 15 | 3 | 10.31 | ss_hot, 15 units | 0.58 | ff_hot, 15 units | 0.6 |
+| 5 | 1 | 0 | 4.74 | ss_hot, 1 units | 1.27 | ff_hot, 1 units | 0.8 (not met) |
+| 5 | 2-3 | 0 | 4.78 | ss_hot, 2 units | 0.53 | ff_hot, 3 units | 0.8 |
+| 5 | 4-7 | 0 | 6.86 | ss_hot, 4 units | 0.68 | ff_hot, 7 units | 0.8 |
+| 5 | 8-14 | 0 | 8.96 | ss_hot, 8 units | 0.67 | ff_hot, 14 units | 0.8 |
+| 5 | 15 | 1 | 11.20 | ss_hot, 15 units | 0.52 | ff_hot, 15 units | 0.6 |

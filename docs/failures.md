@@ -82,7 +82,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: every section's sink twice (2.5 times) as wide, with the degenerated pair and one unit at cc 3 | one unit -51.0 dBc at ss_cold and the main loop 46.8 (48.1) deg at ff_hot, but 343 (514) uA more at the full setting, whose -135 deg point moved from 167 to 360 MHz at ff_hot | a shared sink of two units: the one unit's figures within 1 deg, 46 uA more, the full setting's -135 deg point +6 to +23% over the corners (scratch runs, schematic) |
 | attempt: one unit at cc 4 | main loop 52.8 deg at ff_hot but -44.6 dBc at ss_cold (schematic) | cc 3: 48.8 deg, -50.0 dBc |
 | attempt: loads at 1/0.5 um a unit instead of 2/1 um (half the drain area on the first-stage node) | the main loop at one unit rose by 0.3 deg | not taken |
-| peaking at code 10 with one unit 1.36 dB at ff_hot (tt 0.13; ac_min, extracted core, commit c073190) against the Cpn table's aim of 0.8 dB (0.58 with Miller code 7) | Miller code 3 nearly doubles one unit's unity-gain frequency, which raises the boost network's Q, and Cpn 0 is already the least capacitance at P | open: no row bears on it (bw_min 4.86 MHz at ss_hot, 3.50 before); a Miller code between 3 and 7 trades it against one unit's HD3 |
+| peaking at code 10 with one unit 1.36 dB at ff_hot (tt 0.13; ac_min, extracted core, commit c073190) against the Cpn table's aim of 0.8 dB (0.58 with Miller code 7) | Miller code 3 nearly doubles one unit's unity-gain frequency, which raises the boost network's Q, and Cpn 0 is already the least capacitance at P | open: no row bears on it (bw_min 4.86 MHz at ss_hot, 3.50 before); tap 5's part of the cpn_search on the present core (d66b467) reads 1.27 dB at ff_hot with Cpn 0 and more with every larger code; a Miller code between 3 and 7 trades it against one unit's HD3 (cc 4: -44.6 dBc at ss_cold on the schematic) |
 
 ## pga_rnet and pga_dcoc
 
