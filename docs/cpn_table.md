@@ -6,8 +6,7 @@ least peaking. scripts/cpn_pick.py chooses it from the cpn_search bench (`make c
 signoff/pga.toml simulates it (pga_foa extracted), and rtl/pga_ctrl_pkg.sv (tuning_for) takes it.
 
 Tap 5 comes from its part of the search on the present core (`signoff sim signoff/pga.toml cpn_search -j 5
---at first_run=28` on commit d66b467, its deck taking the Miller code of pga_ctrl_pkg::miller_for as the next commit
-commits it: 3 for one unit, else the unit count plus 6, at most 15). One unit at tap 5 peaks 1.27 dB at ff_hot with Cpn 0, and every
+--at first_run=28` on commit d66b467 with the deck's Miller rule of commit c895ce0, which is pga_ctrl_pkg::miller_for's: 3 for one unit, else the unit count plus 6, at most 15). One unit at tap 5 peaks 1.27 dB at ff_hot with Cpn 0, and every
 larger Cpn code peaks more there; no row of the specification covers it (bw_min holds).
 
 Taps 0 to 4 come from the whole search on commit 4e2b68a, on the earlier core (first stage undegenerated,
