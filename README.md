@@ -76,9 +76,11 @@ scripts/layout_png.py.
 The Cpn table comes from the cpn_search bench (`make cpn`: every Cpn code at both ends of each
 section group of each tap, at every corner) through scripts/cpn_pick.py: for each tap and group, the
 widest worst-corner bandwidth whose peaking stays under 0.6 dB (tap 5, 15 units) or 0.8 dB elsewhere,
-or else the least peaking. The whole search (36 runs of 16 stages at each of the five corners, 107
-minutes on 5 cores, on commit 4e2b68a) set every entry; four groups meet only the least-peaking rule,
-and every entry's worst peaking is under 1 dB (docs/cpn_table.md).
+or else the least peaking. Taps 0 to 4 come from the whole search (36 runs of 16 stages at each of the
+five corners, 107 minutes on 5 cores) on commit 4e2b68a, with the earlier core, and were not searched again;
+tap 5 comes from its part of the search (`--at first_run=28`, about 30 minutes on 5 cores) on the present
+core, commit d66b467. Four groups meet only the least-peaking rule; tap 5 at one unit peaks 1.27 dB at
+ff_hot with the least Cpn, every other entry's worst peaking is under 1 dB (docs/cpn_table.md).
 
 ### Verification of the logic
 

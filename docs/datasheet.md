@@ -90,21 +90,24 @@ and reuse taps 1 to 5. The words below are the ones that pga_ctrl gives for bw =
 | 1 | 2 | 1 | 2 | 10.02 | 3 | 3, 9, 0 | 15, 15, 5 |
 | 2 | 4 | 1 | 3 | 12.62 | 2 | 2, 8, 0 | 15, 15, 4 |
 | 3 | 6 | 1 | 4 | 15.89 | 2 | 2, 8, 0 | 15, 15, 3 |
-| 4 | 8 | 1 | 5 | 20.00 | 1 | 1, 7, 0 | 15, 15, 3 |
+| 4 | 8 | 1 | 5 | 20.00 | 1 | 1, 3, 0 | 15, 15, 1 |
 | 5 | 10 | 0 | 0 | 6.33 | 4 | 4, 10, 0 | 15, 15, 8 |
 | 6 | 12 | 0 | 1 | 7.96 | 8 | 8, 14, 5 | 15, 15, 6 |
 | 7 | 14 | 0 | 2 | 10.02 | 3 | 3, 9, 0 | 15, 15, 5 |
 | 8 | 16 | 0 | 3 | 12.62 | 2 | 2, 8, 0 | 15, 15, 4 |
 | 9 | 18 | 0 | 4 | 15.89 | 2 | 2, 8, 0 | 15, 15, 3 |
-| 10 | 20 | 0 | 5 | 20.00 | 1 | 1, 7, 0 | 15, 15, 3 |
+| 10 | 20 | 0 | 5 | 20.00 | 1 | 1, 3, 0 | 15, 15, 1 |
 
 ### Section count, Cc and Cpn
 
 The number of units on is the larger of bw and the least count for the tap (4, 8, 3, 2, 2 and 1 units
-for taps 0 to 5). The least count lets the class-A output stages carry the feedback current of a
-0.8 Vpp differential output. Tap 1 takes 8 units, because 3 units with their Miller capacitance
-left too large an input error at 1 MHz for code 0's HD3. The Miller code is cc = units + 6, at most 15
-(pga_ctrl_pkg::miller_for).
+for taps 0 to 5). Each unit's class-A output sinks 11.4 uA a side, and an output sink shared by every
+setting adds 22.9 uA a side. The least count lets the output stages carry the feedback current of a
+0.8 Vpp differential output, 0.2 V / Rb(tap) a side plus about 3 uA for the load and the common-mode
+sense; at tap 5 one unit sinks 34.3 uA a side against about 13 uA needed. Tap 1 takes 8 units, because
+3 units with their Miller capacitance left too large an input error at 1 MHz for code 0's HD3. The
+Miller code is 3 for one unit (4 Miller units, so that its degenerated first stage carries the Miller
+current of a full-scale 1 MHz output), else cc = units + 6, at most 15 (pga_ctrl_pkg::miller_for).
 
 The Cpn code depends on the tap and on the group of the unit count:
 
@@ -115,15 +118,16 @@ The Cpn code depends on the tap and on the group of the unit count:
 | 2 | not used | 0 | 0 | 5 | 5 |
 | 3 | not used | 0 | 14 | 4 | 4 |
 | 4 | not used | 0 | 12 | 3 | 3 |
-| 5 | 0 | 0 | 9 | 3 | 3 |
+| 5 | 0 | 0 | 0 | 0 | 1 |
 
-Every entry comes from the cpn_search bench on the extracted core at all five corners (`make cpn`, whole,
-on commit 4e2b68a; docs/cpn_table.md, written by scripts/cpn_pick.py): for each tap and group, the widest
-worst-corner bandwidth whose peaking stays under 0.8 dB (0.6 dB at tap 5, 15 units) at every corner and
-at both ends of the group, or else the least peaking. Four groups meet only the least-peaking rule (tap 2
-at 4 to 7 units 0.80 dB, tap 3 at 4 to 7 units 0.83 dB, tap 4 at 2 to 3 units 0.82 dB, tap 5 at 2 to 3
-units 0.98 dB, each its worst corner); every entry's worst peaking is under 1 dB in that search. The
-curves below were drawn on commit f226f62, with the table before this search.
+Every entry comes from the cpn_search bench on the extracted core at all five corners, through
+scripts/cpn_pick.py (docs/cpn_table.md): for each tap and group, the widest worst-corner bandwidth whose
+peaking stays under 0.8 dB (0.6 dB at tap 5, 15 units) at every corner and at both ends of the group, or
+else the least peaking. Taps 0 to 4 are from the whole search on commit 4e2b68a, made on the earlier core,
+and tap 5 from its part of the search on the present core (commit d66b467). Four groups meet only the
+least-peaking rule: tap 2 at 4 to 7 units (0.80 dB), tap 3 at 4 to 7 units (0.83 dB), tap 4 at 2 to 3
+units (0.82 dB), each on the earlier core, and tap 5 at one unit, which peaks 1.27 dB at ff_hot with
+Cpn 0, its least code (no row of the specification covers it; bw_min holds).
 
 ### Power-up sequence
 
