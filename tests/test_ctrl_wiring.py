@@ -18,8 +18,14 @@ def figures(tmp_path_factory):
     assert os.path.isfile(vvp), "build the logic first (make ctrl)"
     folder = tmp_path_factory.mktemp("ctrl_wiring")
     shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), folder)
+    # ngspice lowercases the model's sim_args, so the compiled logic is copied beside the deck under a
+    # lower-case name: a clone under a path with capitals would otherwise leave d_cosim without its file
+    shutil.copy(vvp, folder / "pga_ctrl.vvp")
     with open(os.path.join(ROOT, "stage", "pga_ctrl_io.spice")) as handle:
-        io = handle.read().replace("$ROOT", ROOT)
+        io = handle.read()
+    if "$ROOT/build/ctrl/pga_ctrl.vvp" not in io:
+        raise AssertionError("stage/pga_ctrl_io.spice no longer names $ROOT/build/ctrl/pga_ctrl.vvp")
+    io = io.replace("$ROOT/build/ctrl/pga_ctrl.vvp", "pga_ctrl.vvp")
     (folder / "pga_ctrl_io.spice").write_text(io)
     with open(os.path.join(ROOT, "tests", "cases", "ctrl_wiring.sp")) as handle:
         deck = handle.read().replace("../../stage/pga_ctrl_io.spice", "pga_ctrl_io.spice")

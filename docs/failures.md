@@ -122,6 +122,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | CI took 6085 s (CI run of 3504434): each stage transient on the extracted core took four to five times its schematic time | Magic extracts one device per finger, 779 transistors for the schematic's 162 | the stage simulates Magic's extraction with parallel fingers merged (scripts/pex_merged.tcl, signoff's `extracted` key): startup at tt in 1 min 45 s against 4 min 49 s, the same 1.434 us |
 | on the first merged extraction stab's main loop at code 10, one unit, read 42.8 deg at ff_hot against 48.7 finger by finger | Magic gives the whole junction area of a shared drain or source to one finger, and the merged instance multiplied that by its M (the kit's models also add their pre-layout overlap estimate unless pre_layout=0) | ext2spice -d spreads each node's junction area over its devices, and every MOS carries pre_layout=0: 49.1 deg |
 | ctrl_flow: the detailed router kept one Metal3 spacing violation (clk against VDD at the die's right edge) through 16 iterations and more, and was stopped | the pin placer had put Metal3 pins on the left and right edges, beside the via stacks that join each row's Metal1 rail to the TopMetal ring, which the platform's 17.5 um margin leaves about 1 um inside the die edge | pins on the top and bottom edges only (flow/config.mk, PLACE_PINS_ARGS): no violation left, detailed routing in 48 s |
+| .ci/run failed in a clone under /tmp/ci.7wfH: tests/test_ctrl_wiring.py read every control line at 0 V (on commit ac20b45) | ngspice lowercases the d_cosim model's sim_args, so the compiled logic's absolute path lost its capital and Icarus found no file; the landing CI's paths had none | the test copies the compiled logic beside its deck and names it there; the stage benches were not touched, since signoff already copies it into each run folder under a relative name |
 | ctrl_tb stopped Icarus 13 with a segmentation fault at its first trace look-up | a return from inside a begin-end block that declares its own variable, in a for loop of an automatic function (a five-line reproducer crashes the same way; without the return, or without the block's variable, it runs) | the trace is read through a small function and the loop body declares nothing (benches/ctrl/ctrl_tb.sv) |
 | CI took 4090 s (CI run of 783b027): hd3_codes 43 minutes at ff_cold, gain 6 to 12 minutes a corner | each operating point of eleven stages took gmin stepping about 3 minutes at tt, and at ff_cold dynamic and true gmin stepping failed into source stepping; the stages shared one 1 kOhm for each of en, dc_rst and dc_wide, which coupled their Newton iterations (one stage alone converges in 5 to 7 s); hd3 and hd3_codes made four operating points (op, AC, and a transient after each reset) and a 3 us trim transient | each stage takes its lines through its own resistor; the AC makes the only operating point before it; hd3 and hd3_codes set the input from the 1 MHz AC gain and alter the sources without a reset (the trim had moved the output by at most 1.1%): gain at tt 2 min 14 s (0.067 dB, as before), hd3_codes at ff_cold 12 min 21 s (-57.2 dBc against -57.1), one 16-stage Cpn search run 3 min 12 s against about 8 (signoff sim, with other runs sharing the cores) |
 | attempt: source stepping alone (`.option gminsteps=0`) for the eleven-stage decks | gain's operating point at ff_cold in 136 s, but at tt source stepping failed and ngspice fell back to its transient operating point (987 s), and so did hd3_codes' transient at ff_cold (scratch op runs) | not taken |
