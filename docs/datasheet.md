@@ -228,57 +228,53 @@ Each curve below is from the stage at tt with pga_foa extracted from its layout 
 their schematics. `make -j2 datasheet` runs each bench with `signoff sim signoff/pga.toml BENCH --corner
 tt` into build/datasheet/ and then draws the pictures (scripts/plot_sweep.py, scripts/plot_datasheet.py,
 scripts/layout_png.py); every picture names the bench and the commit that it was run on. The pictures
-here are from `make -j2 datasheet` on commit f226f62, whose circuit is that of 783b027 (only comments
-changed between them), with the Cpn table before the whole search; they were not drawn again on the new
-table. Where a bench is also a CI bench its figures equal the CI run of 783b027's at tt. These are
-records of single runs at tt, not sign-off figures.
+here are from `make -j6 datasheet` on commit 93a29c8, whose circuit and control tables are those of the
+CI run named above. These are records of single runs at tt, not sign-off figures.
 
 ### Gain against frequency
 
 ![Gain against frequency of every code](gain_curves.png)
 
 Every gain code at the full setting (sweep bench). At tt the gain error is at most 0.07 dB and the
-bandwidth is 12.2 MHz at 20 dB with 0.27 dB of peaking. The mid codes peak more, up to 1.09 dB at
-code 9 and 1.06 dB at code 3 (tap 4, 15 units), with that run's Cpn entry 0; the whole search since
-chose Cpn 3 there, worst peaking 0.76 dB over the corners (docs/cpn_table.md). No row of
-the specification covers peaking below 20 dB. docs/sweep_tt.md lists the gain, bandwidth and peaking
-of every code from the same run.
+bandwidth is 14.0 MHz at 20 dB with 0.46 dB of peaking; over the codes the bandwidth runs from 13.6 MHz
+(code 3) to 16.8 MHz (code 5) and the peaking is at most 0.46 dB. No row of the specification covers
+peaking below 20 dB. docs/sweep_tt.md lists the gain, bandwidth and peaking of every code from the same
+run.
 
 ### Bandwidth and supply current against section count
 
 ![Bandwidth and supply current against units](sections.png)
 
 Code 10 (20 dB) at 1, 2, 4, 8 and 15 units (sections bench, five stages on separate supplies, supply
-current from the operating point with the 10 uA bias input counted). The bandwidth runs from 3.15 MHz
-at one unit to 12.2 MHz at 15 units, and the supply current from 0.629 to 1.025 mA. The 15-unit and
-one-unit points equal the bw_full, bw_min and idd_full figures of the CI run at tt.
+current from the operating point with the 10 uA bias input counted). The bandwidth runs from 6.15 MHz
+at one unit to 14.0 MHz at 15 units, and the supply current from 0.697 to 1.113 mA. One unit peaks
+0.11 dB here at tt; at ff_hot it peaks 1.27 dB (the Cpn search, docs/cpn_table.md).
 
 ### HD3 against gain code
 
 ![HD3 against gain code](hd3_codes.png)
 
 Third harmonic at 0.8 Vpp differential output and 1 MHz for every code at the full setting, offset loop
-on (hd3_codes bench). The worst code at tt is code 5 (tap 0, no attenuator) at -56.1 dBc; over the
-corners the worst is -50.0 dBc at ss_cold (row hd3_codes).
+on (hd3_codes bench). The worst code at tt is code 5 (tap 0, no attenuator) at -55.3 dBc; the worst over
+the corners is row hd3_codes in the table above.
 
 ### Input-referred noise
 
 ![Input-referred noise against frequency](noise.png)
 
 Input-referred noise density from 1 kHz to 100 MHz at codes 10, 5 and 0, full setting (noise_sweep
-bench, .noise with the 100 ohm source resistors noiseless). At 1 MHz it reads 29.0, 29.7 and
-123 nV/rtHz. The OTA gives 27.9 of the 29.0 nV/rtHz at code 10 (noise bench, CI run), and the
-stretch limit of 15 nV/rtHz is not met.
+bench, .noise with the 100 ohm source resistors noiseless). At 1 MHz it reads 28.8, 29.9 and
+123 nV/rtHz, and the stretch limit of 15 nV/rtHz is not met.
 Below the offset loop's corner the input-referred noise rises because the gain falls. The integrated
-output noise from 1 kHz to 1.92 MHz is 422 uV rms at code 10, 140 uV at code 5 and 181 uV at code 0.
+output noise from 1 kHz to 1.92 MHz is 420 uV rms at code 10, 141 uV at code 5 and 181 uV at code 0.
 
 ### Output offset over mismatch
 
 ![Output offset over 30 mismatch samples](offset.png)
 
 Differential output offset at 20 dB with the narrow loop, for each of the 30 fixed-seed mismatch samples
-at tt (offset bench, `--samples 30`): mean 0.08 mV, sigma 0.61 mV, mean +- 3 sigma -1.76 to 1.92 mV
-against the limit of +-15 mV, the same as the CI run.
+at tt (offset bench, `--samples 30`): mean 0.15 mV, sigma 0.65 mV, mean +- 3 sigma -1.80 to 2.11 mV
+against the limit of +-15 mV.
 
 ### Settling with the sequencer
 
@@ -287,7 +283,7 @@ against the limit of +-15 mV, the same as the CI run.
 Four stages, each from a cold power-down, with pga_ctrl in d_cosim driving code 10's lines (the other
 stages take the static words of their codes): code 10 with +20 mV, code 5 with -20 mV, code 2 with
 -20 mV and code 0 with +20 mV of input offset (settle bench, wide_cnt = 160). dc_wide rises after the
-70 reset clocks and falls 160 clocks later. Every case is within 10 mV 4.94 us after rx_en or sooner,
+70 reset clocks and falls 160 clocks later. Every case is within 10 mV 4.92 us after rx_en or sooner,
 during the wide phase, and the hand-over leaves at most 0.27 mV.
 
 ### The drawn core
@@ -322,10 +318,10 @@ make the baseband, as in the paper's three-stage PGA (section 2, Fig. 1). The ga
 Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38 dBm when the signal
 sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is
 2.8 mV rms and the 2 dBm full scale is 0.80 Vpp. At 20 dB this stage's output noise over one zero-IF
-branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 422 uV rms at tt (noise_sweep bench, the
-datasheet run on f226f62), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
+branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 420 uV rms at tt (noise_sweep bench, the
+datasheet run on 93a29c8), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
 of the chain. With 20 dB after it the stage would be 3.5 dB over the budget, and first of three, with
-40 dB after it, 23.5 dB over. The input-referred density behind these figures is 29.0 nV/rtHz at 1 MHz
+40 dB after it, 23.5 dB over. The input-referred density behind these figures is 28.8 nV/rtHz at 1 MHz
 (32.7 at ss_hot, row noise, CI run), twice the stretch limit of 15. Taken at the antenna, the budget is
 -38 dBm - 89 dB = -127 dBm in the channel, below the thermal floor of a 3.84 MHz channel
 (kTB = -174 dBm/Hz + 65.8 dB = -108.2 dBm), so SNRmin can only hold after the standard's despreading,
