@@ -60,22 +60,23 @@ gain, bw and wide_cnt are taken as static register-bank values on clk. Every out
 ### Power-down
 
 With rx_en low, en, dc_rst and dc_wide are low and the stage draws 10.04 uA from vdd at tt with the
-10 uA bias input counted (10.00 to 11.97 uA over the five corners; startup bench, extracted core, CI run
-of 783b027). att, tap, sec, cc and cpn keep following gain and bw.
+10 uA bias input counted (10.00 to 11.63 uA over the five corners; startup bench, extracted core, CI run
+of 70a9ebd). att, tap, sec, cc and cpn keep following gain and bw.
 
 ### Power-up and reset
 
 The two synchroniser flip-flops and the output register put en and dc_rst high on the third clock
 edge after rx_en rises. dc_rst then stays high for 70 clocks (2.69 us, POWERUP_CYCLES = 69 in
 rtl/pga_ctrl.sv), which holds the integrator at vcm while the blocks start. The slowest start-up on the
-extracted core is 1.70 us (ss_cold, row startup), so the count is 1.58 times that.
+extracted core is 0.90 us (ss_cold, row startup), so the count is three times that; it was set at 1.5
+times the 1.75 us of an earlier OTA bias.
 
 ### Wide and narrow offset-loop phases
 
 After the reset, dc_wide is high for wide_cnt clocks (the sequenced benches use 160, which is 6.15 us),
 and the loop corrects a 20 mV input offset through the wide path. The wide path then fades out over about
 5 us (the glide in pga_dcoc) so that the hand-over does not freeze signal ripple as offset, and the
-narrow loop remains, with its high-pass corner at 5.8 to 12.3 kHz (row hpf_narrow). Every change of
+narrow loop remains, with its high-pass corner at 5.9 to 12.3 kHz (row hpf_narrow). Every change of
 the clamped gain code restarts the wide phase for wide_cnt clocks; dc_rst is not asserted again.
 
 ### Gain codes
@@ -136,9 +137,9 @@ Cpn 0, its least code (no row of the specification covers it; bw_min holds).
 3. After 70 clocks dc_rst falls and dc_wide rises for wide_cnt clocks.
 4. dc_wide falls, the wide path fades out, and the narrow loop holds the offset.
 
-With a 20 mV input offset of either sign the output offset is within 10 mV 4.37 to 5.66 us after
-rx_en (row settle), and within 10 mV averaged over whole periods of a full-scale 1 MHz tone after 4.65 to
-5.89 us (row settle_tone), both well inside the wide phase of 160 clocks.
+With a 20 mV input offset of either sign the output offset is within 10 mV 4.36 to 5.65 us after
+rx_en (row settle), and within 10 mV averaged over whole periods of a full-scale 1 MHz tone after 4.63 to
+5.88 us (row settle_tone), both well inside the wide phase of 160 clocks.
 
 ## Electrical characteristics
 
@@ -153,11 +154,10 @@ side, 10 uA bias input, full setting (15 units) and the narrow offset loop.
 | ff_cold | ff | 1.32 | -20 | bcs |
 | ff_hot | ff | 1.32 | 85 | bcs |
 
-The rows below are from the CI run of 39e783b: `.ci/run` on a clean clone, which ran `signoff run
-signoff/pga.toml` at every corner with the Cpn table from the whole search and passed every one of its
-32 spec items (its per-corner values are spec/values.csv of that run); the further figures after them
-name their own run. "Extracted core" means the stage with pga_foa extracted from its layout (Magic,
-parallel fingers merged, 162 MOS instances) and the other four blocks from their schematics, as every
+The rows below are from the CI run of 70a9ebd: `.ci/run` on a clean clone, which ran `signoff run
+signoff/pga.toml` at every corner and passed every one of its 34 spec items (its per-corner values are
+spec/values.csv of that run). "Extracted core" means the stage with pga_foa extracted from its layout (Magic,
+parallel fingers merged, 168 MOS instances) and the other four blocks from their schematics, as every
 stage bench simulates it. "Schematic" means the block alone from its schematic. signoff's own table
 labels every row of this configuration "on the schematic"; the netlists of the runs hold the extracted
 pga_foa for every stage bench. Min and max are over the five corners, with the corner in parentheses;
@@ -167,60 +167,67 @@ typ is tt.
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.0423 (ss_cold) | 0.0673 | 0.441 (ff_cold) | at most 0.5 | dB | extracted core | CI, 39e783b |
-| bw_full | -3 dB bandwidth at 20 dB | 10.3 (ss_hot) | 13.2 | 16.8 (ff_cold) | at least 8 | MHz | extracted core | CI, 39e783b |
-| peak_full | peaking above the 200 kHz gain at 20 dB | 0.18 (ss_cold) | 0.442 | 0.582 (ff_hot) | at most 1 | dB | extracted core | CI, 39e783b |
-| bw_min | -3 dB bandwidth at 20 dB, one unit on | 3.5 (ss_hot) | 4.55 | 5.96 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 39e783b |
-| idd_full | supply current, bias input included, from a transient (tt only) | | 1.025 | | at most 2.2 | mA | extracted core | CI, 39e783b |
-| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.76 | 0.08 | 1.92 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
-| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.37 (ff_cold) | 4.94 | 5.66 (ss_hot) | at most 10 | us | extracted core | CI, 39e783b |
-| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -70.7 (ff_cold) | -66.4 | -54.2 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
-| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.8 (ff_cold) | 29 | 32.7 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 39e783b |
-| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.83 (ss_hot) | 8.28 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 39e783b |
-| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) | | 0.614 | | at most 1 | dB | extracted core | CI, 39e783b |
-| function | the same at every corner | 0.31 (ff_cold) | 0.614 | 0.636 (ss_hot) | at most 1 | dB | extracted core | CI, 39e783b |
-| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.2 | 53.5 (ss_cold) | at least 45 | deg | extracted core | CI, 39e783b |
-| startup | from en until supply current and output common mode settle | 1.23 (ff_cold) | 1.41 | 1.69 (ss_cold) | at most 2 | us | extracted core | CI, 39e783b |
-| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 1.02 (ss_cold) | 2.63 | 2.98 (ff_cold) | at most 10 | % | model against extracted core | CI, 39e783b |
-| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) | | 0 | | 0 | | RTL | CI, 39e783b |
-| ctrl_checks | checks made by that bench | | 1766 | | at least 100 | | RTL | CI, 39e783b |
-| ctrl_reset | outputs unknown after reset, in Icarus | | 0 | | 0 | | RTL | CI, 39e783b |
-| flow_violations | routing and DRC violations through the kit's OpenROAD flow | | 0 | | 0 | | routed pga_ctrl | CI, 39e783b |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate | | 28.28 | | at least 0 | ns | routed pga_ctrl | CI, 39e783b |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate | | 0.23 | | at least 0 | ns | routed pga_ctrl | CI, 39e783b |
+| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.0681 (tt) | 0.0681 | 0.359 (ss_cold) | at most 0.5 | dB | extracted core | CI, 70a9ebd |
+| bw_full | -3 dB bandwidth at 20 dB | 11.2 (ss_hot) | 14.0 | 17.4 (ff_cold) | at least 8 | MHz | extracted core | CI, 70a9ebd |
+| peak_full | peaking above the 200 kHz gain at 20 dB | 0.249 (ss_cold) | 0.456 | 0.522 (ff_hot) | at most 1 | dB | extracted core | CI, 70a9ebd |
+| bw_min | -3 dB bandwidth at 20 dB, one unit on | 4.75 (ss_hot) | 6.15 | 7.74 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 70a9ebd |
+| idd_full | supply current, bias input included, from a transient (tt only) |  | 1.11 |  | at most 2.2 | mA | extracted core | CI, 70a9ebd |
+| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.80 | 0.15 | 2.11 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
+| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.36 (ff_cold) | 4.92 | 5.65 (ss_hot) | at most 10 | us | extracted core | CI, 70a9ebd |
+| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -70.6 (tt) | -70.6 | -55.9 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
+| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.5 (ff_cold) | 28.8 | 32.5 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 70a9ebd |
+| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.88 (ss_hot) | 8.34 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 70a9ebd |
+| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) |  | 0.602 |  | at most 1 | dB | extracted core | CI, 70a9ebd |
+| function | the same at every corner | 0.179 (ff_cold) | 0.602 | 0.817 (ss_hot) | at most 1 | dB | extracted core | CI, 70a9ebd |
+| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.8 | 53.6 (ss_hot) | at least 45 | deg | extracted core | CI, 70a9ebd |
+| startup | from en until supply current and output common mode settle | 0.671 (ff_cold) | 0.769 | 0.901 (ss_cold) | at most 2 | us | extracted core | CI, 70a9ebd |
+| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 0.226 (ff_hot) | 0.824 | 7.96 (ss_cold) | at most 10 | % | model against extracted core | CI, 70a9ebd |
+| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) |  | 0 |  | 0 |  | RTL | CI, 70a9ebd |
+| ctrl_checks | checks made by that bench |  | 1766 |  | at least 100 |  | RTL | CI, 70a9ebd |
+| ctrl_reset | outputs unknown after reset, in Icarus |  | 0 |  | 0 |  | RTL | CI, 70a9ebd |
+| flow_violations | routing and DRC violations through the kit's OpenROAD flow |  | 0 |  | 0 |  | routed pga_ctrl | CI, 70a9ebd |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate |  | 28.60 |  | at least 0 | ns | routed pga_ctrl | CI, 70a9ebd |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate |  | 0.243 |  | at least 0 | ns | routed pga_ctrl | CI, 70a9ebd |
 
 For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
-48.6 deg at ff_hot (code 10, one unit).
+50.0 deg at ff_hot, and the OTA's gain-boost loops read 61.4 deg at worst (ff_cold). model_bw at ss_cold
+(7.96%) is inside its limit but well above the other corners (0.23 to 1.79%); it was 1.02% before the
+OTA's and the op-amp's second cut, and was not investigated further.
 
 ### Rows of the design review (signoff/pga.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 39e783b |
-| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 39e783b |
-| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 39e783b |
-| ota_rout | boost OTA output resistance at P, per side | 2.39 (ss_hot) | 2.87 | 2.93 (ss_cold) | at least 2 | MOhm | schematic | CI, 39e783b |
-| cm_sections | output common-mode error with each single section on, 20 dB | 0.758 (ss_cold) | 3.29 | 17.1 (ff_cold) | at most 25 | mV | extracted core | CI, 39e783b |
-| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.588 (ff_cold) | 0.739 | 1.06 (ss_hot) | at most 10 | mV | extracted core | CI, 39e783b |
-| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.48 | 0.36 | 2.20 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
-| offset_in_neg | the same with -20 mV | -2.00 | -0.32 | 1.36 | within +-15 at 3 sigma | mV | extracted core | CI, 39e783b |
-| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -62.5 (ff_hot) | -60.1 | -50.4 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
-| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -59.3 (ff_hot) | -56.2 | -49.6 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
-| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.2 (ff_hot) | -55.9 | -47.7 (ss_cold) | at most -40 | dBc | extracted core | CI, 39e783b |
-| hd3_loop | the offset loop's share of HD3 at 20 dB | -111 (ss_hot) | -93 | -76.7 (ff_cold) | at most -60 | dBc | extracted core | CI, 39e783b |
-| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.65 (ff_cold) | 5.2 | 5.9 (ss_hot) | at most 10 | us | extracted core | CI, 39e783b |
+| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 70a9ebd |
+| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 70a9ebd |
+| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 70a9ebd |
+| ota_rout | boost OTA output resistance at P, per side | 2.25 (ss_hot) | 2.93 | 3.06 (ff_cold) | at least 2 | MOhm | schematic | CI, 70a9ebd |
+| cm_sections | output common-mode error with each single section on, 20 dB | 1.06 (ss_cold) | 5.05 | 18.5 (ff_cold) | at most 25 | mV | extracted core | CI, 70a9ebd |
+| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.574 (ss_cold) | 0.738 | 1.09 (ff_hot) | at most 10 | mV | extracted core | CI, 70a9ebd |
+| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.51 | 0.44 | 2.38 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
+| offset_in_neg | the same with -20 mV | -2.72 | -0.31 | 2.10 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
+| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -62.0 (ff_hot) | -59.5 | -48.6 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
+| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -58.6 (ff_hot) | -55.3 | -46.8 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
+| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.0 (ff_hot) | -59.0 | -48.5 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
+| hd3_loop | the offset loop's share of HD3 at 20 dB | -104 (ss_hot) | -92.5 | -76.5 (ff_cold) | at most -60 | dBc | extracted core | CI, 70a9ebd |
+| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.63 (ff_cold) | 5.16 | 5.88 (ss_hot) | at most 10 | us | extracted core | CI, 70a9ebd |
+| gain_cross | gain error at 200 kHz, worst of the 11 codes, where transistors and passives move apart: ss with bcs at 1.08 V, 85 C, and ff with wcs at 1.32 V, -20 C | | 0.250 (ss with bcs; 0.240 ff with wcs) | | at most 0.5 | dB | extracted core | CI, 70a9ebd |
+| hd3_units | worst HD3 at 0.8 Vpp, 1 MHz, 20 dB with pga_ctrl's words for bw = 1 to 4 | -53.6 (ff_cold) | -48.3 | -44.0 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
 
 ### Other figures of the same runs
 
 | Parameter | Figure | Netlist | Run |
 |---|---|---|---|
-| gain at 200 kHz, codes 0 to 10, tt | -0.06, 1.96, 3.98, 6.01, 8.05, 9.93, 11.95, 13.96, 15.99, 18.01, 20.05 dB | extracted core | CI, 783b027 (gain bench) |
-| supply current, full setting, 20 dB, integrator held in reset | 0.872 (ss_cold), 1.043 (tt), 1.246 (ff_hot) mA | extracted core | CI, 783b027 (startup bench) |
-| supply current, 20 dB, one unit, integrator held in reset, tt | 0.647 mA | extracted core | CI, 783b027 (startup bench) |
-| noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.9, offset loop 7.07, gain network 2.87, op-amp 1.50 nV/rtHz | extracted core | CI, 783b027 (noise bench) |
-| pga_foa DRC and LVS | no violation; 194 devices and 23 ports match | layout | CI, 783b027 (signoff run signoff/pga_foa.toml) |
-| pga_foa area | 38471 um2 | layout | CI, 783b027 |
-| pga_foa open-loop unity-gain frequency, extracted, every section on | 17.6 (ss_hot), 22.6 (tt), 29.7 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 783b027 |
+| gain at 200 kHz, codes 0 to 10, tt | -0.06, 1.96, 3.98, 6.01, 8.05, 9.93, 11.95, 13.96, 15.99, 18.01, 20.05 dB | extracted core | CI, 70a9ebd (gain bench) |
+| gain at 200 kHz, codes 0 to 10, ss transistors with bcs passives, 1.08 V, 85 C | -0.22, 1.79, 3.81, 5.83, 7.86, 9.75, 11.76, 13.78, 15.79, 17.82, 19.84 dB | extracted core | signoff sim of gain_cross on be89972 (the same circuit) |
+| gain at 200 kHz, codes 0 to 10, ff transistors with wcs passives, 1.32 V, -20 C | 0.11, 2.13, 4.16, 6.19, 8.23, 10.10, 12.12, 14.14, 16.16, 18.20, 20.24 dB | extracted core | signoff sim of gain_cross on be89972 (the same circuit) |
+| supply current in power-down, bias input included | 10.04 (tt), 10.00 (ss_cold) to 11.63 (ff_hot) uA | extracted core | CI, 70a9ebd (startup bench) |
+| supply current, full setting, 20 dB, integrator held in reset | 0.955 (ss_cold), 1.131 (tt), 1.346 (ff_hot) mA | extracted core | CI, 70a9ebd (startup bench) |
+| supply current, 20 dB, one unit, integrator held in reset, tt | 0.714 mA | extracted core | CI, 70a9ebd (startup bench) |
+| noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.7, offset loop 7.08, gain network 2.85, op-amp 2.08 nV/rtHz | extracted core | CI, 70a9ebd (noise bench) |
+| pga_foa DRC and LVS | no violation; 227 devices and 23 ports match | layout | CI, 70a9ebd (signoff run signoff/pga_foa.toml) |
+| pga_foa area | 43968 um2 | layout | CI, 70a9ebd |
+| pga_foa open-loop unity-gain frequency, extracted, every section on | 17.3 (ss_hot), 21.9 (tt), 27.9 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 70a9ebd |
 
 ## Typical curves
 
@@ -290,8 +297,8 @@ during the wide phase, and the hand-over leaves at most 0.27 mV.
 
 ![pga_foa layout](pga_foa_layout.png)
 
-pga_foa as drawn by layout/pga_foa.tcl (Magic), 38471 um2, DRC clean and LVS matched in the CI run of
-783b027; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
+pga_foa as drawn by layout/pga_foa.tcl (Magic), 43968 um2, DRC clean and LVS matched in the CI run of
+70a9ebd; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
 
 ## Note: receiver gain for WCDMA and this stage's share
 
@@ -313,7 +320,8 @@ used beyond these.
 
 Gain. This stage gives 0 to 20 dB, one third of the baseband's 60 dB in decibels, so three such stages
 make the baseband, as in the paper's three-stage PGA (section 2, Fig. 1). The gain error is at most
-0.44 dB per stage over the corners (row gain_error, CI run of 39e783b).
+0.36 dB per stage over the corners (row gain_error, CI run of 70a9ebd), and 0.25 dB where transistors and
+passives move apart (row gain_cross).
 
 Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38 dBm when the signal
 sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is
@@ -322,16 +330,16 @@ branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 420 uV rms at tt (noise
 datasheet run on 93a29c8), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
 of the chain. With 20 dB after it the stage would be 3.5 dB over the budget, and first of three, with
 40 dB after it, 23.5 dB over. The input-referred density behind these figures is 28.8 nV/rtHz at 1 MHz
-(32.7 at ss_hot, row noise, CI run), twice the stretch limit of 15. Taken at the antenna, the budget is
+(32.5 at ss_hot, row noise, CI run of 70a9ebd), twice the stretch limit of 15. Taken at the antenna, the budget is
 -38 dBm - 89 dB = -127 dBm in the channel, below the thermal floor of a 3.84 MHz channel
 (kTB = -174 dBm/Hz + 65.8 dB = -108.2 dBm), so SNRmin can only hold after the standard's despreading,
 whose gain no document on this machine gives. The comparison above is therefore the paper's budget
 taken literally, and it shows that this stage's noise fits the chain only as its last stage, or behind
 a lower-noise first stage.
 
-Offset. The output offset at 20 dB is within -1.76 to 1.92 mV at 3 sigma over 30 mismatch samples (row
-offset, CI run), and at most 1.06 mV with an input offset anywhere from -50 to +50 mV (row
-offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.48% of the peak,
+Offset. The output offset at 20 dB is within -1.80 to 2.11 mV at 3 sigma over 30 mismatch samples (row
+offset, CI run of 70a9ebd), and at most 1.09 mV with an input offset anywhere from -50 to +50 mV (row
+offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.53% of the peak,
 or -46 dB, and it costs less than 0.05 dB of headroom. The next stage's own loop removes this stage's
 output offset, since a stage at 20 dB corrects up to 50 mV at its input (row offset_range), so the
 chain's offset at the ADC is that of its last stage.

@@ -128,7 +128,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: source stepping alone (`.option gminsteps=0`) for the eleven-stage decks | gain's operating point at ff_cold in 136 s, but at tt source stepping failed and ngspice fell back to its transient operating point (987 s), and so did hd3_codes' transient at ff_cold (scratch op runs) | not taken |
 | attempt: the KLU solver (`.option klu`) | one stage's operating point in 5.0 s against 6.2, but for eleven stages at tt dynamic and true gmin stepping failed (scratch op run) | not taken |
 | peaking 1.09 dB at code 9 and 1.06 dB at code 3 at tt (tap 4, 15 units; make -j2 datasheet on f226f62), over the table's aim of 1 dB, with Cpn already at its least code | every entry but tap 5's at 8 to 15 units was the first cut's pick at tt, made with the Miller code at units - 1; with the Miller code at units + 6 the resonance at tap 4 wants more Cpn, not less | the whole cpn_search at all five corners (make cpn on 4e2b68a, 107 minutes on 5 cores, each stage on its own control resistors): tap 4 at 15 units takes Cpn 3, worst peaking 0.76 dB (ff_hot); every entry's worst peaking is under 1 dB |
-| planted fault dcoc_tail_wide not caught in the CI run of 39e783b: the patched copy's model bench read model_bw 24.9% at tt (limit 10) but exited 1 at ss_hot and ss_cold, which signoff counts as no catch; 3.8% and 2.7% at ff_cold and ff_hot | with the tails three times too wide the OTA's NMOS branch below P carries almost no current, and at the slow corners the FOA block deck (the FOA read in place in the stage) finds no operating point, not even through ngspice's transient fallback; two times too wide moved the model bench by only 1% (tt) | not mended: listed as a miss in signoff/pending (pga:faults:dcoc_tail_wide); a fault that moves the model's figure at every corner without stopping the block decks is still to be found |
+| planted fault dcoc_tail_wide not caught in the CI run of 39e783b: the patched copy's model bench read model_bw 24.9% at tt (limit 10) but exited 1 at ss_hot and ss_cold, which signoff counts as no catch; 3.8% and 2.7% at ff_cold and ff_hot | with the tails three times too wide the OTA's NMOS branch below P carries almost no current, and at the slow corners the FOA block deck (the FOA read in place in the stage) finds no operating point, not even through ngspice's transient fallback; two times too wide moved the model bench by only 1% (tt) | not mended in the fault or the bench; with the second cut's OTA and FOA (CI run of 70a9ebd) the patched copy's block decks converge at every corner and the fault is caught, model_bw 127% at ss_hot, 14.3% at tt, 13.9% at ss_cold, so its pending row was removed |
 | stability read 47.1 deg over every loop and setting (CI run of 39e783b) while the gain-boost loops had 25 to 33 deg | benches/stab.py cut the main loop, the offset loop and the common-mode loops, but not the two gain-boost loops | stab cuts each booster's input (MXA1's gate on na, MXA2's on nb) at every setting and prints every loop's gain margin: pm_min_deg 28.2 deg at tt on the unmended OTA (extracted core, commit 52cf13b) |
 
 ## Drawn core (layout/pga_foa.tcl)
