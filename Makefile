@@ -43,11 +43,13 @@ build/layout/pga_foa.gds: layout/pga_foa.tcl cells/pga_foa.spice scripts/extbloc
 # the stage's benches simulate this extraction (signoff/pga.toml, extracted key): Magic's, with parallel fingers merged;
 # pre_layout=0 on every MOS, since the kit's models otherwise add their own estimate of the overlap capacitance that the
 # extraction already holds (sg13g2_moslv_parm.lib: lov, dlq)
+FOA_PORTS = $(shell sed -n 's/^\.subckt pga_foa //p' cells/pga_foa.spice)
 build/layout/pga_foa_pex.spice: build/layout/pga_foa.gds scripts/pex_merged.tcl
-	cd build/layout && GDS=pga_foa.gds CELL=pga_foa OUT=pga_foa_pex.spice \
+	cd build/layout && GDS=pga_foa.gds CELL=pga_foa OUT=pga_foa_pex.spice PORTS="$(FOA_PORTS)" \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/pex_merged.tcl < /dev/null > pex.log 2>&1 || { tail -20 pex.log; exit 1; }
 	grep -q "^pex_merged: wrote" build/layout/pex.log || { grep -i error build/layout/pex.log; exit 1; }
-	grep -q "^.subckt pga_foa " $@ || { echo "no subckt pga_foa in $@"; exit 1; }
+	test "$$(awk '/^\.subckt pga_foa /{s=$$0; f=1; next} f && /^\+/{s=s " " substr($$0, 2); next} f{print s; exit}' $@ | tr -s ' ')" \
+	  = ".subckt pga_foa $(FOA_PORTS)" || { echo "$@: no subckt pga_foa with the schematic's ports in order"; exit 1; }
 	sed -i '/ sg13_lv_[np]mos /s/$$/ pre_layout=0/' $@
 	grep -q "pre_layout=0" $@ || { echo "no MOS marked post-layout in $@"; exit 1; }
 

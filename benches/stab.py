@@ -29,20 +29,29 @@ SUPPLIES = ("vdd", "vss")
 
 class Break:
     """One cut: in subckt `cell`, `nets` (one, or a pair) leave the instance `which`; with which =
-    "gates", every MOS gate on the net but those of diode-connected devices; with which = "drivers", the
-    terminal of every MOS between the net and a supply (an output stage)."""
+    "gates", every MOS gate on the net but those of diode-connected devices (with `channel`, only the
+    gates of devices whose drain or source is that net); with which = "drivers", the terminal of every
+    MOS between the net and a supply (an output stage)."""
 
-    def __init__(self, name, cell, nets, which):
-        self.name, self.cell, self.nets, self.which = name, cell, nets, which
+    def __init__(self, name, cell, nets, which, channel=None, rhp=False):
+        self.name, self.cell, self.nets, self.which, self.channel = name, cell, nets, which, channel
+        # the cut leaves a positive loop closed, so that the cut circuit holds one real RHP pole
+        self.rhp = rhp
 
 
 # The main loop is cut at X, the FOA's inputs. The FOA's common-mode loops are cut at its output
 # stage, through which each of them passes: the sense's, and the one through the string, X and the
-# pairs' tails, which is positive and which the sense must overcome; cut at the sense alone, that one
-# stays closed and makes the cut circuit unstable, and the return ratio then says nothing of the margin.
+# pairs' tails, which is positive and which the sense must overcome. That cut opens every path through
+# the second stage, the Miller capacitors' local loop among them, so it crosses unity where the output
+# stage does (some hundred MHz). The common-mode feedback itself is cut where it alone passes, at the
+# gate of its sense device MC1 on vocm (the gate on vocm whose drain is cma: in the drawn core both nets
+# carry labels), where its return ratio crosses unity at some ten MHz. That cut leaves the positive loop
+# closed, and the cut circuit then holds its real RHP pole: T at DC is negative (see phase_margin); the
+# closed circuit's own settling is shown by the transient benches (startup, settle, cm_sections).
 BREAKS = {
     "x": Break("x", "pga_stage", ("xsp", "xsn"), "xfoa"),
     "out": Break("out", "pga_foa", ("outp", "outn"), "drivers"),
+    "cmfb": Break("cmfb", "pga_foa", ("vocm",), "gates", channel="cma", rhp=True),
     "dc": Break("dc", "pga_stage", ("fp", "fn"), "xdcoc"),
     "ota": Break("ota", "pga_ota", ("vns",), "gates"),
     "int": Break("int", "pga_dcoc", ("cmn",), "gates"),
@@ -52,10 +61,12 @@ BREAKS = {
 # (loop, break, a pair driven differentially or in phase, dc_wide, dc_rst). The offset loop is cut
 # where its Gm_dc meets the OTA, with the main loop closed. It passes through X and the FOA's outputs
 # too, and with either cut it would close through the string alone, without the FOA's inversion, so
-# the FOA's loops are read with the integrator held in reset. Each gain-boost loop is cut at its
-# booster's input, the NMOS cascode's source, one side at a time.
+# the FOA's loops cut at X and at the outputs are read with the integrator held in reset. The sense cut
+# at vocm is single and in common mode, and leaves the differential offset loop closed and narrow, as
+# in use. Each gain-boost loop is cut at its booster's input, the NMOS cascode's source, one side at a time.
 LOOPS = [("main", "x", "dm", 0, 1), ("offset_wide", "dc", "dm", 1, 0), ("offset_narrow", "dc", "dm", 0, 0),
-         ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("int_cm", "int", "dm", 0, 0),
+         ("ota_cm", "ota", "dm", 0, 0), ("foa_cm", "out", "cm", 0, 1), ("foa_cmfb", "cmfb", "cm", 0, 0),
+         ("int_cm", "int", "dm", 0, 0),
          ("boost_a", "boost_a", "dm", 0, 0), ("boost_b", "boost_b", "dm", 0, 0)]
 
 
@@ -86,7 +97,8 @@ def split(lines, cut):
             if cut.which in ("gates", "drivers"):
                 if len(tokens) > 5 and tokens[5] in MOS_MODELS:
                     drain, gate, source = tokens[1], tokens[2], tokens[3]
-                    if cut.which == "gates" and gate in moved and drain != gate:
+                    chosen = cut.channel is None or cut.channel in (drain, source)
+                    if cut.which == "gates" and gate in moved and drain != gate and chosen:
                         tokens[2] = gate + "_stb"
                         moved[gate] += 1
                     elif cut.which == "drivers":
@@ -128,14 +140,25 @@ def tian(v_run, i_run):
     return 1.0 / (2.0 * (iv * vi - vv * ii) + vv + ii) - 1.0
 
 
-def phase_margin(freq, t):
-    """Least phase margin (deg) over the downward unity crossings of T, and the frequency of it."""
+def unwrapped(t, rhp):
+    """T's phase (deg), continuous, on the branch within 90 deg of 0 at DC, or of -180 deg with rhp."""
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    return phase - 360.0 * round((phase[0] - (-180.0 if rhp else 0.0)) / 360.0)
+
+
+def phase_margin(freq, t, rhp=False):
+    """Least phase margin (deg) over the downward unity crossings of T, and the frequency of it.
+    With rhp, the cut circuit holds one real right-half-plane pole (a positive loop that the cut leaves
+    closed): T at DC is then negative, its phase starts at -180 deg, and the closed loop is stable when
+    T's locus circles -1 once counter-clockwise, which is a crossing at a phase above -180 deg; the
+    margin is again 180 deg plus the phase there."""
     if len(freq) < 3 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(t)):
         raise MeasureError("loop gain sweep not rising or not finite")
-    if t[0].real <= 0:
-        raise MeasureError(f"loop gain at {freq[0]:g} Hz is {t[0]:.3g}: not negative feedback")
+    if (t[0].real >= 0) if rhp else (t[0].real <= 0):
+        kind = "negative, from a cut with a positive loop left closed" if rhp else "positive: negative feedback"
+        raise MeasureError(f"loop gain at {freq[0]:g} Hz is {t[0]:.3g}; it should be {kind}")
     mag = np.log10(np.abs(t))
-    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase = unwrapped(t, rhp)
     worst = None
     for i in range(1, len(freq)):
         if mag[i - 1] >= 0 > mag[i]:
@@ -149,11 +172,12 @@ def phase_margin(freq, t):
     return worst
 
 
-def gain_margin(freq, t):
+def gain_margin(freq, t, rhp=False):
     """Least gain margin (dB) over the crossings where the phase falls through -180 deg with |T| under
-    unity, and the frequency of it; None when the phase does not reach -180 deg there within the sweep."""
+    unity, and the frequency of it; None when the phase does not reach -180 deg there within the sweep.
+    With rhp the phase starts at -180 deg at DC, where |T| must stay above unity (printed by main)."""
     mag = np.log10(np.abs(t))
-    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase = unwrapped(t, rhp)
     worst = None
     for i in range(1, len(freq)):
         if phase[i - 1] > -180.0 >= phase[i]:
@@ -272,10 +296,13 @@ def main():
             if len(freq_i) != len(freq):
                 raise MeasureError(f"{setting} {loop}: the two runs differ in length")
             ratio = tian(v_run, i_run)
-            pm, f = phase_margin(freq, ratio)
+            pm, f = phase_margin(freq, ratio, cut.rhp)
             emit(f"pm_{loop}_{setting}_deg", pm)
             emit(f"fc_{loop}_{setting}_mhz", f / 1e6)
-            margin = gain_margin(freq, ratio)
+            margin = gain_margin(freq, ratio, cut.rhp)
+            if cut.rhp:
+                print(f"{loop} at {setting}: |T| at {freq[0]:g} Hz is {abs(ratio[0]):.3g}, where the phase is"
+                      f" -180 deg: the loop gain may fall by {20 * math.log10(abs(ratio[0])):.1f} dB before it is unstable")
             if margin is None:
                 print(f"gain margin of {loop} at {setting}: no -180 deg crossing under unity within the sweep")
             else:

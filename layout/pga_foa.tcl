@@ -199,9 +199,9 @@ set bands [list \
     pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3 tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
     left {tap XMB0 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMD1 XMD4 tap} \
     left {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap} \
-    right {ntap:vdd XMC4 XMC7 XMC8 XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
+    right {ntap:vdd XMC4 ntap:vdd XMC7 XMC8 ntap:vdd XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
     right {ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
-    centre {tap res:XRCp:40 tap XMC1 XMC3 XMC2 tap res:XRCn:40 tap} \
+    centre {tap res:XRCp:20 tap XMC1 XMC3 XMC2 tap res:XRCab:16 tap res:XRCn:20 tap} \
     centre [concat {tap XMK3p XMK2p XMK1p XMK0p} $tails {XMK0n XMK1n XMK2n XMK3n tap}] \
     centre {tap res:XRD3:8 tap res:XRD2:8 tap res:XRD1:8 tap res:XRD0:8 tap} \
     ring $inputs \
@@ -224,9 +224,10 @@ foreach grp $trackrank {foreach n $grp {set rank($n) $r}; incr r}
 proc twidth {n} {expr {$n in {vss vdd outp outn} ? 0.6 : 0.2}}
 proc swidth {n} {expr {$n in {vss vdd outp outn} ? 1.0 : 0.2}}
 # space beside a wide line (Mn.e) or between thin ones
-# and 0.6 um beside the high-impedance nodes (X, the first stage's outputs, the Miller nodes)
+# and 0.6 um beside the high-impedance nodes (X, the first stage's outputs, the Miller nodes) and the
+# common-mode feedback's sense and load nodes (vocm, cma), whose wiring capacitance sits in that loop
 proc space {a b {na {}} {nb {}}} {
-    foreach n [concat $na $nb] {if {[regexp {^(xs[pn]|n1[pn]|c[rt][0-3b][pn])$} $n]} {return 0.6}}
+    foreach n [concat $na $nb] {if {[regexp {^(xs[pn]|n1[pn]|c[rt][0-3b][pn]|vocm|cma)$} $n]} {return 0.6}}
     expr {max($a, $b) > 0.39 ? 0.26 : 0.22}
 }
 # spine columns from left to right; nets in one column lie at different heights (checked). p nets stay
@@ -600,6 +601,12 @@ foreach p $ports {
     label $p c metal3
     select area label
     port make $i
+}
+# two internal nets named in the extraction: the stability bench (benches/stab.py) cuts the common-mode
+# feedback at the gate on vocm whose drain is cma (MC1)
+foreach n {vocm cma} {
+    box values [g [expr {$sx($n) - 0.1}]]um [g [expr {$stop($n) + 0.05}]]um [g [expr {$sx($n) + 0.1}]]um [g [expr {$stop($n) + 0.25}]]um
+    label $n c metal3
 }
 # every device drawn once, whole
 foreach d [array names dev] {

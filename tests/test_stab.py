@@ -211,3 +211,77 @@ def test_boost_break_fails_where_the_net_has_only_a_diode_or_no_gate():
         stab.split(lines, stab.Break("k", "pga_ota", ("tba",), "gates"))
     with pytest.raises(MeasureError):
         stab.split(lines, stab.Break("k", "pga_ota", ("gna_x",), "gates"))
+
+
+def test_sense_break_moves_only_the_gate_whose_channel_meets_cma_in_either_order():
+    netlist = """.subckt cell vdd vss
+XMC1 cma vocm cmt vss sg13_lv_nmos w=4u l=0.5u
+XMU1 sd vocm vss vss sg13_lv_nmos w=2u l=0.25u
+X82 tail vocm cma vss sg13_lv_nmos w=4u l=0.5u
+.ends
+"""
+    text = "\n".join(stab.split(stab.joined(netlist), stab.Break("k", "cell", ("vocm",), "gates", channel="cma")))
+    assert "XMC1 cma vocm_stb cmt" in text
+    assert "X82 tail vocm_stb cma" in text
+    assert "XMU1 sd vocm vss" in text
+    with pytest.raises(MeasureError):
+        stab.split(stab.joined(netlist), stab.Break("k", "cell", ("vocm",), "gates", channel="cmb"))
+
+
+def test_sense_break_finds_mc1_alone_in_the_op_amp():
+    with open(os.path.join(HERE, "..", "cells", "pga_foa.spice")) as handle:
+        lines = stab.joined(handle.read())
+    split = stab.split(lines, stab.BREAKS["cmfb"])
+    changed = [line.split()[:3] for line in split if line not in lines]
+    assert changed == [["XMC1", "cma", "vocm_stb"], ["vstb_cmfb_0", "vocm_stb", "vocm"], ["istb_cmfb_0", "0", "vocm"]]
+    loops = {loop: (cut, mode, wide, reset) for loop, cut, mode, wide, reset in stab.LOOPS}
+    assert loops["foa_cmfb"] == ("cmfb", "cm", 0, 0)
+
+
+def rhp_loop(freq, k, p, p2):
+    # a cut circuit with one real RHP pole p: T(0) = -k
+    s = 1j * freq
+    return k / ((s / p - 1) * (1 + s / p2))
+
+
+def test_phase_margin_of_a_cut_with_a_rhp_pole_on_either_side_of_the_axis():
+    freq = np.logspace(1, 9, 801)
+    k, p, p2 = 50.0, 1e5, 10e6
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(rhp_loop(np.array([mid]), k, p, p2)[0]) > 1 else (low, mid)
+    # phase of 1/(s/p - 1) is -180 + atan(w/p); the LHP pole takes atan(w/p2)
+    exact = math.degrees(math.atan(low / p) - math.atan(low / p2))
+    for tilt in (1e-9j, -1e-9j):
+        t = rhp_loop(freq, k, p, p2) + tilt
+        pm, fc = stab.phase_margin(freq, t, rhp=True)
+        assert fc == pytest.approx(low, rel=0.01)
+        assert pm == pytest.approx(exact, abs=0.3)
+    # a second pole twice as low takes well over the tolerance
+    assert abs(stab.phase_margin(freq, rhp_loop(freq, k, p, p2 / 2), rhp=True)[0] - exact) > 5
+
+
+def test_phase_margin_with_a_rhp_pole_fails_on_the_wrong_sign_or_no_crossing():
+    freq = np.logspace(1, 9, 201)
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, -rhp_loop(freq, 50.0, 1e5, 10e6), rhp=True)
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, rhp_loop(freq, 50.0, 1e5, 10e6))
+    with pytest.raises(MeasureError):
+        stab.phase_margin(freq, rhp_loop(freq, 0.5, 1e5, 10e6), rhp=True)
+
+
+def test_gain_margin_with_a_rhp_pole_finds_the_later_crossing():
+    freq = np.logspace(1, 10, 1801)
+    s = 1j * freq
+    t = 50.0 / ((s / 1e5 - 1) * (1 + s / 10e6) ** 2)
+    # phase -180 + atan(w/1e5) - 2 atan(w/1e7) = -180 where atan(w/1e5) = 2 atan(w/1e7)
+    low, high = 1e6, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if math.atan(mid / 1e5) > 2 * math.atan(mid / 1e7) else (low, mid)
+    gm, f = stab.gain_margin(freq, t + 1e-9j, rhp=True)
+    assert f == pytest.approx(low, rel=0.01)
+    expect = -20 * math.log10(abs(50.0 / ((1j * low / 1e5 - 1) * (1 + 1j * low / 10e6) ** 2)))
+    assert gm == pytest.approx(expect, abs=0.05)

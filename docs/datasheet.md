@@ -226,7 +226,7 @@ OTA's and the op-amp's second cut, and was not investigated further.
 | supply current, 20 dB, one unit, integrator held in reset, tt | 0.714 mA | extracted core | CI, 70a9ebd (startup bench) |
 | noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.7, offset loop 7.08, gain network 2.85, op-amp 2.08 nV/rtHz | extracted core | CI, 70a9ebd (noise bench) |
 | pga_foa DRC and LVS | no violation; 227 devices and 23 ports match | layout | CI, 70a9ebd (signoff run signoff/pga_foa.toml) |
-| pga_foa area | 43968 um2 | layout | CI, 70a9ebd |
+| pga_foa area | 45369 um2 | layout | CI, CI_COMMIT |
 | pga_foa open-loop unity-gain frequency, extracted, every section on | 17.3 (ss_hot), 21.9 (tt), 27.9 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 70a9ebd |
 
 ## Typical curves
@@ -297,8 +297,8 @@ during the wide phase, and the hand-over leaves at most 0.27 mV.
 
 ![pga_foa layout](pga_foa_layout.png)
 
-pga_foa as drawn by layout/pga_foa.tcl (Magic), 43968 um2, DRC clean and LVS matched in the CI run of
-70a9ebd; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
+pga_foa as drawn by layout/pga_foa.tcl (Magic), 45369 um2, DRC clean and LVS matched in the CI run of
+CI_COMMIT; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
 
 ## Note: receiver gain for WCDMA and this stage's share
 

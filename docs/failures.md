@@ -83,6 +83,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: one unit at cc 4 | main loop 52.8 deg at ff_hot but -44.6 dBc at ss_cold (schematic) | cc 3: 48.8 deg, -50.0 dBc |
 | attempt: loads at 1/0.5 um a unit instead of 2/1 um (half the drain area on the first-stage node) | the main loop at one unit rose by 0.3 deg | not taken |
 | peaking at code 10 with one unit 1.36 dB at ff_hot (tt 0.13; ac_min, extracted core, commit c073190) against the Cpn table's aim of 0.8 dB (0.58 with Miller code 7) | Miller code 3 nearly doubles one unit's unity-gain frequency, which raises the boost network's Q, and Cpn 0 is already the least capacitance at P | open: no row bears on it (bw_min 4.86 MHz at ss_hot, 3.50 before); tap 5's part of the cpn_search on the present core (d66b467) reads 1.27 dB at ff_hot with Cpn 0 and more with every larger code; a Miller code between 3 and 7 trades it against one unit's HD3 (cc 4: -44.6 dBc at ss_cold on the schematic) |
+| the op-amp's output common-mode loop rang: 35.3 deg at 14.1 MHz at tt (code 10, 15 units, schematic) and 9.4 to 24.2 deg on the extracted core (code 0, 15 units; 9.4 at ff_cold, 15.7 MHz), and after a 2 uA common-mode step into each output at ff_cold each swing was 0.77 of the one before (16.4 MHz) | c073190 made the first-stage loads, whose gates are cma, twice as wide at twice the current: the feedback's transconductance into n1 doubled, and at 15 units the loads' gates put a pole at cma near the crossing; in the drawn core cma's wiring (128 fF) and the sense string's (45 fF, 9 fF of it to vcas) cost 13 deg more | three attempts, each read by signoff sim stab (scratch runs) on the extracted core at ff_cold (code 0, 15 units): (1) the sense pair at 20 uA into diode loads and dummy source switches twice as wide, so that 1/gm at cma halves at the same bias, and sense resistors of 75 kOhm: 42.0 deg; (2) 0.6 um beside vocm's and cma's tracks and spines (cma 90 fF, vocm 21 fF): 46.4 deg; (3) an rppd of 60 kOhm from cma to cmb: 53.0 deg, and at least 53.0 deg at every corner and setting (tt 57.6); the step's second swing is 0.10 of the first at ff_cold. A 10 kOhm shunt alone read 52.9 deg but left 41 mV of common-mode error at ff_hot (cm_sections), and was not taken; with (3) cm_sections reads 16.1 mV at ff_hot |
 
 ## pga_rnet and pga_dcoc
 
@@ -130,6 +131,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | peaking 1.09 dB at code 9 and 1.06 dB at code 3 at tt (tap 4, 15 units; make -j2 datasheet on f226f62), over the table's aim of 1 dB, with Cpn already at its least code | every entry but tap 5's at 8 to 15 units was the first cut's pick at tt, made with the Miller code at units - 1; with the Miller code at units + 6 the resonance at tap 4 wants more Cpn, not less | the whole cpn_search at all five corners (make cpn on 4e2b68a, 107 minutes on 5 cores, each stage on its own control resistors): tap 4 at 15 units takes Cpn 3, worst peaking 0.76 dB (ff_hot); every entry's worst peaking is under 1 dB |
 | planted fault dcoc_tail_wide not caught in the CI run of 39e783b: the patched copy's model bench read model_bw 24.9% at tt (limit 10) but exited 1 at ss_hot and ss_cold, which signoff counts as no catch; 3.8% and 2.7% at ff_cold and ff_hot | with the tails three times too wide the OTA's NMOS branch below P carries almost no current, and at the slow corners the FOA block deck (the FOA read in place in the stage) finds no operating point, not even through ngspice's transient fallback; two times too wide moved the model bench by only 1% (tt) | not mended in the fault or the bench; with the second cut's OTA and FOA (CI run of 70a9ebd) the patched copy's block decks converge at every corner and the fault is caught, model_bw 127% at ss_hot, 14.3% at tt, 13.9% at ss_cold, so its pending row was removed |
 | stability read 47.1 deg over every loop and setting (CI run of 39e783b) while the gain-boost loops had 25 to 33 deg | benches/stab.py cut the main loop, the offset loop and the common-mode loops, but not the two gain-boost loops | stab cuts each booster's input (MXA1's gate on na, MXA2's on nb) at every setting and prints every loop's gain margin: pm_min_deg 28.2 deg at tt on the unmended OTA (extracted core, commit 52cf13b) |
+| stability read 47.1 deg over every loop and setting (CI run of 70a9ebd) while the op-amp's common-mode feedback had 9.4 to 24.2 deg on the extracted core | benches/stab.py cut that loop at the op-amp's output drivers, which opens every path through the second stage and crosses unity near 150 MHz; a cut at the sense alone leaves the positive loop through the string, X and the tails closed, so that T at DC is negative, and the bench refused such a T as positive feedback | stab also cuts MC1's gate on vocm, in common mode, with the offset loop narrow and running, and reads that cut as a circuit with one real RHP pole (the phase starts at -180 deg, the margin is 180 deg plus the phase at the crossing); the drawn core labels vocm and cma, and scripts/pex_merged.tcl keeps only the schematic's ports as ports. pm_min_deg 9.4 deg at ff_cold on the circuit of 9af0f20 (signoff sim stab, extracted core) |
 
 ## Drawn core (layout/pga_foa.tcl)
 

@@ -44,7 +44,12 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 Stability: benches/stab.py cuts each loop with Tian's probe (a 0 V source in series and
 a 0 A source into the driving side, which keeps the DC point) and prints each loop's phase margin at
 codes 0 and 10, sections 1 and 15 and each single section at code 10. Each of the OTA's gain-boost loops
-is cut at its booster's input. In the CI run of 70a9ebd (extracted core) pm_min reads 47.1 deg at ff_cold
-(the integrator's common-mode loop), 50.0 at ff_hot (the main loop), 51.8 at tt and 53.5 and 53.6 at the
-ss corners. Over every setting the main loop reads 50.0 to 56.6 deg, the gain-boost loops 61.4 (ff_cold)
-to 70.0, the OTA's common-mode loop 71.8 to 84.4 and the FOA's 62.8 to 93.2.
+is cut at its booster's input, and the op-amp's common-mode feedback at its sense device's gate (MC1 on
+vocm), where the positive loop through the string stays closed and the return ratio is read with its one
+RHP pole. In the CI run of CI_COMMIT (extracted core) pm_min reads 47.0 deg at ff_cold (the integrator's
+common-mode loop), 49.9 at ff_hot, 51.6 at tt, 53.3 at ss_cold and 53.6 at ss_hot. Over every corner and
+setting the main loop reads 50.5 to 64.2 deg, the gain-boost loops 61.4 (ff_cold) to 71.7, the OTA's
+common-mode loop 73.1 to 105.2, the op-amp's common-mode feedback 53.0 (ff_cold, code 0, 15 units) to
+80.0, and the op-amp's common-mode loops cut at its output drivers 73.0 and more (one reading, ss_hot at
+code 0 with one unit, prints 450 deg: that return ratio's phase climbs 270 deg before its crossing near
+130 MHz, which the bench does not fold back).
