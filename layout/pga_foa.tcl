@@ -199,9 +199,10 @@ set bands [list \
     pair {ntap:g2p0 XMTG0pp ntap:g2p1 XMTG1pp ntap:g2p2 XMTG2pp ntap:g2p3 XMTG3pp ntap:g2p3 tap XMTG0pn XMTG1pn XMTG2pn XMTG3pn XMU4p tap} \
     left {tap XMB0 XMD2 XMD6 tap XMB1 XMIenn XMD5 XMU3 XMU1 tap XMD1 XMD4 tap} \
     left {tap XMIs0n XMS0a XMS0b XMIs1n XMS1a XMS1b XMIs2n XMS2a XMS2b XMIs3n XMS3a XMS3b XMIc0n XMIc1n XMIc2n XMIc3n tap} \
-    right {ntap:vdd XMC4 ntap:vdd XMC7 XMC8 ntap:vdd XMC5 ntap:vdd XMIenp XMB2 XMB3 XMD8 XMD7 XMD3 XMU2 ntap:vdd} \
+    right {ntap:vdd XMC4 ntap:vdd XMC7 ntap:vdd XMIenp XMB2 XMB3 XMD8 ntap:vdd} \
+    right {ntap:vdd XMC5 ntap:vdd XMC8 ntap:vdd XMD7 XMD3 XMU2 ntap:vdd} \
     right {ntap:vdd XMIs0p XMS0c XMIs1p XMS1c XMIs2p XMS2c XMIs3p XMS3c ntap:vdd XMIc0p XMIc1p XMIc2p XMIc3p ntap:vdd} \
-    centre {tap res:XRCp:20 tap XMC1 XMC3 XMC2 tap res:XRCab:16 tap res:XRCn:20 tap} \
+    centre {tap res:XRCp:20 tap XMC1 XMC3:11 tap XMC3:10 XMC2 tap res:XRCn:20 tap} \
     centre [concat {tap XMK3p XMK2p XMK1p XMK0p} $tails {XMK0n XMK1n XMK2n XMK3n tap}] \
     centre {tap res:XRD3:8 tap res:XRD2:8 tap res:XRD1:8 tap res:XRD0:8 tap} \
     ring $inputs \

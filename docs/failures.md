@@ -83,7 +83,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | attempt: one unit at cc 4 | main loop 52.8 deg at ff_hot but -44.6 dBc at ss_cold (schematic) | cc 3: 48.8 deg, -50.0 dBc |
 | attempt: loads at 1/0.5 um a unit instead of 2/1 um (half the drain area on the first-stage node) | the main loop at one unit rose by 0.3 deg | not taken |
 | peaking at code 10 with one unit 1.36 dB at ff_hot (tt 0.13; ac_min, extracted core, commit c073190) against the Cpn table's aim of 0.8 dB (0.58 with Miller code 7) | Miller code 3 nearly doubles one unit's unity-gain frequency, which raises the boost network's Q, and Cpn 0 is already the least capacitance at P | open: no row bears on it (bw_min 4.86 MHz at ss_hot, 3.50 before); tap 5's part of the cpn_search on the present core (d66b467) reads 1.27 dB at ff_hot with Cpn 0 and more with every larger code; a Miller code between 3 and 7 trades it against one unit's HD3 (cc 4: -44.6 dBc at ss_cold on the schematic) |
-| the op-amp's output common-mode loop rang: 35.3 deg at 14.1 MHz at tt (code 10, 15 units, schematic) and 9.4 to 24.2 deg on the extracted core (code 0, 15 units; 9.4 at ff_cold, 15.7 MHz), and after a 2 uA common-mode step into each output at ff_cold each swing was 0.77 of the one before (16.4 MHz) | c073190 made the first-stage loads, whose gates are cma, twice as wide at twice the current: the feedback's transconductance into n1 doubled, and at 15 units the loads' gates put a pole at cma near the crossing; in the drawn core cma's wiring (128 fF) and the sense string's (45 fF, 9 fF of it to vcas) cost 13 deg more | three attempts, each read by signoff sim stab (scratch runs) on the extracted core at ff_cold (code 0, 15 units): (1) the sense pair at 20 uA into diode loads and dummy source switches twice as wide, so that 1/gm at cma halves at the same bias, and sense resistors of 75 kOhm: 42.0 deg; (2) 0.6 um beside vocm's and cma's tracks and spines (cma 90 fF, vocm 21 fF): 46.4 deg; (3) an rppd of 60 kOhm from cma to cmb: 53.0 deg, and at least 53.0 deg at every corner and setting (tt 57.6); the step's second swing is 0.10 of the first at ff_cold. A 10 kOhm shunt alone read 52.9 deg but left 41 mV of common-mode error at ff_hot (cm_sections), and was not taken; with (3) cm_sections reads 16.1 mV at ff_hot |
+| the op-amp's output common-mode loop rang: 35.3 deg at 14.1 MHz at tt (code 10, 15 units, schematic) and 9.4 to 24.2 deg on the extracted core (code 0, 15 units; 9.4 at ff_cold, 15.7 MHz), and after a 2 uA common-mode step into each output at ff_cold each swing was 0.77 of the one before (16.4 MHz) | c073190 made the first-stage loads, whose gates are cma, twice as wide at twice the current: the feedback's transconductance into n1 doubled, and at 15 units the loads' gates put a pole at cma near the crossing; in the drawn core cma's wiring (128 fF) and the sense string's (45 fF, 9 fF of it to vcas) cost 13 deg more | attempts, each read by signoff sim stab (scratch runs) on the extracted core at ff_cold (code 0, 15 units): (1) the sense pair at 20 uA into diode loads and dummy source switches twice as wide, so that 1/gm at cma halves at the same bias, and sense resistors of 75 kOhm: 42.0 deg; (2) 0.6 um beside vocm's and cma's tracks and spines (cma 90 fF, vocm 21 fF): 46.4 deg; (3) an rppd of 60 kOhm from cma to cmb: 53.0 deg, but drawn in 16 segments it left cm_sections' operating point to ngspice's transient fallback at tt and ss_cold, and in the CI run of b09d131 the planted fault dcoc_tail_wide went uncaught, its model bench stopping on a singular matrix at ss_hot (with 8 segments, or an ideal 60 kOhm, the same deck converged directly); dropped; (4) in place of (3), the pair at 30 uA into loads and dummies three times the old width (MC3 42/2 um, MC4 and MC5 21/1 um, MC7 and MC8 10.5/0.5 um), so that 1/gm at cma is a third of the old one with the gain to cma near the old: 54.7 deg, and at least 54.7 deg at every corner and setting (tt 59.0); after the step at ff_cold the first swing back is 39 uV after 469 uV (scratch deck); cm_sections 15.8 mV at ff_hot, every corner's operating point direct. A 10 kOhm shunt alone read 52.9 deg but left 41 mV of common-mode error at ff_hot (cm_sections), and was not taken |
 
 ## pga_rnet and pga_dcoc
 
