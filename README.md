@@ -65,7 +65,7 @@ scripts/layout_png.py.
 | bw[3:0] | in | requested FOA units; 0 is taken as 1 |
 | wide_cnt[7:0] | in | clocks of the wide offset-loop phase; 0 means none (the sequenced benches use 160, func 64) |
 | en | out | powers the analog blocks |
-| dc_rst | out | holds the integrator at vcm for 70 clocks (2.69 us) from enable: POWERUP_CYCLES = 69, set at 1.5 times the slowest start-up of an earlier OTA bias (1.75 us at ss_cold, CI run of 1ee9c29); the present extracted stage starts in 0.90 us at worst (ss_cold, CI run of 70a9ebd) |
+| dc_rst | out | holds the integrator at vcm for 70 clocks (2.69 us) from enable: POWERUP_CYCLES = 69, set at 1.5 times the slowest start-up of an earlier OTA bias (1.75 us at ss_cold, CI run of 1ee9c29); the present extracted stage starts in 0.90 us at worst (ss_cold, CI run of 38e96e8) |
 | dc_wide | out | wide offset-loop phase for wide_cnt clocks after the reset, and again after every gain change |
 | att | out | the OTA's input attenuator, on for codes 0 to 4 |
 | tap[5:0] | out | one-hot string tap: codes 5 to 10 take taps 0 to 5, codes 0 to 4 take taps 1 to 5 behind the attenuator |
@@ -131,50 +131,47 @@ docs/model_records.md, whose figures come from the model, not from the transisto
 
 ## Results
 
-"CI run" is `.ci/run` on a clean clone of commit 70a9ebd with an empty HOME (pga_foa extracted from
+"CI run" is `.ci/run` on a clean clone of commit 38e96e8 with an empty HOME (pga_foa extracted from
 layout/pga_foa.tcl with its fingers merged, every other block from its schematic). It ended with SIGNOFF
 PASS for pga_foa (DRC, LVS, its row and its planted fault) and passed every one of the stage's 34 spec
-items; its faults check caught all four planted faults, and failed only because signoff/pending still
-listed dcoc_tail_wide as a miss (see below). Each figure is the worst over tt, ss_hot, ss_cold, ff_cold and
-ff_hot unless a corner is named.
+items; its faults check caught all three planted faults, and CI exited 0. Each figure is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot unless a
+corner is named.
 
 | Row | Limit | Figure | Worst corner | Run | Status |
 |---|---|---|---|---|---|
-| gain_error | <= 0.5 dB | 0.36 dB (ff_cold 0.31, ff_hot 0.24, ss_hot 0.23, tt 0.07) | ss_cold | CI run, extracted core | met |
-| gain_cross (own row) | <= 0.5 dB | 0.25 dB (ss transistors, bcs passives, 1.08 V, 85 C; 0.24 with ff, wcs, 1.32 V, -20 C) | | CI run, extracted core | met |
-| bw_full | >= 8 MHz, extracted | 11.20 MHz (tt 14.02, ss_cold 11.57, ff_hot 16.20, ff_cold 17.40) | ss_hot | CI run, extracted core | met |
-| peak_full | <= 1 dB | 0.52 dB (tt 0.46) | ff_hot | CI run, extracted core | met |
-| bw_min | >= 0.4 MHz | 4.75 MHz | ss_hot | CI run, extracted core | met |
-| idd_full | <= 2.2 mA | 1.113 mA | tt | CI run, extracted core | met |
-| offset | +-15 mV, 3 sigma of 30 | -1.80 to 2.11 mV | tt | CI run, extracted core | met |
-| hd3 | <= -40 dBc | -55.9 dBc (tt -70.6) | ss_cold | CI run, extracted core | met |
-| hd3_units (own row) | <= -40 dBc | -44.0 dBc (tt -48.3, ss_hot -45.9), one unit the worst | ss_cold | CI run, extracted core | met |
-| hd3_loop | <= -60 dBc | -76.5 dBc | ff_cold | CI run, extracted core | met |
-| hd3_code0_bw1 | <= -40 dBc | -48.5 dBc (tt -59.0) | ss_cold | CI run, extracted core | met |
-| hd3_codes, hd3_code0 | <= -40 dBc | -46.8 and -48.6 dBc (tt -55.3) | ss_cold | CI run, extracted core | met |
-| stability | >= 45 deg | 47.1 deg, the integrator's common-mode loop (ff_hot 50.0, tt 51.8); every loop, the gain-boost loops included | ff_cold | CI run, extracted core | met |
-| startup | <= 2 us | 0.90 us (tt 0.77, ff 0.67) | ss_cold | CI run, extracted core | met |
-| settle | <= 10 us | 5.65 us (tt 4.92) | ss_hot | CI run, extracted core | met |
-| settle_tone | <= 10 us | 5.88 us (tt 5.16, ff_cold 4.63) | ss_hot | CI run, extracted core | met |
-| function, function_tt | <= 1 dB | 0.82 dB (tt 0.60, ff_hot 0.78) | ss_hot | CI run, extracted core | met |
-| model_bw | <= 10% | 7.96% (ss_hot 1.79, tt 0.82) | ss_cold | CI run, model against extracted core | met |
+| gain_error | <= 0.5 dB | 0.37 dB (ff_cold 0.27, ss_hot 0.24, ff_hot 0.20, tt 0.08) | ss_cold | CI run, extracted core | met |
+| gain_cross (own row) | <= 0.5 dB | 0.26 dB (ss transistors, bcs passives, 1.08 V, 85 C; 0.20 with ff, wcs, 1.32 V, -20 C) | | CI run, extracted core | met |
+| bw_full | >= 8 MHz, extracted | 11.21 MHz (tt 14.03, ss_cold 11.59, ff_hot 16.22, ff_cold 17.43) | ss_hot | CI run, extracted core | met |
+| peak_full | <= 1 dB | 0.56 dB (tt 0.49) | ff_hot | CI run, extracted core | met |
+| bw_min | >= 0.4 MHz | 4.69 MHz | ss_hot | CI run, extracted core | met |
+| idd_full | <= 2.2 mA | 1.134 mA | tt | CI run, extracted core | met |
+| offset | +-15 mV, 3 sigma of 30 | -1.56 to 1.63 mV | tt | CI run, extracted core | met |
+| hd3 | <= -40 dBc | -56.1 dBc (tt -70.8) | ss_cold | CI run, extracted core | met |
+| hd3_units (own row) | <= -40 dBc | -44.0 dBc (tt -48.6, ss_hot -45.9), one unit the worst | ss_cold | CI run, extracted core | met |
+| hd3_loop | <= -60 dBc | -78.6 dBc | ff_cold | CI run, extracted core | met |
+| hd3_code0_bw1 | <= -40 dBc | -48.6 dBc (tt -59.1) | ss_cold | CI run, extracted core | met |
+| hd3_codes, hd3_code0 | <= -40 dBc | -46.8 and -48.7 dBc (tt -55.3) | ss_cold | CI run, extracted core | met |
+| stability | >= 45 deg | 46.9 deg, the integrator's common-mode loop (ff_hot 49.9, tt 51.5); every loop, the gain-boost loops and the op-amp's common-mode feedback (54.7 at worst) included | ff_cold | CI run, extracted core | met |
+| startup | <= 2 us | 0.90 us (tt 0.76, ff 0.65) | ss_cold | CI run, extracted core | met |
+| settle | <= 10 us | 5.74 us (tt 4.97) | ss_hot | CI run, extracted core | met |
+| settle_tone | <= 10 us | 5.97 us (tt 5.21, ff_cold 4.66) | ss_hot | CI run, extracted core | met |
+| function, function_tt | <= 1 dB | 0.77 dB (tt 0.56, ff_hot 0.74) | ss_hot | CI run, extracted core | met |
+| model_bw | <= 10% | 7.67% (ss_hot 1.56, tt 0.58) | ss_cold | CI run, model against extracted core | met |
 | ctrl_bench, ctrl_checks | 0 failures, >= 100 checks | 0 of 1766 | | CI run, RTL with the model | met |
 | ctrl_reset | 0 unknown | 0 | | CI run, RTL in Icarus | met |
 | flow_violations, flow_setup, flow_hold | 0, >= 0 ns, >= 0 ns | 0; 28.60 ns; 0.24 ns | | CI run, routed pga_ctrl, 5% derate | met |
 | ota_rout (own row) | >= 2 MOhm | 2.25 MOhm | ss_hot | CI run, OTA alone (schematic) | met |
-| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm (switches alone, schematic); 18.5 mV; 1.09 mV (stage, extracted core) | | CI run | met |
-| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | -1.51 to 2.38 and -2.72 to 2.10 mV | tt | CI run, extracted core | met |
+| sense_ron, entry_ron, wide_ron, cm_sections, offset_range (own rows) | 10, 3, 4.5 kOhm; 25 mV; 10 mV | 9.45, 2.51, 3.17 kOhm (switches alone, schematic); 15.8 mV (ff_hot); 1.11 mV (stage, extracted core) | | CI run | met |
+| offset_in_pos, offset_in_neg | +-15 mV, 3 sigma of 30 | -1.29 to 1.92 and -1.97 to 1.27 mV | tt | CI run, extracted core | met |
 | noise (stretch) | <= 15 nV/rtHz | 32.5 nV/rtHz (25.5 at best, ff_cold) | ss_hot | CI run, extracted core | printed, not met |
-| hpf_narrow (stretch) | 4 to 20 kHz | 5.88 to 12.3 kHz | all | CI run, extracted core | met |
+| hpf_narrow (stretch) | 4 to 20 kHz | 4.59 to 10.5 kHz | all | CI run, extracted core | met |
 
-model_bw at ss_cold rose from 1.0% (CI run of 39e783b) to 7.96% with the new cores; it is inside its limit
+model_bw at ss_cold rose from 1.0% (CI run of 39e783b) to 7.67% with the new cores; it is inside its limit
 of 10% and was not investigated further. Code 10 with one unit peaks 1.27 dB at ff_hot with the least Cpn
 code (docs/cpn_table.md); no row of the specification covers it.
 
-signoff/pending is empty: every row is met and every part is built. The run of 70a9ebd ended in SIGNOFF
-FAIL and CI exited 1 only because the pending row of dcoc_tail_wide no longer had a miss under it; the row
-was removed after the run. The stretch row noise is missed (it gates nothing) and is written down here and
-in the datasheet.
+signoff/pending is empty: every row is met and every part is built. The stretch row noise is missed
+(it gates nothing) and is written down here and in the datasheet.
 
 ## Planted faults
 
@@ -186,7 +183,7 @@ say that it is a deliberate test bug; the check named must fail on the copy.
 | crossed_gm_dc | the offset loop's Gm_dc drains labelled crosswise in cells/pga_dcoc.sch: the loop's feedback turns positive | offset_range (signoff/pga.toml) |
 | crossed_pair_gates | the drawn core's input array draws each input finger with the other side's gate (layout/pga_foa.tcl) | LVS of pga_foa (signoff/pga_foa.toml) |
 | wide_count_off_by_one | pga_ctrl loads the wide count with wide_cnt instead of wide_cnt - 1 | ctrl_bench (signoff/pga.toml) |
-| dcoc_tail_wide | the offset loop's Gm_dc tails drawn three times too wide in cells/pga_dcoc.sch, which starves the OTA's branch below P; the block runs of the model bench do not see it, the extracted stage's bandwidth does | model_bw (signoff/pga.toml): caught in the CI run of 70a9ebd, 127% at ss_hot, 14.3% at tt and 13.9% at ss_cold (3.1% and 0.7% at the ff corners) |
+| dcoc_tail_wide | the offset loop's Gm_dc tails drawn three times too wide in cells/pga_dcoc.sch, which starves the OTA's branch below P; the block runs of the model bench do not see it, the extracted stage's bandwidth does | model_bw (signoff/pga.toml): caught in the CI run of 38e96e8, 158% at ss_hot, 13.8% at tt and 13.0% at ss_cold (1.1% and 2.4% at the ff corners) |
 
 ## Use
 
@@ -216,7 +213,7 @@ files in signoff/ add the cells, layouts, benches and the project's own rows; si
 row that is not met and every part that is not built yet, and CI prints it. A stage run whose only
 failures stand on that list ends in SIGNOFF OPEN, which is not signed off; with the list empty, as it is
 now, only SIGNOFF PASS lets CI pass. The drawn core alone passed (`SIGNOFF PASS pga_foa` in the CI run of
-70a9ebd).
+38e96e8).
 
 ## Tools
 
@@ -240,11 +237,11 @@ logic's input threshold, because a pulse clock puts four breakpoints a period in
 `.ci/run` installs its packages, builds every view from source, checks that the committed generated files
 equal the fresh ones, runs `make test`, signs off the drawn core and then the stage, prints
 signoff/pending and exits with the sign-offs' status. CI is over its aim of 30 minutes: the CI run of
-70a9ebd took 3801 s on 8 cores (the stage's spec check 3241 s of it, its faults check 386 s), against
-3853 s for 39e783b. Each multi-stage bench gives every stage its own control resistors, so that
+38e96e8 took 3811 s on 8 cores (the stage's spec check 3284 s of it, its faults check 377 s), against
+3801 s for 70a9ebd. Each multi-stage bench gives every stage its own control resistors, so that
 gmin stepping converges stage by stage, and hd3 and hd3_codes make two operating points instead of four
 (docs/failures.md); the longest runs left are settle_tone and settle (four sequenced stages over 14 to
 16 us) and hd3_codes (eleven stages). The stage simulates the drawn core with Magic's parallel fingers
-merged (scripts/pex_merged.tcl, signoff's `extracted` key; 162 MOS instances for 779 fingers), which had
+merged (scripts/pex_merged.tcl, signoff's `extracted` key; 168 MOS instances for 941 fingers), which had
 brought CI down from 6085 s finger by finger (CI run of 3504434). The first cut's CI took 1005 s. CI
 prints its time on its last lines.

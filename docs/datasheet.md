@@ -60,8 +60,8 @@ gain, bw and wide_cnt are taken as static register-bank values on clk. Every out
 ### Power-down
 
 With rx_en low, en, dc_rst and dc_wide are low and the stage draws 10.04 uA from vdd at tt with the
-10 uA bias input counted (10.00 to 11.63 uA over the five corners; startup bench, extracted core, CI run
-of 70a9ebd). att, tap, sec, cc and cpn keep following gain and bw.
+10 uA bias input counted (10.00 to 11.68 uA over the five corners; startup bench, extracted core, CI run
+of 38e96e8). att, tap, sec, cc and cpn keep following gain and bw.
 
 ### Power-up and reset
 
@@ -154,7 +154,7 @@ side, 10 uA bias input, full setting (15 units) and the narrow offset loop.
 | ff_cold | ff | 1.32 | -20 | bcs |
 | ff_hot | ff | 1.32 | 85 | bcs |
 
-The rows below are from the CI run of 70a9ebd: `.ci/run` on a clean clone, which ran `signoff run
+The rows below are from the CI run of 38e96e8: `.ci/run` on a clean clone, which ran `signoff run
 signoff/pga.toml` at every corner and passed every one of its 34 spec items (its per-corner values are
 spec/values.csv of that run). "Extracted core" means the stage with pga_foa extracted from its layout (Magic,
 parallel fingers merged, 168 MOS instances) and the other four blocks from their schematics, as every
@@ -167,67 +167,68 @@ typ is tt.
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.0681 (tt) | 0.0681 | 0.359 (ss_cold) | at most 0.5 | dB | extracted core | CI, 70a9ebd |
-| bw_full | -3 dB bandwidth at 20 dB | 11.2 (ss_hot) | 14.0 | 17.4 (ff_cold) | at least 8 | MHz | extracted core | CI, 70a9ebd |
-| peak_full | peaking above the 200 kHz gain at 20 dB | 0.249 (ss_cold) | 0.456 | 0.522 (ff_hot) | at most 1 | dB | extracted core | CI, 70a9ebd |
-| bw_min | -3 dB bandwidth at 20 dB, one unit on | 4.75 (ss_hot) | 6.15 | 7.74 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 70a9ebd |
-| idd_full | supply current, bias input included, from a transient (tt only) |  | 1.11 |  | at most 2.2 | mA | extracted core | CI, 70a9ebd |
-| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.80 | 0.15 | 2.11 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
-| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.36 (ff_cold) | 4.92 | 5.65 (ss_hot) | at most 10 | us | extracted core | CI, 70a9ebd |
-| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -70.6 (tt) | -70.6 | -55.9 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
-| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.5 (ff_cold) | 28.8 | 32.5 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 70a9ebd |
-| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 5.88 (ss_hot) | 8.34 | 12.3 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 70a9ebd |
-| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) |  | 0.602 |  | at most 1 | dB | extracted core | CI, 70a9ebd |
-| function | the same at every corner | 0.179 (ff_cold) | 0.602 | 0.817 (ss_hot) | at most 1 | dB | extracted core | CI, 70a9ebd |
-| stability | worst phase margin over every loop and setting | 47.1 (ff_cold) | 51.8 | 53.6 (ss_hot) | at least 45 | deg | extracted core | CI, 70a9ebd |
-| startup | from en until supply current and output common mode settle | 0.671 (ff_cold) | 0.769 | 0.901 (ss_cold) | at most 2 | us | extracted core | CI, 70a9ebd |
-| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 0.226 (ff_hot) | 0.824 | 7.96 (ss_cold) | at most 10 | % | model against extracted core | CI, 70a9ebd |
-| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) |  | 0 |  | 0 |  | RTL | CI, 70a9ebd |
-| ctrl_checks | checks made by that bench |  | 1766 |  | at least 100 |  | RTL | CI, 70a9ebd |
-| ctrl_reset | outputs unknown after reset, in Icarus |  | 0 |  | 0 |  | RTL | CI, 70a9ebd |
-| flow_violations | routing and DRC violations through the kit's OpenROAD flow |  | 0 |  | 0 |  | routed pga_ctrl | CI, 70a9ebd |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate |  | 28.60 |  | at least 0 | ns | routed pga_ctrl | CI, 70a9ebd |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate |  | 0.243 |  | at least 0 | ns | routed pga_ctrl | CI, 70a9ebd |
+| gain_error | gain error from nominal at 200 kHz, worst of the 11 codes | 0.0786 (tt) | 0.0786 | 0.368 (ss_cold) | at most 0.5 | dB | extracted core | CI, 38e96e8 |
+| bw_full | -3 dB bandwidth at 20 dB | 11.2 (ss_hot) | 14.0 | 17.4 (ff_cold) | at least 8 | MHz | extracted core | CI, 38e96e8 |
+| peak_full | peaking above the 200 kHz gain at 20 dB | 0.277 (ss_cold) | 0.488 | 0.562 (ff_hot) | at most 1 | dB | extracted core | CI, 38e96e8 |
+| bw_min | -3 dB bandwidth at 20 dB, one unit on | 4.69 (ss_hot) | 6.08 | 7.66 (ff_cold) | at least 0.4 | MHz | extracted core | CI, 38e96e8 |
+| idd_full | supply current, bias input included, from a transient (tt only) |  | 1.13 |  | at most 2.2 | mA | extracted core | CI, 38e96e8 |
+| offset | differential output offset at 20 dB, 30 fixed-seed mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.56 | 0.04 | 1.63 | within +-15 at 3 sigma | mV | extracted core | CI, 38e96e8 |
+| settle | from rx_en until the output offset stays within 10 mV, 20 mV input offset of either sign, pga_ctrl in d_cosim | 4.40 (ff_cold) | 4.97 | 5.74 (ss_hot) | at most 10 | us | extracted core | CI, 38e96e8 |
+| hd3 | third harmonic at 0.8 Vpp differential output, 1 MHz, 20 dB | -70.8 (tt) | -70.8 | -56.1 (ss_cold) | at most -40 | dBc | extracted core | CI, 38e96e8 |
+| noise (stretch) | input-referred noise at 1 MHz, 20 dB, from .noise | 25.5 (ff_cold) | 28.8 | 32.5 (ss_hot) | at most 15, not met | nV/rtHz | extracted core | CI, 38e96e8 |
+| hpf_narrow (stretch) | narrow offset-loop cut-off at 20 dB | 4.59 (ss_hot) | 6.97 | 10.5 (ff_cold) | 4 to 20 | kHz | extracted core | CI, 38e96e8 |
+| function_tt | gain error of a 1 MHz tone after rx_en and a gain change, pga_ctrl in d_cosim (tt only) |  | 0.556 |  | at most 1 | dB | extracted core | CI, 38e96e8 |
+| function | the same at every corner | 0.162 (ff_cold) | 0.556 | 0.772 (ss_hot) | at most 1 | dB | extracted core | CI, 38e96e8 |
+| stability | worst phase margin over every loop and setting | 46.9 (ff_cold) | 51.5 | 53.7 (ss_hot) | at least 45 | deg | extracted core | CI, 38e96e8 |
+| startup | from en until supply current and output common mode settle | 0.652 (ff_cold) | 0.763 | 0.898 (ss_cold) | at most 2 | us | extracted core | CI, 38e96e8 |
+| model_bw | model's -3 dB bandwidth at 20 dB against the transistors, absolute | 0.0573 (ff_hot) | 0.582 | 7.67 (ss_cold) | at most 10 | % | model against extracted core | CI, 38e96e8 |
+| ctrl_bench | failed checks of the control logic's self-checking bench (pga_ctrl with the model) |  | 0 |  | 0 |  | RTL | CI, 38e96e8 |
+| ctrl_checks | checks made by that bench |  | 1766 |  | at least 100 |  | RTL | CI, 38e96e8 |
+| ctrl_reset | outputs unknown after reset, in Icarus |  | 0 |  | 0 |  | RTL | CI, 38e96e8 |
+| flow_violations | routing and DRC violations through the kit's OpenROAD flow |  | 0 |  | 0 |  | routed pga_ctrl | CI, 38e96e8 |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate |  | 28.60 |  | at least 0 | ns | routed pga_ctrl | CI, 38e96e8 |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate |  | 0.243 |  | at least 0 | ns | routed pga_ctrl | CI, 38e96e8 |
 
 For stability the minimum is the integrator's common-mode loop at ff_cold; the main loop's worst is
-50.0 deg at ff_hot, and the OTA's gain-boost loops read 61.4 deg at worst (ff_cold). model_bw at ss_cold
-(7.96%) is inside its limit but well above the other corners (0.23 to 1.79%); it was 1.02% before the
+50.5 deg at ff_hot, the op-amp's common-mode feedback 54.7 deg (ff_cold, code 0, 15 units), and the OTA's
+gain-boost loops read 61.4 deg at worst (ff_cold). model_bw at ss_cold (7.67%) is inside its limit but
+well above the other corners (0.06 to 1.56%); it was 1.02% before the
 OTA's and the op-amp's second cut, and was not investigated further.
 
 ### Rows of the design review (signoff/pga.toml)
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 70a9ebd |
-| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 70a9ebd |
-| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 70a9ebd |
-| ota_rout | boost OTA output resistance at P, per side | 2.25 (ss_hot) | 2.93 | 3.06 (ff_cold) | at least 2 | MOhm | schematic | CI, 70a9ebd |
-| cm_sections | output common-mode error with each single section on, 20 dB | 1.06 (ss_cold) | 5.05 | 18.5 (ff_cold) | at most 25 | mV | extracted core | CI, 70a9ebd |
-| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.574 (ss_cold) | 0.738 | 1.09 (ff_hot) | at most 10 | mV | extracted core | CI, 70a9ebd |
-| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.51 | 0.44 | 2.38 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
-| offset_in_neg | the same with -20 mV | -2.72 | -0.31 | 2.10 | within +-15 at 3 sigma | mV | extracted core | CI, 70a9ebd |
-| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -62.0 (ff_hot) | -59.5 | -48.6 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
-| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -58.6 (ff_hot) | -55.3 | -46.8 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
-| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.0 (ff_hot) | -59.0 | -48.5 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
-| hd3_loop | the offset loop's share of HD3 at 20 dB | -104 (ss_hot) | -92.5 | -76.5 (ff_cold) | at most -60 | dBc | extracted core | CI, 70a9ebd |
-| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.63 (ff_cold) | 5.16 | 5.88 (ss_hot) | at most 10 | us | extracted core | CI, 70a9ebd |
-| gain_cross | gain error at 200 kHz, worst of the 11 codes, where transistors and passives move apart: ss with bcs at 1.08 V, 85 C, and ff with wcs at 1.32 V, -20 C | | 0.250 (ss with bcs; 0.240 ff with wcs) | | at most 0.5 | dB | extracted core | CI, 70a9ebd |
-| hd3_units | worst HD3 at 0.8 Vpp, 1 MHz, 20 dB with pga_ctrl's words for bw = 1 to 4 | -53.6 (ff_cold) | -48.3 | -44.0 (ss_cold) | at most -40 | dBc | extracted core | CI, 70a9ebd |
+| sense_ron | gain network sense switch, worst on-resistance over vcm +- 0.15 V | 1.34 (ff_cold) | 2.55 | 9.45 (ss_cold) | at most 10 | kOhm | schematic | CI, 38e96e8 |
+| entry_ron | gain network entry switch, the same | 0.404 (ff_cold) | 0.751 | 2.51 (ss_cold) | at most 3 | kOhm | schematic | CI, 38e96e8 |
+| wide_ron | offset loop's wide path, tap and glide switches in series over vcm +- 75 mV | 0.804 (ff_cold) | 1.16 | 3.17 (ss_cold) | at most 4.5 | kOhm | schematic | CI, 38e96e8 |
+| ota_rout | boost OTA output resistance at P, per side | 2.25 (ss_hot) | 2.93 | 3.06 (ff_cold) | at least 2 | MOhm | schematic | CI, 38e96e8 |
+| cm_sections | output common-mode error with each single section on, 20 dB | 2.42 (ff_cold) | 4.23 | 15.8 (ff_hot) | at most 25 | mV | extracted core | CI, 38e96e8 |
+| offset_range | worst output offset with -50 to +50 mV input offset, 20 dB | 0.574 (ss_cold) | 0.739 | 1.11 (ss_hot) | at most 10 | mV | extracted core | CI, 38e96e8 |
+| offset_in_pos | output offset with +20 mV input offset added to 30 mismatch samples at tt: mean - 3 sigma, mean, mean + 3 sigma | -1.29 | 0.32 | 1.92 | within +-15 at 3 sigma | mV | extracted core | CI, 38e96e8 |
+| offset_in_neg | the same with -20 mV | -1.97 | -0.35 | 1.27 | within +-15 at 3 sigma | mV | extracted core | CI, 38e96e8 |
+| hd3_code0 | HD3 at 0.8 Vpp, 1 MHz, code 0, full setting | -62.0 (ff_hot) | -59.5 | -48.7 (ss_cold) | at most -40 | dBc | extracted core | CI, 38e96e8 |
+| hd3_codes | worst HD3 over the 11 codes, 0.8 Vpp, 1 MHz | -58.6 (ff_hot) | -55.3 | -46.8 (ss_cold) | at most -40 | dBc | extracted core | CI, 38e96e8 |
+| hd3_code0_bw1 | HD3 at 0.8 Vpp, 1 MHz, code 0, bw = 1 | -62.0 (ff_hot) | -59.1 | -48.6 (ss_cold) | at most -40 | dBc | extracted core | CI, 38e96e8 |
+| hd3_loop | the offset loop's share of HD3 at 20 dB | -102 (ss_hot) | -94.5 | -78.6 (ff_cold) | at most -60 | dBc | extracted core | CI, 38e96e8 |
+| settle_tone | from rx_en until the period-averaged output offset stays within 10 mV, full-scale 1 MHz tone at 20 dB, +20 mV input offset, worst of four tone phases | 4.66 (ff_cold) | 5.21 | 5.97 (ss_hot) | at most 10 | us | extracted core | CI, 38e96e8 |
+| gain_cross | gain error at 200 kHz, worst of the 11 codes, where transistors and passives move apart: ss with bcs at 1.08 V, 85 C, and ff with wcs at 1.32 V, -20 C | | 0.263 (ss with bcs; 0.202 ff with wcs) | | at most 0.5 | dB | extracted core | CI, 38e96e8 |
+| hd3_units | worst HD3 at 0.8 Vpp, 1 MHz, 20 dB with pga_ctrl's words for bw = 1 to 4 | -53.9 (ff_cold) | -48.6 | -44.0 (ss_cold) | at most -40 | dBc | extracted core | CI, 38e96e8 |
 
 ### Other figures of the same runs
 
 | Parameter | Figure | Netlist | Run |
 |---|---|---|---|
-| gain at 200 kHz, codes 0 to 10, tt | -0.06, 1.96, 3.98, 6.01, 8.05, 9.93, 11.95, 13.96, 15.99, 18.01, 20.05 dB | extracted core | CI, 70a9ebd (gain bench) |
-| gain at 200 kHz, codes 0 to 10, ss transistors with bcs passives, 1.08 V, 85 C | -0.22, 1.79, 3.81, 5.83, 7.86, 9.75, 11.76, 13.78, 15.79, 17.82, 19.84 dB | extracted core | signoff sim of gain_cross on be89972 (the same circuit) |
-| gain at 200 kHz, codes 0 to 10, ff transistors with wcs passives, 1.32 V, -20 C | 0.11, 2.13, 4.16, 6.19, 8.23, 10.10, 12.12, 14.14, 16.16, 18.20, 20.24 dB | extracted core | signoff sim of gain_cross on be89972 (the same circuit) |
-| supply current in power-down, bias input included | 10.04 (tt), 10.00 (ss_cold) to 11.63 (ff_hot) uA | extracted core | CI, 70a9ebd (startup bench) |
-| supply current, full setting, 20 dB, integrator held in reset | 0.955 (ss_cold), 1.131 (tt), 1.346 (ff_hot) mA | extracted core | CI, 70a9ebd (startup bench) |
-| supply current, 20 dB, one unit, integrator held in reset, tt | 0.714 mA | extracted core | CI, 70a9ebd (startup bench) |
-| noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.7, offset loop 7.08, gain network 2.85, op-amp 2.08 nV/rtHz | extracted core | CI, 70a9ebd (noise bench) |
-| pga_foa DRC and LVS | no violation; 227 devices and 23 ports match | layout | CI, 70a9ebd (signoff run signoff/pga_foa.toml) |
-| pga_foa area | 45369 um2 | layout | CI, CI_COMMIT |
-| pga_foa open-loop unity-gain frequency, extracted, every section on | 17.3 (ss_hot), 21.9 (tt), 27.9 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 70a9ebd |
+| gain at 200 kHz, codes 0 to 10, tt | -0.07, 1.95, 3.96, 5.99, 8.01, 9.92, 11.93, 13.95, 15.96, 17.99, 20.01 dB | extracted core | CI, 38e96e8 (gain bench) |
+| gain at 200 kHz, codes 0 to 10, ss transistors with bcs passives, 1.08 V, 85 C | -0.24, 1.77, 3.78, 5.80, 7.82, 9.74, 11.75, 13.76, 15.77, 17.78, 19.80 dB | extracted core | CI, 38e96e8 (gain_cross bench) |
+| gain at 200 kHz, codes 0 to 10, ff transistors with wcs passives, 1.32 V, -20 C | 0.09, 2.11, 4.13, 6.16, 8.20, 10.09, 12.10, 14.12, 16.14, 18.17, 20.20 dB | extracted core | CI, 38e96e8 (gain_cross bench) |
+| supply current in power-down, bias input included | 10.04 (tt), 10.00 (ss_cold) to 11.68 (ff_hot) uA | extracted core | CI, 38e96e8 (startup bench) |
+| supply current, full setting, 20 dB, integrator held in reset | 0.973 (ss_cold), 1.152 (tt), 1.369 (ff_hot) mA | extracted core | CI, 38e96e8 (startup bench) |
+| supply current, 20 dB, one unit, integrator held in reset, tt | 0.734 mA | extracted core | CI, 38e96e8 (startup bench) |
+| noise at 1 MHz, 20 dB, tt, by block (input-referred) | OTA 27.7, offset loop 7.07, gain network 2.85, op-amp 2.08 nV/rtHz | extracted core | CI, 38e96e8 (noise bench) |
+| pga_foa DRC and LVS | no violation; 204 devices and 23 ports match | layout | CI, 38e96e8 (signoff run signoff/pga_foa.toml) |
+| pga_foa area | 45409 um2 | layout | CI, 38e96e8 |
+| pga_foa open-loop unity-gain frequency, extracted, every section on | 17.3 (ss_hot), 21.9 (tt), 27.9 (ff_cold) MHz, row foa_gbw at least 15 | extracted | CI, 38e96e8 |
 
 ## Typical curves
 
@@ -235,16 +236,16 @@ Each curve below is from the stage at tt with pga_foa extracted from its layout 
 their schematics. `make -j2 datasheet` runs each bench with `signoff sim signoff/pga.toml BENCH --corner
 tt` into build/datasheet/ and then draws the pictures (scripts/plot_sweep.py, scripts/plot_datasheet.py,
 scripts/layout_png.py); every picture names the bench and the commit that it was run on. The pictures
-here are from `make -j6 datasheet` on commit 93a29c8, whose circuit and control tables are those of the
+here are from `make -j2 datasheet` on commit 38e96e8, whose circuit and control tables are those of the
 CI run named above. These are records of single runs at tt, not sign-off figures.
 
 ### Gain against frequency
 
 ![Gain against frequency of every code](gain_curves.png)
 
-Every gain code at the full setting (sweep bench). At tt the gain error is at most 0.07 dB and the
-bandwidth is 14.0 MHz at 20 dB with 0.46 dB of peaking; over the codes the bandwidth runs from 13.6 MHz
-(code 3) to 16.8 MHz (code 5) and the peaking is at most 0.46 dB. No row of the specification covers
+Every gain code at the full setting (sweep bench). At tt the gain error is at most 0.08 dB and the
+bandwidth is 14.0 MHz at 20 dB with 0.49 dB of peaking; over the codes the bandwidth runs from 13.6 MHz
+(code 3) to 16.8 MHz (code 5) and the peaking is at most 0.49 dB. No row of the specification covers
 peaking below 20 dB. docs/sweep_tt.md lists the gain, bandwidth and peaking of every code from the same
 run.
 
@@ -253,8 +254,8 @@ run.
 ![Bandwidth and supply current against units](sections.png)
 
 Code 10 (20 dB) at 1, 2, 4, 8 and 15 units (sections bench, five stages on separate supplies, supply
-current from the operating point with the 10 uA bias input counted). The bandwidth runs from 6.15 MHz
-at one unit to 14.0 MHz at 15 units, and the supply current from 0.697 to 1.113 mA. One unit peaks
+current from the operating point with the 10 uA bias input counted). The bandwidth runs from 6.08 MHz
+at one unit to 14.0 MHz at 15 units, and the supply current from 0.717 to 1.134 mA. One unit peaks
 0.11 dB here at tt; at ff_hot it peaks 1.27 dB (the Cpn search, docs/cpn_table.md).
 
 ### HD3 against gain code
@@ -273,14 +274,14 @@ Input-referred noise density from 1 kHz to 100 MHz at codes 10, 5 and 0, full se
 bench, .noise with the 100 ohm source resistors noiseless). At 1 MHz it reads 28.8, 29.9 and
 123 nV/rtHz, and the stretch limit of 15 nV/rtHz is not met.
 Below the offset loop's corner the input-referred noise rises because the gain falls. The integrated
-output noise from 1 kHz to 1.92 MHz is 420 uV rms at code 10, 141 uV at code 5 and 181 uV at code 0.
+output noise from 1 kHz to 1.92 MHz is 420 uV rms at code 10, 141 uV at code 5 and 182 uV at code 0.
 
 ### Output offset over mismatch
 
 ![Output offset over 30 mismatch samples](offset.png)
 
 Differential output offset at 20 dB with the narrow loop, for each of the 30 fixed-seed mismatch samples
-at tt (offset bench, `--samples 30`): mean 0.15 mV, sigma 0.65 mV, mean +- 3 sigma -1.80 to 2.11 mV
+at tt (offset bench, `--samples 30`): mean 0.04 mV, sigma 0.53 mV, mean +- 3 sigma -1.56 to 1.63 mV
 against the limit of +-15 mV.
 
 ### Settling with the sequencer
@@ -290,15 +291,15 @@ against the limit of +-15 mV.
 Four stages, each from a cold power-down, with pga_ctrl in d_cosim driving code 10's lines (the other
 stages take the static words of their codes): code 10 with +20 mV, code 5 with -20 mV, code 2 with
 -20 mV and code 0 with +20 mV of input offset (settle bench, wide_cnt = 160). dc_wide rises after the
-70 reset clocks and falls 160 clocks later. Every case is within 10 mV 4.92 us after rx_en or sooner,
+70 reset clocks and falls 160 clocks later. Every case is within 10 mV 4.97 us after rx_en or sooner,
 during the wide phase, and the hand-over leaves at most 0.27 mV.
 
 ### The drawn core
 
 ![pga_foa layout](pga_foa_layout.png)
 
-pga_foa as drawn by layout/pga_foa.tcl (Magic), 45369 um2, DRC clean and LVS matched in the CI run of
-CI_COMMIT; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
+pga_foa as drawn by layout/pga_foa.tcl (Magic), 45409 um2, DRC clean and LVS matched in the CI run of
+38e96e8; the picture is drawn from build/layout/pga_foa.gds by scripts/layout_png.py.
 
 ## Note: receiver gain for WCDMA and this stage's share
 
@@ -320,26 +321,26 @@ used beyond these.
 
 Gain. This stage gives 0 to 20 dB, one third of the baseband's 60 dB in decibels, so three such stages
 make the baseband, as in the paper's three-stage PGA (section 2, Fig. 1). The gain error is at most
-0.36 dB per stage over the corners (row gain_error, CI run of 70a9ebd), and 0.25 dB where transistors and
+0.37 dB per stage over the corners (row gain_error, CI run of 38e96e8), and 0.26 dB where transistors and
 passives move apart (row gain_cross).
 
 Noise. The paper's budget puts the receiver's noise at the ADC at QN + Mqn = -38 dBm when the signal
 sits at Smin + Gmax = -28 dBm. The paper gives powers, not an impedance; referred to 50 ohm, -38 dBm is
 2.8 mV rms and the 2 dBm full scale is 0.80 Vpp. At 20 dB this stage's output noise over one zero-IF
 branch (1 kHz to 1.92 MHz, half the 3.84 MHz channel) is 420 uV rms at tt (noise_sweep bench, the
-datasheet run on 93a29c8), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
+datasheet run on 38e96e8), -54.5 dBm in 50 ohm, which is 16.5 dB under that budget when the stage is the last
 of the chain. With 20 dB after it the stage would be 3.5 dB over the budget, and first of three, with
 40 dB after it, 23.5 dB over. The input-referred density behind these figures is 28.8 nV/rtHz at 1 MHz
-(32.5 at ss_hot, row noise, CI run of 70a9ebd), twice the stretch limit of 15. Taken at the antenna, the budget is
+(32.5 at ss_hot, row noise, CI run of 38e96e8), twice the stretch limit of 15. Taken at the antenna, the budget is
 -38 dBm - 89 dB = -127 dBm in the channel, below the thermal floor of a 3.84 MHz channel
 (kTB = -174 dBm/Hz + 65.8 dB = -108.2 dBm), so SNRmin can only hold after the standard's despreading,
 whose gain no document on this machine gives. The comparison above is therefore the paper's budget
 taken literally, and it shows that this stage's noise fits the chain only as its last stage, or behind
 a lower-noise first stage.
 
-Offset. The output offset at 20 dB is within -1.80 to 2.11 mV at 3 sigma over 30 mismatch samples (row
-offset, CI run of 70a9ebd), and at most 1.09 mV with an input offset anywhere from -50 to +50 mV (row
-offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.53% of the peak,
-or -46 dB, and it costs less than 0.05 dB of headroom. The next stage's own loop removes this stage's
+Offset. The output offset at 20 dB is within -1.56 to 1.63 mV at 3 sigma over 30 mismatch samples (row
+offset, CI run of 38e96e8), and at most 1.11 mV with an input offset anywhere from -50 to +50 mV (row
+offset_range). Against the ADC's full scale of 0.80 Vpp in 50 ohm (0.40 V peak) that is 0.41% of the peak,
+or -48 dB, and it costs less than 0.05 dB of headroom. The next stage's own loop removes this stage's
 output offset, since a stage at 20 dB corrects up to 50 mV at its input (row offset_range), so the
 chain's offset at the ADC is that of its last stage.

@@ -30,7 +30,7 @@ only the rows of parts not built yet failing; "signoff sim" names a single bench
 |---|---|---|---|
 | DR11: the stage stays dead after enable at low codes | pga_foa's start-up path MU1 to MU4 pulls the first-stage node down while the output common mode is below about 0.35 V, off in normal operation; hold switches MTH keep an off Cc unit's plates at its output | startup (codes 0 and 10, bw 1 and 15, from the en = 0 operating point, en with a 1 kOhm source) | 1.40 us at tt, 1.62 ss_hot, 1.70 ss_cold, 1.23 ff_cold and ff_hot (CI run); row startup met |
 | DR12: the settle bench cannot fail on a dead or warm stage | each of four stages starts from a cold power-down; the settled window also needs the output common mode within 50 mV of vdd/2; codes 10, 5, 2 and 0 with +20, -20, -20 and +20 mV | settle | 4.37 to 5.66 us (ss_hot) at every corner (CI run); row settle met |
-| DR13: start-up outlasts the power-up count | the OTA's tails take their current from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the extracted core's slowest start-up, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | slowest start-up 0.90 us at ss_cold (CI run of 70a9ebd, the OTA's tails from the cascoded reference), three times under the count |
+| DR13: start-up outlasts the power-up count | the OTA's tails take their current from a beta-multiplier reference with its own start-up; POWERUP_CYCLES = 69 (2.65 us), 1.5 times the extracted core's slowest start-up, 1.75 us at ss_cold (CI run of 1ee9c29; 62 cycles before, from the schematic's 1.57 us) | startup; tests/test_ctrl_wiring.py (70 clocks of dc_rst) | slowest start-up 0.90 us at ss_cold (CI run of 38e96e8, the OTA's tails from the cascoded reference), three times under the count |
 | DR14: the integrator rails during start-up | the integrator resets to vcm from a local divider while dc_rst is high; func compares the sequenced stage with one never powered down | func (gain_ref_20_db, sequence_loss_db) | gain error at most 0.65 dB (ss_hot; tt 0.62) against 1 (CI run); it rose from 0.15 at tt when the glide was halved for settle_tone and the power-up count raised (the wide path fades later into func's first window); 1.12 dB at tt before the glide was first shortened (docs/failures.md) |
 | DR15: hd3 is not taken at 0.8 Vpp | hd3 and hd3_codes set the amplitude from the 1 MHz gain and then from a short run's output, and their post fails when the output is more than 2% from 0.8 Vpp | hd3, hd3_codes | every stage within 2% at every corner (CI run); stage d (code 0, bw 1) stopped at 0.78 Vpp at the ss corners until tap 1 took the 8-unit section (docs/failures.md) |
 | DR16: the wide switch has no Ron row | the wide switch is sized and has its own bench and row | wide_ron (row wide_ron, at most 4.5 kOhm) | at most 3.17 kOhm (ss_cold, CI run) |
@@ -46,10 +46,10 @@ a 0 A source into the driving side, which keeps the DC point) and prints each lo
 codes 0 and 10, sections 1 and 15 and each single section at code 10. Each of the OTA's gain-boost loops
 is cut at its booster's input, and the op-amp's common-mode feedback at its sense device's gate (MC1 on
 vocm), where the positive loop through the string stays closed and the return ratio is read with its one
-RHP pole. In the CI run of CI_COMMIT (extracted core) pm_min reads 47.0 deg at ff_cold (the integrator's
-common-mode loop), 49.9 at ff_hot, 51.6 at tt, 53.3 at ss_cold and 53.6 at ss_hot. Over every corner and
+RHP pole. In the CI run of 38e96e8 (extracted core) pm_min reads 46.9 deg at ff_cold (the integrator's
+common-mode loop), 49.9 at ff_hot, 51.5 at tt, 53.2 at ss_cold and 53.7 at ss_hot. Over every corner and
 setting the main loop reads 50.5 to 64.2 deg, the gain-boost loops 61.4 (ff_cold) to 71.7, the OTA's
-common-mode loop 73.1 to 105.2, the op-amp's common-mode feedback 53.0 (ff_cold, code 0, 15 units) to
-80.0, and the op-amp's common-mode loops cut at its output drivers 73.0 and more (one reading, ss_hot at
+common-mode loop 73.1 to 105.2, the op-amp's common-mode feedback 54.7 (ff_cold, code 0, 15 units) to
+79.6, and the op-amp's common-mode loops cut at its output drivers 71.6 and more (one reading, ss_hot at
 code 0 with one unit, prints 450 deg: that return ratio's phase climbs 270 deg before its crossing near
 130 MHz, which the bench does not fold back).
