@@ -44,7 +44,7 @@ class Break:
 # pairs' tails, which is positive and which the sense must overcome. That cut opens every path through
 # the second stage, the Miller capacitors' local loop among them, so it crosses unity where the output
 # stage does (some hundred MHz). The common-mode feedback itself is cut where it alone passes, at the
-# gate of its sense device MC1 on vocm (the gate on vocm whose drain is cma: in the drawn core both nets
+# gate of its sense device MC1 on vocm (the gate on vocm whose drain or source is cma: in the drawn core both nets
 # carry labels), where its return ratio crosses unity at some ten MHz. That cut leaves the positive loop
 # closed, and the cut circuit then holds its real RHP pole: T at DC is negative (see phase_margin); the
 # closed circuit's own settling is shown by the transient benches (startup, settle, cm_sections).

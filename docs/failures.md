@@ -145,6 +145,7 @@ Each failure met while building the first cut, with its cause and the fix. Runs 
 | X coupled 8.5 fF to its mirror, P carried 100 fF inside the core | X's two tracks ran side by side in the input array's gate channel; a TopMetal1 sheet over the whole Cpn array coupled to the switched plates and Metal4 tracks under it | vss runs between xsp and xsn (2.5 fF left); TopMetal1 straps join the Cpn tops and pp leaves at the inner end (47 fF) |
 | the stage lost 8% of its bandwidth on the extracted core (tt 16.5 against 17.9 MHz) | Miller nodes coupled 17 to 27 fF to each other and to n1p through neighbouring tracks and spines at 0.22 um; n1p carried 166 fF | 0.6 um beside X, n1p/n1n and the Miller nodes: n1p 119 fF, tt 16.9 MHz (still 5% under the schematic; the Cc/Cpn table was chosen on the schematic) |
 | LU.a (P+ active more than 20 um from an n-well tie) at four places after the first-stage loads doubled (signoff run signoff/pga_foa.toml) | the row of loads ran about 44 um between its two well ties | a well tie between section 3's loads and the others' |
+| DRC LU.a and LU.b on the redrawn core (signoff run signoff/pga_foa.toml, scratch): n-well P+ and p-well N+ more than 20 um from a tie | the common-mode feedback's loads and dummies (21 fingers each) and its tail MC3 (21 fingers of 2 um) grew past 20 um between taps in their rows | the loads and dummies in two rows with n-taps between the devices, MC3 drawn in two pieces (11 and 10 fingers) with a substrate tap between; DRC clean in the CI run of 38e96e8 |
 
 ## pga_model and the model bench (rtl/pga_model.sv, benches/model.py)
 
